@@ -1,0 +1,60 @@
+# ============================================================================
+# Makefile  netlists, layouts, tests and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIGS := primitives pump demod
+RCFILE  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# Cells with a layout, and every schematic of a cell
+LAYOUTS   := prim_switch prim_latch prim_guard ilro_delay
+SCHEMATIC := $(patsubst xschem/%.sch,build/spice/%.spice,$(wildcard xschem/*.sch))
+
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+export OMP_NUM_THREADS := 1
+
+.PHONY: all build netlists layouts signoff test unit clean
+
+all: build signoff
+
+build: netlists layouts
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+# xschem wants a .xschem folder in HOME, so it gets one of its own here
+netlists: $(SCHEMATIC)
+
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/spice build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(RCFILE) \
+	    --tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1' \
+	    -o $(CURDIR)/build/spice $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "error: $@ holds no subcircuit $*"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------------
+
+layouts:
+	$(PYTHON) -m thinring.cells $(LAYOUTS)
+
+# ----------------------------------------------------------------------------
+# Sign-off and tests
+# ----------------------------------------------------------------------------
+
+# Every configuration runs, and the target fails if any of them failed
+signoff: build
+	@failed=""; for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit build signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,189 @@
+# ============================================================================
+# test_primitives.py  parameter limits and the Magic runner
+# ============================================================================
+
+import pytest
+
+from thinring import cells
+from thinring.magic import Device, LayoutError, MagicError, Rect, Script, is_error, probe, run_magic
+from thinring.primitives.guard_ring import GuardRing
+from thinring.primitives.latch import LatchPair
+from thinring.primitives.switch import InjectionSwitch
+from thinring.route import Slot, TwoRows
+
+# ----------------------------------------------------------------------------
+# Device limits
+# ----------------------------------------------------------------------------
+
+
+def test_device_at_the_kit_minimum():
+    assert Device("nfet_01v8", 0.42, 0.15).w == 0.42
+    assert Device("pfet_01v8", 0.42, 0.15).l == 0.15
+
+
+@pytest.mark.parametrize("w, l, name", [
+    (0.415, 0.15, "w"),
+    (0.42, 0.145, "l"),
+    (0.4225, 0.15, "w"),
+    (0.42, 0.1525, "l"),
+    (-1.0, 0.15, "w"),
+    (0.42, 0.0, "l"),
+])
+def test_device_just_past_a_limit(w, l, name):
+    with pytest.raises(LayoutError, match=rf"^{name} "):
+        Device("nfet_01v8", w, l)
+
+
+@pytest.mark.parametrize("w", [None, "1.0", float("nan"), True])
+def test_device_garbled_width(w):
+    with pytest.raises(LayoutError, match="^w "):
+        Device("pfet_01v8", w, 0.15)
+
+
+def test_unknown_device():
+    with pytest.raises(LayoutError, match="nokit_nfet"):
+        Device("nokit_nfet", 1.0, 0.15)
+
+
+def test_resistor_width_is_fixed():
+    with pytest.raises(LayoutError, match="^w "):
+        Device("res_xhigh_po_0p35", 0.69, 10.0)
+    with pytest.raises(LayoutError, match="^l "):
+        Device("res_xhigh_po_0p35", 0.35, 0.495)
+
+
+def test_gate_side():
+    with pytest.raises(LayoutError, match="^gate "):
+        Device("nfet_01v8", 1.0, 0.15, "left")
+
+# ----------------------------------------------------------------------------
+# Primitive parameters
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 1.5, "2", None])
+def test_switch_fingers(fingers):
+    with pytest.raises(LayoutError, match="^fingers "):
+        InjectionSwitch(w=1.0, l=0.15, fingers=fingers)
+
+
+def test_switch_width_below_minimum():
+    with pytest.raises(LayoutError, match="^w "):
+        InjectionSwitch(w=0.415, l=0.15, fingers=2)
+
+
+def test_latch_lengths():
+    with pytest.raises(LayoutError, match="^l "):
+        LatchPair(nmos_l=0.145)
+    with pytest.raises(LayoutError, match="^w "):
+        LatchPair(pmos_w=0.4)
+
+
+def test_guard_ring_limits():
+    box = Rect(0.0, 0.0, 2.0, 2.0)
+    assert GuardRing(box, "p", 0.41).width == 0.41
+    with pytest.raises(LayoutError, match="^width "):
+        GuardRing(box, "p", 0.405)
+    with pytest.raises(LayoutError, match="^tap "):
+        GuardRing(box, "x")
+    with pytest.raises(LayoutError, match="enclosed.x2"):
+        GuardRing(Rect(0.0, 0.0, 2.0012, 2.0))
+    with pytest.raises(LayoutError, match="^enclosed "):
+        GuardRing((0, 0, 2, 2))
+
+
+def test_negative_rectangle():
+    with pytest.raises(LayoutError):
+        Rect(1.0, 0.0, 0.5, 1.0)
+
+
+def test_bad_cell_writes_no_layout(tmp_path, monkeypatch):
+    def bad():
+        InjectionSwitch(w=1.0, l=0.15, fingers=0)
+
+    monkeypatch.setitem(cells.CELLS, "prim_bad", bad)
+    with pytest.raises(LayoutError):
+        cells.build(["prim_bad"], tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_cell(tmp_path):
+    with pytest.raises(LayoutError, match="prim_nothing"):
+        cells.build(["prim_nothing"], tmp_path)
+
+# ----------------------------------------------------------------------------
+# Placement checks
+# ----------------------------------------------------------------------------
+
+
+def test_net_without_track():
+    device = Device("nfet_01v8", 1.0, 0.15, "bottom")
+    pdevice = Device("pfet_01v8", 1.0, 0.15, "top")
+    footprints = probe([device, pdevice])
+    rows = TwoRows([Slot("p", pdevice, {"s": "VDD", "d": "Y", "g": "A"})],
+                   [Slot("n", device, {"s": "VSS", "d": "Y", "g": "A"})],
+                   inner=["VSS", "VDD"], top=["A"], bottom=["A"])
+    with pytest.raises(LayoutError, match="net Y has no track"):
+        rows.draw(Script("t"), footprints)
+
+
+def test_crossing_spurs_are_refused():
+    device = Device("nfet_01v8", 1.0, 0.15, "bottom")
+    pdevice = Device("pfet_01v8", 1.0, 0.15, "top")
+    footprints = probe([device, pdevice])
+    # the NMOS drain climbs to Y above the PMOS drain's landing on Z
+    rows = TwoRows([Slot("p", pdevice, {"s": "VDD", "d": "Z", "g": "A"})],
+                   [Slot("n", device, {"s": "VSS", "d": "Y", "g": "A"})],
+                   inner=["VSS", "Z", "Y", "VDD"], top=["A"], bottom=["A"])
+    with pytest.raises(LayoutError, match="spurs of"):
+        rows.draw(Script("t"), footprints)
+
+# ----------------------------------------------------------------------------
+# Magic runner
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("line, bad", [
+    ("Error parsing \"x.tcl\": invalid command name \"pain\"", True),
+    ("invalid command name \"pain\"", True),
+    ("Generating output for cell prim_switch", False),
+    ("Loading \"x.tcl\" from command line.", False),
+])
+def test_error_lines(line, bad):
+    assert is_error(line) is bad
+
+
+def test_magic_error_names_the_log(tmp_path):
+    with pytest.raises(MagicError, match=r"log .*broken\.log"):
+        run_magic("pain metal1\nquit -noprompt\n", tmp_path, "broken")
+
+
+def test_magic_missing(tmp_path, monkeypatch):
+    monkeypatch.setattr("shutil.which", lambda name: None)
+    with pytest.raises(MagicError, match="not on PATH"):
+        run_magic("quit -noprompt\n", tmp_path, "none")
+
+
+def test_kit_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(MagicError, match="nokit"):
+        run_magic("quit -noprompt\n", tmp_path, "nokit")
+
+
+def test_probe_moves_with_the_box(tmp_path):
+    import klayout.db as kdb
+
+    device = Device("nfet_01v8", 1.0, 0.15, "top")
+    footprint = probe([device], tmp_path / "probe")[device.key()]
+    script = Script("moved")
+    placed = script.place(device, footprint, 10.0, 5.0)
+    gds = tmp_path / "moved.gds"
+    run_magic(script.tcl(str(gds)), tmp_path, "moved")
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    metal = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(68, 20))).merged()
+    boxes = {tuple(round(v * layout.dbu, 3) for v in (b.left, b.bottom, b.right, b.top))
+             for b in (p.bbox() for p in metal.each())}
+    for name in ("s", "d", "g"):
+        rect = placed[name]
+        assert (rect.x1, rect.y1, rect.x2, rect.y2) in boxes

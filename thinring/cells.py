@@ -1,0 +1,112 @@
+# ============================================================================
+# cells.py  layouts of the test cells and blocks
+# ============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+from thinring.magic import BUILD, Device, MagicError, LayoutError, Rect, Script, probe, run_magic, snap
+from thinring.primitives.guard_ring import GuardRing
+from thinring.primitives.latch import LatchPair
+from thinring.primitives.switch import InjectionSwitch
+from thinring.route import TwoRows
+
+RING_CLEARANCE = 0.34
+
+
+def ring_around(script, box, tap="p"):
+    ring = GuardRing(box.grown(RING_CLEARANCE).snapped(), tap=tap)
+    ring.draw(script)
+    return ring
+
+
+def tie_down(script, ring, rail, x):
+    """Join a metal1 rail above the ring's bottom side to the ring."""
+    _, landing = ring.tie(script, x, "bottom")
+    script.paint("metal1", Rect(snap(x - 0.15), landing.y1, snap(x + 0.15), rail.y2))
+    return landing
+
+
+# ----------------------------------------------------------------------------
+# Primitive test cells
+# ----------------------------------------------------------------------------
+
+def prim_switch(footprints=None):
+    switch = InjectionSwitch(w=1.0, l=0.15, fingers=2)
+    footprints = footprints or probe(switch.devices())
+    script = Script("prim_switch")
+    pins = switch.draw(script, footprints, 0, 0)
+    ring = ring_around(script, pins["bbox"], "p")
+    tie_down(script, ring, pins["s"], pins["s"].x1 + 0.15)
+    script.label("D", "metal2", pins["d"])
+    script.label("G", "metal1", pins["g"])
+    script.label("VSS", "metal1", pins["s"])
+    return script
+
+
+def prim_latch(footprints=None):
+    latch = LatchPair(nmos_w=0.42, nmos_l=0.15, pmos_w=0.42, pmos_l=0.15)
+    pmos, nmos = latch.slots()
+    rows = TwoRows(pmos, nmos, inner=["VSS", "A", "B", "VP", "VDD"], top=["A", "B"], bottom=["A", "B"])
+    footprints = footprints or probe(rows.devices())
+    script = Script("prim_latch")
+    rows.draw(script, footprints)
+    rows.finish(script, jumpers=["A", "B"])
+    for net in ("A", "B", "VP", "VDD", "VSS"):
+        script.label(net, "metal2", rows.track(net, "inner"))
+    return script
+
+
+def prim_guard(footprints=None):
+    device = Device("nfet_01v8", 1.0, 0.5, "top")
+    footprints = footprints or probe([device])
+    script = Script("prim_guard")
+    placed = script.place(device, footprints[device.key()], 0, 0)
+    ring = GuardRing(placed.bbox.grown(RING_CLEARANCE + 0.2).snapped(), tap="p")
+    ring.draw(script)
+    _, landing = ring.tie(script, placed["active"].cx, "bottom")
+    script.label("D", "metal1", placed["d"])
+    script.label("G", "metal1", placed["g"])
+    script.label("S", "metal1", placed["s"])
+    script.label("VSS", "metal1", landing)
+    return script
+
+
+CELLS = {
+    "prim_switch": prim_switch,
+    "prim_latch": prim_latch,
+    "prim_guard": prim_guard,
+}
+
+
+def build(names, outdir=None):
+    outdir = Path(outdir) if outdir else BUILD / "gds"
+    outdir.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        if name not in CELLS:
+            raise LayoutError(f"cell {name!r} is unknown; known cells: {', '.join(CELLS)}")
+        script = CELLS[name]()
+        gds = outdir / f"{name}.gds"
+        if gds.exists():
+            gds.unlink()
+        run_magic(script.tcl(str(gds.resolve())), BUILD / "magic" / name, name)
+        if not gds.is_file():
+            raise MagicError(f"Magic wrote no GDS for {name} (log {BUILD / 'magic' / name / (name + '.log')})")
+        print(f"{name}: {gds.relative_to(BUILD.parent)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="thinring.cells")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+    try:
+        build(args.cells or list(CELLS))
+    except (MagicError, LayoutError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,397 @@
+# ============================================================================
+# magic.py  Magic Tcl writer, runner and device probe
+# ============================================================================
+
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+GRID = 0.005
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+
+class LayoutError(ValueError):
+    """A parameter that the generators refuse."""
+
+
+class MagicError(RuntimeError):
+    """Magic failed, or printed an error."""
+
+
+# ----------------------------------------------------------------------------
+# Geometry
+# ----------------------------------------------------------------------------
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+@dataclass(frozen=True)
+class Rect:
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    def __post_init__(self):
+        if self.x2 < self.x1 or self.y2 < self.y1:
+            raise LayoutError(f"rectangle {self} has negative size")
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) / 2
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    def moved(self, dx, dy):
+        return Rect(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Rect(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def snapped(self):
+        return Rect(snap(self.x1), snap(self.y1), snap(self.x2), snap(self.y2))
+
+    def union(self, other):
+        return Rect(min(self.x1, other.x1), min(self.y1, other.y1),
+                    max(self.x2, other.x2), max(self.y2, other.y2))
+
+    def tcl(self):
+        return " ".join(f"{snap(v):g}um" for v in (self.x1, self.y1, self.x2, self.y2))
+
+
+def centred(cx, cy, width, height):
+    return Rect(snap(cx - width / 2), snap(cy - height / 2),
+                snap(cx + width / 2), snap(cy + height / 2))
+
+
+# ----------------------------------------------------------------------------
+# Contacts and wires
+# ----------------------------------------------------------------------------
+
+# Contact layer, cut square size as Magic draws it, lower and upper metal
+# enclosure (x, y) on each side
+CONTACTS = {
+    "mcon": ("mcon", 0.17, "locali", (0.0, 0.08), "metal1", (0.03, 0.06)),
+    "via1": ("via1", 0.26, "metal1", (0.0, 0.03), "metal2", (0.0, 0.03)),
+    "via2": ("via2", 0.28, "metal2", (0.01, 0.05), "metal3", (0.03, 0.03)),
+}
+
+# Minimum width and spacing of the routing layers
+WIRE = {
+    "locali": (0.17, 0.17),
+    "metal1": (0.14, 0.14),
+    "metal2": (0.14, 0.14),
+    "metal3": (0.30, 0.30),
+}
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+MOSFETS = {
+    "nfet_01v8": {"wmin": 0.42, "lmin": 0.15},
+    "pfet_01v8": {"wmin": 0.42, "lmin": 0.15},
+}
+
+RESISTORS = {
+    "res_xhigh_po_0p35": {"w": 0.35, "lmin": 0.50},
+    "res_xhigh_po_0p69": {"w": 0.69, "lmin": 0.50},
+    "res_xhigh_po_1p41": {"w": 1.41, "lmin": 0.50},
+}
+
+
+def check_length(name, value, minimum):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise LayoutError(f"{name} must be a number, got {value!r}")
+    if value != value or value < minimum:
+        raise LayoutError(f"{name} = {value} is below the minimum of {minimum} um")
+    if not on_grid(value):
+        raise LayoutError(f"{name} = {value} is off the {GRID} um grid")
+
+
+def check_count(name, value, minimum=1):
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise LayoutError(f"{name} must be a whole number, got {value!r}")
+    if value < minimum:
+        raise LayoutError(f"{name} = {value} is below the minimum of {minimum}")
+
+
+@dataclass(frozen=True)
+class Device:
+    """One device from Magic's sky130 generators, nf = 1 for MOSFETs."""
+
+    model: str
+    w: float
+    l: float
+    gate: str = "top"
+
+    def __post_init__(self):
+        if self.model in MOSFETS:
+            limits = MOSFETS[self.model]
+            check_length("w", self.w, limits["wmin"])
+            check_length("l", self.l, limits["lmin"])
+            if self.gate not in ("top", "bottom"):
+                raise LayoutError(f"gate must be top or bottom, got {self.gate!r}")
+        elif self.model in RESISTORS:
+            limits = RESISTORS[self.model]
+            if abs(self.w - limits["w"]) > 1e-9:
+                raise LayoutError(f"w = {self.w} must be {limits['w']} um for {self.model}")
+            check_length("l", self.l, limits["lmin"])
+        else:
+            known = ", ".join(sorted(MOSFETS) + sorted(RESISTORS))
+            raise LayoutError(f"device {self.model!r} is unknown; known devices: {known}")
+
+    @property
+    def kind(self):
+        return "mos" if self.model in MOSFETS else "res"
+
+    def gencell(self, instance="xdev"):
+        name = f"sky130::sky130_fd_pr__{self.model}"
+        if self.kind == "mos":
+            topc, botc = (1, 0) if self.gate == "top" else (0, 1)
+            return (f"magic::gencell {name} {instance} w {self.w:g} l {self.l:g} nf 1 m 1 "
+                    f"guard 0 full_metal 1 topc {topc} botc {botc}")
+        return (f"magic::gencell {name} {instance} w {self.w:g} l {self.l:g} nx 1 m 1 "
+                f"guard 0 full_metal 1")
+
+    def key(self):
+        return f"{self.model}_w{self.w:g}_l{self.l:g}_{self.gate if self.kind == 'mos' else 'r'}"
+
+
+@dataclass(frozen=True)
+class Footprint:
+    """Device shapes with the generator's box corner at the origin."""
+
+    bbox: Rect
+    terminals: dict
+    wells: tuple
+
+    def at(self, x, y):
+        moved = {name: rect.moved(x, y) for name, rect in self.terminals.items()}
+        return Placed(self.bbox.moved(x, y), moved, tuple(w.moved(x, y) for w in self.wells))
+
+
+@dataclass(frozen=True)
+class Placed:
+    bbox: Rect
+    terminals: dict
+    wells: tuple
+
+    def __getitem__(self, name):
+        return self.terminals[name]
+
+
+# ----------------------------------------------------------------------------
+# Script writer
+# ----------------------------------------------------------------------------
+
+class Script:
+    """Tcl for one cell, painted in microns."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.lines = []
+        self.ports = []
+        self.placements = []
+
+    def add(self, line):
+        self.lines.append(line)
+
+    def paint(self, layer, rect):
+        self.add(f"box {rect.tcl()}")
+        self.add(f"paint {layer}")
+
+    def wire(self, layer, x1, y1, x2, y2, width=None):
+        width = WIRE[layer][0] if width is None else width
+        half = width / 2
+        rect = Rect(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+        self.paint(layer, Rect(*(snap(v) for v in (rect.x1, rect.y1, rect.x2, rect.y2))))
+        return rect
+
+    def contact(self, kind, cx, cy, vertical=True):
+        layer, size, lower, lower_enc, upper, upper_enc = CONTACTS[kind]
+        cut = centred(cx, cy, size, size)
+        for metal, (short, long) in ((lower, lower_enc), (upper, upper_enc)):
+            dx, dy = (short, long) if vertical else (long, short)
+            self.paint(metal, cut.grown(dx, dy))
+        self.paint(layer, cut)
+        return cut
+
+    def place(self, device, footprint, x, y):
+        x, y = snap(x), snap(y)
+        self.add(f"box {x:g}um {y:g}um {x:g}um {y:g}um")
+        self.placements.append((device, x, y))
+        self.add(device.gencell(f"x{len(self.placements)}"))
+        return footprint.at(x, y)
+
+    def label(self, name, layer, rect, port=True):
+        self.add(f"box {rect.tcl()}")
+        self.add(f"label {name} FreeSans 0.1um 0 0 0 c {layer}")
+        if port:
+            self.ports.append(name)
+            self.add(f"port make {len(self.ports)}")
+
+    def tcl(self, gds_path):
+        head = [
+            "drc off",
+            "crashbackups stop",
+            f"cellname create {self.cell}",
+            f"load {self.cell}",
+        ]
+        tail = [
+            f"save {self.cell}",
+            f"gds write {gds_path}",
+            "quit -noprompt",
+        ]
+        return "\n".join(head + self.lines + tail) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Runner
+# ----------------------------------------------------------------------------
+
+def magicrc():
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    pdk = os.environ.get("PDK", "sky130A")
+    path = Path(pdk_root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    if not pdk_root or not path.is_file():
+        raise MagicError(f"no Magic start-up file at {path}; set PDK_ROOT and PDK")
+    return path
+
+
+def run_magic(tcl_text, workdir, stem):
+    """Run a Tcl script through Magic in batch mode, failing on any error."""
+    if shutil.which("magic") is None:
+        raise MagicError("magic is not on PATH")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    script = workdir / f"{stem}.tcl"
+    log = workdir / f"{stem}.log"
+    script.write_text(tcl_text)
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), script.name],
+            cwd=workdir, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+            timeout=600)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if is_error(line)]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {result.returncode}"
+        raise MagicError(f"Magic failed on {script}: {detail} (log {log})")
+    return log
+
+
+def is_error(line):
+    lowered = line.lower()
+    if lowered.startswith("error") or "error while reading" in lowered:
+        return True
+    if "invalid command name" in lowered or "can't read" in lowered or "wrong # args" in lowered:
+        return True
+    return lowered.startswith("couldn't") or lowered.startswith("unknown")
+
+
+# ----------------------------------------------------------------------------
+# Device probe
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "diff": (65, 20), "poly": (66, 20), "li": (67, 20), "m1": (68, 20),
+    "nwell": (64, 20), "xhrpoly": (66, 13),
+}
+
+
+def probe(devices, workdir=None):
+    """Footprints of devices, drawn once by Magic and read back from GDS."""
+    workdir = Path(workdir) if workdir else BUILD / "probe"
+    workdir.mkdir(parents=True, exist_ok=True)
+    unique = {device.key(): device for device in devices}
+    missing = [d for k, d in unique.items() if not (workdir / f"{k}.json").is_file()]
+    if missing:
+        lines = ["drc off", "crashbackups stop"]
+        for device in missing:
+            cell = "probe_" + hashlib.sha1(device.key().encode()).hexdigest()[:10]
+            lines += [f"cellname create {cell}", f"load {cell}", "box 0 0 0 0",
+                      device.gencell(), f"save {cell}", f"gds write {device.key()}.gds"]
+        lines.append("quit -noprompt")
+        run_magic("\n".join(lines) + "\n", workdir, "probe")
+        for device in missing:
+            footprint = read_footprint(device, workdir / f"{device.key()}.gds")
+            (workdir / f"{device.key()}.json").write_text(json.dumps(encode(footprint)))
+    return {k: decode(json.loads((workdir / f"{k}.json").read_text())) for k in unique}
+
+
+def encode(footprint):
+    return {
+        "bbox": list(vars(footprint.bbox).values()),
+        "terminals": {k: list(vars(r).values()) for k, r in footprint.terminals.items()},
+        "wells": [list(vars(r).values()) for r in footprint.wells],
+    }
+
+
+def decode(data):
+    return Footprint(Rect(*data["bbox"]), {k: Rect(*v) for k, v in data["terminals"].items()},
+                     tuple(Rect(*v) for v in data["wells"]))
+
+
+def read_footprint(device, gds):
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def boxes(name):
+        layer, datatype = LAYERS[name]
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            return []
+        region = kdb.Region(top.begin_shapes_rec(index)).merged()
+        return [Rect(*(round(v * layout.dbu, 3) for v in (b.left, b.bottom, b.right, b.top)))
+                for b in (p.bbox() for p in region.each())]
+
+    box = top.dbbox()
+    bbox = Rect(round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3))
+    metal = sorted(boxes("m1"), key=lambda r: (r.cx, r.cy))
+    wells = tuple(boxes("nwell"))
+    if device.kind == "mos":
+        diff = boxes("diff")
+        if len(diff) != 1:
+            raise MagicError(f"{device.key()}: expected one diffusion, found {len(diff)}")
+        active = diff[0]
+        stripes = [r for r in metal if r.y1 < active.y2 and r.y2 > active.y1]
+        gates = [r for r in metal if r.y1 >= active.y2 or r.y2 <= active.y1]
+        if len(stripes) != 2 or len(gates) != 1:
+            raise MagicError(f"{device.key()}: expected two diffusion stripes and one gate pad "
+                             f"on metal1, found {len(stripes)} and {len(gates)}")
+        terminals = {"s": stripes[0], "d": stripes[1], "g": gates[0], "active": active}
+    else:
+        body = boxes("xhrpoly") or boxes("poly")
+        ends = sorted(metal, key=lambda r: r.cy)
+        if len(ends) != 2:
+            raise MagicError(f"{device.key()}: expected two resistor heads on metal1, found {len(ends)}")
+        terminals = {"m": ends[0], "p": ends[1]}
+        if body:
+            terminals["body"] = body[0]
+    return Footprint(bbox, terminals, wells)
