@@ -8,6 +8,7 @@ from thinring import cells
 from thinring.magic import Device, LayoutError, MagicError, Rect, Script, is_error, probe, run_magic
 from thinring.primitives.guard_ring import GuardRing
 from thinring.primitives.latch import LatchPair
+from thinring.primitives.resistor import Serpentine
 from thinring.primitives.switch import InjectionSwitch
 from thinring.route import Slot, TwoRows
 
@@ -70,6 +71,20 @@ def test_switch_fingers(fingers):
 def test_switch_width_below_minimum():
     with pytest.raises(LayoutError, match="^w "):
         InjectionSwitch(w=0.415, l=0.15, fingers=2)
+
+
+@pytest.mark.parametrize("segments", [0, -2, 2.0, None])
+def test_serpentine_segments(segments):
+    with pytest.raises(LayoutError, match="^segments "):
+        Serpentine(segments, 10.0)
+
+
+def test_serpentine_limits():
+    assert Serpentine(1, 0.5).segments == 1
+    with pytest.raises(LayoutError, match="^l "):
+        Serpentine(4, 0.495)
+    with pytest.raises(LayoutError, match="nokit_res"):
+        Serpentine(4, 10.0, model="nokit_res")
 
 
 def test_latch_lengths():

@@ -61,10 +61,13 @@ class TwoRows:
     """
 
     def __init__(self, pmos, nmos, inner, top, bottom, supply=("VDD", "VSS"),
-                 extra=(), offsets=(0.0, 0.0)):
-        self.pmos = pmos
-        self.nmos = nmos
-        self.extra = list(extra)
+                 offsets=(0.0, 0.0), columns=False):
+        if columns and len(pmos) != len(nmos):
+            raise LayoutError("columns need as many PMOS as NMOS slots (None for an empty place)")
+        self.columns = columns
+        self.pmos = [slot for slot in pmos if slot is not None]
+        self.nmos = [slot for slot in nmos if slot is not None]
+        self.pairs = list(zip(pmos, nmos)) if columns else []
         self.channels = {
             "top": Channel("top", list(top)),
             "inner": Channel("inner", list(inner)),
@@ -76,7 +79,7 @@ class TwoRows:
         self.landings = {}
 
     def devices(self):
-        return [slot.device for slot in self.pmos + self.nmos] + [e.device for e in self.extra]
+        return [slot.device for slot in self.pmos + self.nmos]
 
     # ------------------------------------------------------------------------
     # Placement
@@ -88,6 +91,20 @@ class TwoRows:
             shift = -footprint.bbox.x1
             slot.placed = script.place(slot.device, footprint, x + shift, y)
             x = slot.placed.bbox.x2 + DEVICE_GAP
+        return x
+
+    def _place_columns(self, script, footprints, x, ys):
+        """Each PMOS over its NMOS, both centred on the column."""
+        for pair in self.pairs:
+            widths = [footprints[slot.device.key()].bbox.width for slot in pair if slot is not None]
+            centre = x + max(widths) / 2
+            for slot, y in zip(pair, ys):
+                if slot is None:
+                    continue
+                footprint = footprints[slot.device.key()]
+                active = footprint.terminals["active"]
+                slot.placed = script.place(slot.device, footprint, snap(centre - active.cx), y)
+            x = snap(x + max(widths) + DEVICE_GAP)
         return x
 
     def _row_height(self, footprints, slots):
@@ -111,12 +128,25 @@ class TwoRows:
         pmos_top = pmos_floor + self._row_height(footprints, self.pmos)
         top.place(pmos_top + ring_span)
 
+        for slot in self.pmos:
+            if slot.device.gate != "top":
+                raise LayoutError(f"{slot.name}: a PMOS of the upper row needs its gate on top")
+        for slot in self.nmos:
+            if slot.device.gate != "bottom":
+                raise LayoutError(f"{slot.name}: an NMOS of the lower row needs its gate at the bottom")
+
         x_start = ring_span
-        right_p = self._place_row(script, footprints, self.pmos, x_start + self.offsets[0], pmos_y)
-        right_n = self._place_row(script, footprints, self.nmos, x_start + self.offsets[1], nmos_y)
-        right = max(right_p, right_n) - DEVICE_GAP
+        if self.columns:
+            right = self._place_columns(script, footprints, x_start, (pmos_y, nmos_y)) - DEVICE_GAP
+        else:
+            right_p = self._place_row(script, footprints, self.pmos, x_start + self.offsets[0], pmos_y)
+            right_n = self._place_row(script, footprints, self.nmos, x_start + self.offsets[1], nmos_y)
+            right = max(right_p, right_n) - DEVICE_GAP
+        left = min(slot.placed.bbox.x1 for slot in self.pmos + self.nmos)
+        x_start = min(x_start, left)
 
         # guard rings
+        right = max([right] + [slot.placed.bbox.x2 for slot in self.pmos + self.nmos])
         pbox = Rect(x_start, pmos_floor, snap(right), snap(pmos_top)).snapped()
         nbox = Rect(x_start, nmos_floor, snap(right), snap(nmos_top)).snapped()
         self.pring = GuardRing(pbox.grown(RING_CLEARANCE).snapped(), "n", RING_WIDTH)
