@@ -13,7 +13,7 @@ On a fresh machine of the project's kind, two commands are needed from the repos
 | `make`      | builds every netlist (xschem) and layout (Python to Magic) from source and runs sign-off on every configuration |
 | `make test` | runs the unit tests, then the same build and sign-off |
 
-`bash .ci/run` installs the Python packages first (`pip install -e ".[test]"`) and then calls `make test`.
+`bash .ci/run` installs the Python packages that the package imports (klayout and pytest) and then calls `make test`.
 
 ## 2 Tools
 
