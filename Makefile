@@ -52,7 +52,7 @@ signoff: build
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q
 
 test: unit build signoff
 

@@ -35,8 +35,8 @@ The findings and their coverage are listed in the table below.
      - ss, 1.60 V, -20 C: a degeneration drop large enough for 4 MHz/V at ff 80 C puts V_CS for 2.2 MHz near 0.35 V.
      - high
      - Pump step of 2.5 mV, a gain ceiling of 8 MHz/V, and the split current source kept open.
-     - Schematic-level ring sweep of the delay stage at ss -20 C and ff 80 C (doc/ilro.rst, section 2). The vcs deck on the extracted ring is not built.
-     - covered at schematic level only
+     - Schematic-level ring sweep of both source forms (doc/ilro.rst, section 4), and the stage_ring bench of signoff/demod.toml, which searches V_CS for 1.8, 2.0 and 2.2 MHz on four extracted stages at every corner and temperature and holds the gain to 8 MHz/V. The vcs deck on the extracted ring with its injection switches is not built.
+     - covered for the delay stage; the ring is not built
    * - DR4
      - ss, -20 C, first trim step at 0.9 V: the ring runs near 0.45 MHz and a measure over the last 10 cycles fails, which voids every row at that corner.
      - medium
@@ -65,7 +65,7 @@ The findings and their coverage are listed in the table below.
      - 8 sources near 290 nA with a drop of 0.46 V need about 15 MOhm of res_xhigh_po, 2700 um2, more than the whole ring was given.
      - medium
      - The degeneration resistors enter the area budget (13200 um2 in all).
-     - ilro_delay.area_um2 from sign-off of signoff/demod.toml. The ilro and demod bounding boxes follow with those cells.
+     - ilro_delay.area_um2 from sign-off of signoff/demod.toml (doc/ilro.rst, section 6). The ilro and demod bounding boxes follow with those cells.
      - covered for the delay stage only
    * - DR9
      - ff, 80 C: C1's swing and the threshold inverter's crowbar current need about 0.9 uA against 0.8 uA for the slicer.
@@ -99,13 +99,13 @@ The cases and their state are listed in the table below.
    * - SR1
      - Every deck sets V_CS as an initial voltage of any resolution, so a ring with a tuning gain of 40 MHz/V, pump currents ten times too large, or UP and DN swapped in the demodulator can pass every row. On the chip a 2.5 mV pump step would then move f0 by 5 %.
      - A demodulator bench applies single 0.5 us UP and DN pulses near 2 MHz at every corner. Project rows hold that UP lowers f0, DN raises it, and each step is non-zero and at most 1 %. The delay stage holds the gain under 8 MHz/V in its own sweep.
-     - Gain at the 2 MHz point in the ring sweep (doc/ilro.rst). The pulse bench is not built.
-     - not built yet, listed under unbuilt:cell:demod
+     - The stage_ring bench holds the tuning gain of four extracted stages to 8 MHz/V at every corner (row stage_tuning_gain). The pulse bench is not built.
+     - gain held for the delay stage; pulse bench not built yet, listed under unbuilt:cell:demod
    * - SR2
      - A V_CS search clamped to 0.4 V to 1.4 V reports the clamp when the target is never reached, and the range rows then pass.
      - The searches for 1.8 MHz and 2.2 MHz run past 0.4 V and 1.4 V and print the frequency error at the V_CS they report, held to 0.5 % by a project row.
-     - The ring sweep reports no V_CS where the frequency is not reached. The signed-off search needs the ring.
-     - not built yet, listed under unbuilt:cell:ilro
+     - The stage_ring bench searches from 0 V to VDD, prints the frequency error at each V_CS it reports, and holds it to 0.5 % (rows stage_error_2p2mhz and stage_error_1p8mhz). tests/test_stage_ring.py runs it on stand-in stages whose fastest frequency lies 0.4 % and 0.6 % below 2.2 MHz.
+     - fixed for the delay stage; the ring's own searches are listed under unbuilt:cell:ilro
    * - SR3
      - INJN starts at the falling edge of B, so a limiter at 55 % duty starts it 18 degrees late, and the higher R1C1 peak widens it by another 7 degrees. A ring designed to 35 degrees of margin keeps about 10.
      - B's duty error enters the low-tone margin budget, and the limiter is held to 50 +/- 2 % over corners and mismatch.

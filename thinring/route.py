@@ -11,7 +11,7 @@ from thinring.primitives.guard_ring import GuardRing
 TRACK_WIDTH = 0.26
 TRACK_PITCH = 0.56
 JUMPER_WIDTH = 0.30
-JUMPER_PITCH = 0.80
+JUMPER_PITCH = 1.00
 DEVICE_GAP = 0.60
 RING_CLEARANCE = 0.34
 RING_WIDTH = 0.5
@@ -50,6 +50,11 @@ class Channel:
     @property
     def y2(self):
         return snap(self.y1 + self.height)
+
+
+def gap(a, b):
+    """Distance between two rectangles, negative where they overlap."""
+    return max(a.x1 - b.x2, b.x1 - a.x2, a.y1 - b.y2, b.y1 - a.y2)
 
 
 class TwoRows:
@@ -170,7 +175,13 @@ class TwoRows:
         self._tie(script, self.pring, "bottom", tie_x, vdd, inner)
         self._tie(script, self.nring, "top", tie_x, vss, inner)
 
-        self._check_spurs()
+        # supply tracks in the outer channels shield the gate tracks
+        if vdd in top.tracks:
+            self._tie(script, self.pring, "top", tie_x, vdd, top)
+        if vss in bottom.tracks:
+            self._tie(script, self.nring, "bottom", tie_x, vss, bottom)
+
+        self._check_spurs(script)
         self.right = snap(self.pring.outer.x2)
         return self
 
@@ -190,8 +201,14 @@ class TwoRows:
             rect = Rect(snap(x - half), stripe.y1, snap(x + half), snap(y + 0.16))
         script.paint("metal1", rect)
         script.contact("via1", x, y, vertical=False)
-        self.spurs.append((channel.name, x, rect, net))
+        self.spurs.append((channel.name, x, rect, net, self._pad(x, y)))
         self.landings.setdefault((channel.name, net), []).append(x)
+
+    @staticmethod
+    def _pad(x, y):
+        _, size, _, (short, long), _, _ = CONTACTS["via1"]
+        return Rect(snap(x - size / 2 - long), snap(y - size / 2 - short),
+                    snap(x + size / 2 + long), snap(y + size / 2 + short))
 
     def _tie(self, script, ring, side, x, net, channel):
         if net not in channel.tracks:
@@ -203,19 +220,22 @@ class TwoRows:
                     snap(x + 0.15), max(snap(band.cy + 0.15), snap(y + 0.16)))
         script.paint("metal1", rect)
         script.contact("via1", x, y, vertical=False)
-        self.spurs.append((channel.name, x, rect, net))
+        self.spurs.append((channel.name, x, rect, net, self._pad(x, y)))
         self.landings.setdefault((channel.name, net), []).append(x)
 
-    def _check_spurs(self):
-        for index, (channel, x, rect, net) in enumerate(self.spurs):
-            for other_channel, other_x, other, other_net in self.spurs[index + 1:]:
-                if net == other_net:
+    def _check_spurs(self, script):
+        """Refuse spurs of two nets that come too close, bridge those of one."""
+        for index, (channel, x, rect, net, pad) in enumerate(self.spurs):
+            for other_channel, other_x, other, other_net, other_pad in self.spurs[index + 1:]:
+                shapes = [(a, b) for a in (rect, pad) for b in (other, other_pad)]
+                close = [a for a, b in shapes if gap(a, b) < 0.14]
+                if not close:
                     continue
-                apart_x = max(rect.x1 - other.x2, other.x1 - rect.x2)
-                apart_y = max(rect.y1 - other.y2, other.y1 - rect.y2)
-                if apart_x < 0.14 and apart_y < 0.14:
+                if net != other_net:
                     raise LayoutError(f"spurs of {net} and {other_net} at x = {x:g} and {other_x:g} "
                                       f"come closer than the metal1 spacing")
+                if channel == other_channel and pad.y1 == other_pad.y1:
+                    script.paint("metal1", pad.union(other_pad))
 
     # ------------------------------------------------------------------------
     # Tracks and jumpers

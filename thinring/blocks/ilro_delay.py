@@ -2,85 +2,80 @@
 # ilro_delay.py  current-starved differential delay stage
 # ============================================================================
 
-from thinring.magic import Device, Rect, Script, probe, snap
-from thinring.primitives.latch import LatchPair
+from thinring.magic import Device, LayoutError, Script, probe, snap
 from thinring.primitives.resistor import Serpentine
-from thinring.route import TRACK_PITCH, Slot, TwoRows
+from thinring.route import JUMPER_PITCH, Slot, TwoRows
 
 # ----------------------------------------------------------------------------
-# Sizes
+# Devices, as in xschem/ilro_delay.sch
 # ----------------------------------------------------------------------------
 
-SIZES = {
-    "source":   {"w": 1.0,  "l": 2.0},
-    "inverter": {"pmos_w": 0.42, "pmos_l": 0.5, "nmos_w": 0.42, "nmos_l": 0.5},
-    "latch":    {"pmos_w": 0.42, "pmos_l": 1.0, "nmos_w": 0.42, "nmos_l": 1.0},
-    "resistor": {"segments": 10, "length": 20.0},
-}
+# Each column holds a PMOS over an NMOS (or nothing). Nets are (s, d, g).
+COLUMNS = [
+    (("msrc", 3.0, 0.45, ("vdeg", "vsrc", "VCS")), None),
+    (("mfix1", 1.0, 2.0, ("VDD", "vsrc", "VBP")), None),
+    (("mfix2", 1.0, 2.0, ("VDD", "vsrc", "VBP")), None),
+    (("mpn", 0.42, 0.5, ("vsrc", "OUTN", "INP")), ("mnn", 0.42, 0.15, ("VSS", "OUTN", "INP"))),
+    (("mpp", 0.42, 0.5, ("vsrc", "OUTP", "INN")), ("mnp", 0.42, 0.15, ("VSS", "OUTP", "INN"))),
+    (("mlpn", 0.42, 1.0, ("vsrc", "OUTN", "OUTP")), ("mlnn", 0.42, 0.15, ("VSS", "OUTN", "OUTP"))),
+    (("mlpp", 0.42, 1.0, ("vsrc", "OUTP", "OUTN")), ("mlnp", 0.42, 0.15, ("VSS", "OUTP", "OUTN"))),
+]
+
+# Degeneration resistor from VDD to vdeg
+RESISTOR = {"segments": 6, "length": 15.0}
+
+# Track order keeps complementary nets and each inverter's input and output
+# apart, with quiet nets between them, to hold down the Miller and coupling
+# capacitance of the ring nodes
+INNER = ["VSS", "OUTN", "VDD", "OUTP", "vsrc", "vdeg"]
+TOP = ["INP", "VCS", "OUTP", "VDD", "OUTN", "VBP", "INN"]
+BOTTOM = ["OUTN", "INN", "VSS", "INP", "OUTP"]
+JUMPERS = ["INP", "OUTP", "OUTN", "INN"]
 
 SERPENTINE_GAP = 1.0
 
 
-class DelayStage:
-    """Two starved inverters and a latch, fed by one degenerated PMOS source."""
+def slot(entry, model, gate):
+    if entry is None:
+        return None
+    name, w, l, (source, drain, gate_net) = entry
+    return Slot(name, Device(model, w, l, gate), {"s": source, "d": drain, "g": gate_net})
 
-    def __init__(self, sizes=None):
-        self.sizes = sizes or SIZES
-        inverter = self.sizes["inverter"]
-        latch = self.sizes["latch"]
-        source = self.sizes["source"]
-        self.source = Device("pfet_01v8", source["w"], source["l"], "top")
-        self.inverter = LatchPair(inverter["nmos_w"], inverter["nmos_l"],
-                                  inverter["pmos_w"], inverter["pmos_l"])
-        self.latch = LatchPair(latch["nmos_w"], latch["nmos_l"], latch["pmos_w"], latch["pmos_l"])
-        self.resistor = Serpentine(self.sizes["resistor"]["segments"], self.sizes["resistor"]["length"])
+
+class DelayStage:
+    """Two starved inverters and a latch on one split, degenerated PMOS source."""
+
+    def __init__(self, columns=COLUMNS, resistor=RESISTOR):
+        self.pmos = [slot(p, "pfet_01v8", "top") for p, _ in columns]
+        self.nmos = [slot(n, "nfet_01v8", "bottom") for _, n in columns]
+        if resistor["segments"] % 2:
+            raise LayoutError(f"segments = {resistor['segments']} must be even, so both ends face the inner channel")
+        self.resistor = Serpentine(resistor["segments"], resistor["length"])
 
     def devices(self):
-        return [self.source] + self.inverter.devices() + self.latch.devices() + self.resistor.devices()
-
-    def rows(self):
-        inverter_p, inverter_n = self.inverter.devices()[1], self.inverter.devices()[0]
-        latch_p, latch_n = self.latch.devices()[1], self.latch.devices()[0]
-        pmos = [
-            Slot("mps", self.source, {"s": "vdeg", "d": "vsrc", "g": "VCS"}),
-            Slot("mp1", inverter_p, {"s": "vsrc", "d": "OUTN", "g": "INP"}),
-            Slot("mp2", inverter_p, {"s": "vsrc", "d": "OUTP", "g": "INN"}),
-            Slot("mpl1", latch_p, {"s": "vsrc", "d": "OUTN", "g": "OUTP"}),
-            Slot("mpl2", latch_p, {"s": "vsrc", "d": "OUTP", "g": "OUTN"}),
-        ]
-        nmos = [
-            None,
-            Slot("mn1", inverter_n, {"s": "VSS", "d": "OUTN", "g": "INP"}),
-            Slot("mn2", inverter_n, {"s": "VSS", "d": "OUTP", "g": "INN"}),
-            Slot("mnl1", latch_n, {"s": "VSS", "d": "OUTN", "g": "OUTP"}),
-            Slot("mnl2", latch_n, {"s": "VSS", "d": "OUTP", "g": "OUTN"}),
-        ]
-        return TwoRows(pmos, nmos, columns=True,
-                       inner=["VSS", "OUTN", "OUTP", "vsrc", "vdeg", "VDD"],
-                       top=["VCS", "INP", "INN", "OUTP", "OUTN"],
-                       bottom=["INP", "INN", "OUTP", "OUTN"])
+        mos = [s.device for s in self.pmos + self.nmos if s is not None]
+        return mos + self.resistor.devices()
 
     def layout(self, footprints=None):
-        rows = self.rows()
+        rows = TwoRows(self.pmos, self.nmos, columns=True, inner=INNER, top=TOP, bottom=BOTTOM)
         footprints = footprints or probe(self.devices())
         script = Script("ilro_delay")
         rows.draw(script, footprints)
-        jumpers = ["INP", "INN", "OUTP", "OUTN"]
 
         # serpentine right of the jumpers, heads across the VDD and vdeg tracks
         inner = rows.channels["inner"]
         head = footprints[self.resistor.device.key()].terminals["m"]
-        x = rows.right + len(jumpers) * 0.8 + SERPENTINE_GAP
+        x = rows.right + len(JUMPERS) * JUMPER_PITCH + SERPENTINE_GAP
         y = snap((inner.tracks["VDD"] + inner.tracks["vdeg"]) / 2 - head.cy)
         ends = self.resistor.draw(script, footprints, x, y)
         script.contact("via1", snap(ends["a"].cx), inner.tracks["VDD"], vertical=False)
         script.contact("via1", snap(ends["b"].cx), inner.tracks["vdeg"], vertical=False)
 
-        rows.finish(script, jumpers=jumpers, extra_landings={
+        rows.finish(script, jumpers=JUMPERS, extra_landings={
             ("inner", "VDD"): [snap(ends["a"].cx)],
             ("inner", "vdeg"): [snap(ends["b"].cx)],
         })
-        for net in ("INP", "INN", "VCS"):
+        for net in ("INP", "INN", "VCS", "VBP"):
             script.label(net, "metal2", rows.track(net, "top"))
         for net in ("OUTP", "OUTN", "VDD", "VSS"):
             script.label(net, "metal2", rows.track(net, "inner"))
