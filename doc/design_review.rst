@@ -1,6 +1,6 @@
-=============================
+==============================
 Design review of the ILRO plan
-=============================
+==============================
 
 1 Findings of the first review
 ==============================
