@@ -6,8 +6,8 @@ PYTHON  ?= python3
 CONFIGS := primitives pump demod
 RCFILE  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-# Cells with a layout, and every schematic of a cell
-LAYOUTS   := prim_switch prim_latch prim_guard ilro_delay
+# Every schematic of a cell; LAYOUTS empty builds every layout of thinring.cells
+LAYOUTS   ?=
 SCHEMATIC := $(patsubst xschem/%.sch,build/spice/%.spice,$(wildcard xschem/*.sch))
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))

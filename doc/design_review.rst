@@ -5,7 +5,7 @@ Design review of the ILRO plan
 1 Findings of the first review
 ==============================
 
-The plan was reviewed by reading and hand calculation before any design work. Each finding below names the failing case, the fix that entered the plan, and the test or run that covers it. A finding whose covering part is not built yet names that part and is marked as not covered.
+The findings below came from readings of the plan with hand calculation, made before any design work. Each finding names the failing case, the fix that entered the plan, and the test or run that covers it. A finding whose covering part is not built yet names that part and is marked as not covered.
 
 The findings and their coverage are listed in the table below.
 

@@ -69,7 +69,7 @@ The split source is chosen. RESULT_TEXT
 
 The layout is drawn by ``python3 -m thinring.cells ilro_delay`` (thinring/blocks/ilro_delay.py). The PMOS devices form the upper row and the NMOS devices the lower row, each PMOS placed over the NMOS of the same inverter or latch half. Sources and drains run on metal1 into the channel between the rows, gates into the channels outside them, and metal3 jumpers join the ring nets across the channels. The serpentine sits to the right with both of its ends facing the inner channel. The track order puts a supply or bias track between the two ring nodes and between each inverter's input and output, which took the OUTP to OUTN coupling from 4.8 fF to 2.3 fF and the INN to OUTP coupling from 3.5 fF to 0.3 fF in the extracted netlist.
 
-``signoff run signoff/demod.toml`` gives the figures below. DRC, LVS and extraction pass.
+``signoff run signoff/demod.toml`` gives the figures below. DRC, LVS and extraction pass. Four stages take about 3030 um2, within the 4200 um2 that the area budget gives the ring devices and their degeneration resistors together.
 
 ================================== ==========
 figure                             value

@@ -131,27 +131,29 @@ def test_unknown_cell(tmp_path):
 # ----------------------------------------------------------------------------
 
 
+def draw_inverter(pmos_drain, nmos_drain, inner):
+    """An inverter's two devices in rows, with the drains on the given nets."""
+    nmos = Device("nfet_01v8", 1.0, 0.15, "bottom")
+    pmos = Device("pfet_01v8", 1.0, 0.15, "top")
+    rows = TwoRows([Slot("p", pmos, {"s": "VDD", "d": pmos_drain, "g": "A"})],
+                   [Slot("n", nmos, {"s": "VSS", "d": nmos_drain, "g": "A"})],
+                   inner=inner, top=["A"], bottom=["A"])
+    rows.draw(Script("t"), probe([nmos, pmos]))
+
+
 def test_net_without_track():
-    device = Device("nfet_01v8", 1.0, 0.15, "bottom")
-    pdevice = Device("pfet_01v8", 1.0, 0.15, "top")
-    footprints = probe([device, pdevice])
-    rows = TwoRows([Slot("p", pdevice, {"s": "VDD", "d": "Y", "g": "A"})],
-                   [Slot("n", device, {"s": "VSS", "d": "Y", "g": "A"})],
-                   inner=["VSS", "VDD"], top=["A"], bottom=["A"])
     with pytest.raises(LayoutError, match="net Y has no track"):
-        rows.draw(Script("t"), footprints)
+        draw_inverter("Y", "Y", ["VSS", "VDD"])
 
 
 def test_crossing_spurs_are_refused():
-    device = Device("nfet_01v8", 1.0, 0.15, "bottom")
-    pdevice = Device("pfet_01v8", 1.0, 0.15, "top")
-    footprints = probe([device, pdevice])
     # the NMOS drain climbs to Y above the PMOS drain's landing on Z
-    rows = TwoRows([Slot("p", pdevice, {"s": "VDD", "d": "Z", "g": "A"})],
-                   [Slot("n", device, {"s": "VSS", "d": "Y", "g": "A"})],
-                   inner=["VSS", "Z", "Y", "VDD"], top=["A"], bottom=["A"])
     with pytest.raises(LayoutError, match="spurs of"):
-        rows.draw(Script("t"), footprints)
+        draw_inverter("Z", "Y", ["VSS", "Z", "Y", "VDD"])
+
+
+def test_stacked_spurs_pass():
+    draw_inverter("Y", "Z", ["VSS", "Z", "Y", "VDD"])
 
 # ----------------------------------------------------------------------------
 # Magic runner

@@ -18,7 +18,7 @@ VCS    vcs   0  {vcs}
 
 * IBIAS and its diode sit on their own supply, so I(VDD) is the ring alone.
 IBIAS  vbp   0  100n
-XMD    vbp   vbp  vddb  vddb  sky130_fd_pr__pfet_01v8  L=2 W=1 nf=1 mult=1 m=1
+XMD    vbp   vbp  vddb  vddb  sky130_fd_pr__pfet_01v8  L=2 W=1 nf=1 mult=1
 
 * ----------------------------------------------------------------------------
 * Ring, stage 4 cross-coupled into stage 1
@@ -28,15 +28,17 @@ X2  v1p  v1n  v2p  v2n  vcs  {bias}  vdd  vss  {cell}
 X3  v2p  v2n  v3p  v3n  vcs  {bias}  vdd  vss  {cell}
 X4  v3p  v3n  v4p  v4n  vcs  {bias}  vdd  vss  {cell}
 
-* Wiring estimate of 2 fF on every ring node, used in this study only.
-C1P  v1p  0  2f
-C1N  v1n  0  2f
-C2P  v2p  0  2f
-C2N  v2n  0  2f
-C3P  v3p  0  2f
-C3N  v3n  0  2f
-C4P  v4p  0  2f
-C4N  v4n  0  2f
+* Wiring of 20 fF on every ring node, used in this study only. It stands for
+* the extracted stage, whose output and next-stage input nets carry 19 to
+* 20 fF of wiring between them.
+C1P  v1p  0  20f
+C1N  v1n  0  20f
+C2P  v2p  0  20f
+C2N  v2n  0  20f
+C3P  v3p  0  20f
+C3N  v3n  0  20f
+C4P  v4p  0  20f
+C4N  v4n  0  20f
 
 * One edge placed in the loop, so the ring never starts from its balanced point.
 .ic v(v1p)={vdd} v(v1n)=0 v(v2p)={vdd} v(v2n)=0 v(v3p)={vdd} v(v3n)=0 v(v4p)=0 v(v4n)={vdd}
