@@ -32,7 +32,10 @@ x4 s3p s3n s4p s4n vcs vbp vdd vss ilro_delay
 
 .ic v(s1p)={vdd} v(s1n)=0 v(s2p)={vdd} v(s2n)=0 v(s3p)=0 v(s3n)={vdd} v(s4p)=0 v(s4n)={vdd}
 
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node lets the operating point of some mismatch
+* samples converge, where the body of the kit's res_xhigh_po overflows in
+* gmin stepping. It draws 2 pA at most, far below the stage currents.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads = 1

@@ -56,18 +56,34 @@ The long-channel latch PMOS keeps the latch weak, so little of the vsrc current 
 4 Choice of the source form
 ===========================
 
-Both forms of the current source were swept on the schematic in a ring of four stages (benches/ring_sweep). The study ring loads every ring node with an ideal 2 fF wiring estimate, which is used in this study only. IBIAS and its diode sit on a separate supply, so the ring current is I(VDD) alone. The corner library (benches/ring_sweep/corners.lib) composes the kit's continuous model files, because the kit's own tt, ss and ff sections keep resistors and capacitors nominal. f0 is taken from the rising edges of V1P at VDD/2 after 3 us, from the first to the last edge, and a point also fails when V1P stays above 10 % of VDD at its low level or below 75 % of VDD at its top. V_CS for 1.8, 2.0 and 2.2 MHz is interpolated on a 0.1 V grid from 0.3 V to 1.4 V, and the gain is taken from two further runs at 20 mV on either side of the 2.0 MHz point.
+Both forms of the current source were swept on the schematic in a ring of four stages (benches/ring_sweep). The study ring loads every ring node with an ideal 20 fF, which is used in this study only and stands for the 19 to 20 fF of wiring that extraction puts on a stage's output and the next stage's input (section 5). IBIAS and its diode sit on a separate supply, so the ring current is I(VDD) alone. The corner library (benches/ring_sweep/corners.lib) composes the kit's continuous model files, because the kit's own tt, ss and ff sections keep resistors and capacitors nominal. f0 is taken from the rising edges of V1P at VDD/2 after 3 us, from the first to the last edge, and a point also fails when V1P stays above 10 % of VDD at its low level or below 75 % of VDD at its top. V_CS for 1.8, 2.0 and 2.2 MHz is interpolated on a 0.1 V grid from 0.3 V to 1.4 V, and the gain is taken from two further runs at 20 mV on either side of the 2.0 MHz point.
 
-The degenerated-only form (benches/ring_sweep/ilro_delay_degen.sch) is the same stage without MFIX1 and MFIX2, with MSRC at L = 0.3 um. The figures below come from run A, ``python3 benches/ring_sweep/sweep.py``, started from the repository root. Columns V2.2, V2.0 and V1.8 are V_CS in volts for that f0 in MHz.
+The degenerated-only form (benches/ring_sweep/ilro_delay_degen.sch) is the same stage without MFIX1 and MFIX2, with MSRC at L = 0.3 um. The figures below come from run A, ``python3 benches/ring_sweep/sweep.py``, started from the repository root.
 
-SWEEP_TABLE
+The table lists, for each form, V_CS for 2.2, 2.0 and 1.8 MHz and the gain at 2.0 MHz. A dash marks a frequency that the sweep did not reach between 0.3 V and 1.4 V.
 
-The split source is chosen. RESULT_TEXT
+======== ===== ===== ===== ====== ===== ===== ===== ======
+corner   split                    degenerated only
+-------- ------------------------ ------------------------
+\        V2.2  V2.0  V1.8  MHz/V  V2.2  V2.0  V1.8  MHz/V
+======== ===== ===== ===== ====== ===== ===== ===== ======
+ss -20 C 0.438 0.484 0.535 4.20   --    0.305 0.345 5.00
+ss 27 C  0.559 0.606 0.661 4.01   0.382 0.422 0.462 4.99
+ss 80 C  0.693 0.745 0.799 3.81   0.513 0.553 0.594 4.96
+tt -20 C 0.708 0.751 0.794 4.64   0.564 0.596 0.631 5.94
+tt 27 C  0.829 0.873 0.923 4.32   0.679 0.712 0.747 5.85
+tt 80 C  0.966 1.012 1.068 4.03   0.811 0.845 0.880 5.75
+ff -20 C 0.923 0.962 1.001 5.04   0.805 0.834 0.862 7.07
+ff 27 C  1.048 1.087 1.141 4.52   0.923 0.952 0.981 6.91
+ff 80 C  1.188 1.237 1.290 4.00   1.058 1.087 1.117 6.78
+======== ===== ===== ===== ====== ===== ===== ===== ======
+
+The split source is chosen. It meets both range rows and the gain ceiling at all nine corners of run A, with 38 mV of headroom at ss -20 C and 110 mV at ff 80 C on the study ring. The degenerated-only form misses 2.2 MHz at ss -20 C and ss 27 C, and its gain comes within 1 MHz/V of the 8 MHz/V ceiling at ff -20 C. Less resistance would lift its ss figures but steepen the gain further. The degenerated-only ring also stops above about 0.7 V at ss -20 C, while the fixed share keeps the split ring running at 1.19 MHz or more at any V_CS, so a trim that overshoots never stops the OSC output that it counts.
 
 5 Layout
 ========
 
-The layout is drawn by ``python3 -m thinring.cells ilro_delay`` (thinring/blocks/ilro_delay.py). The PMOS devices form the upper row and the NMOS devices the lower row, each PMOS placed over the NMOS of the same inverter or latch half. Sources and drains run on metal1 into the channel between the rows, gates into the channels outside them, and metal3 jumpers join the ring nets across the channels. The serpentine sits to the right with both of its ends facing the inner channel. The track order puts a supply or bias track between the two ring nodes and between each inverter's input and output, which took the OUTP to OUTN coupling from 4.8 fF to 2.3 fF and the INN to OUTP coupling from 3.5 fF to 0.3 fF in the extracted netlist.
+The layout is drawn by ``python3 -m thinring.cells ilro_delay`` (thinring/blocks/ilro_delay.py). The PMOS devices form the upper row and the NMOS devices the lower row, each PMOS placed over the NMOS of the same inverter or latch half. Sources and drains run on metal1 into the channel between the rows, gates into the channels outside them, and metal3 jumpers join the ring nets across the channels. The serpentine sits to the right with both of its ends facing the inner channel. The track order keeps the two ring nodes, and each inverter's input and output, at least two track pitches apart, with a supply or bias track position between them, which took the OUTP to OUTN coupling from 4.8 fF to 2.3 fF and the INN to OUTP coupling from 3.5 fF to 0.3 fF in the extracted netlist.
 
 ``signoff run signoff/demod.toml`` gives the figures below. DRC, LVS and extraction pass. Four stages take about 3030 um2, within the 4200 um2 that the area budget gives the ring devices and their degeneration resistors together.
 
@@ -91,15 +107,17 @@ The project rows on ilro_delay in signoff/demod.toml hold these figures at tt, s
 corner      V2.2   V2.0   V1.8   gain MHz/V  ring uA  swing %  f0 at 1.4
 =========== ====== ====== ====== =========== ======== ======== =========
 ss -20 C    0.465  0.510  0.560  4.27        1.06     105      1.26
-ss 27 C     0.593  0.640  0.693  4.04        1.05     104      1.33
-ss 80 C     0.734  0.785  0.840  3.80        1.03     104      1.40
-tt -20 C    0.726  0.768  0.812  4.75        1.17     105      1.33
-tt 27 C     0.851  0.896  0.946  4.27        1.14     104      1.41
-tt 80 C     0.996  1.046  1.100  3.88        1.13     102      1.50
-ff -20 C    0.935  0.973  1.017  5.06        1.20     104      1.42
-ff 27 C     1.067  1.113  1.164  4.26        1.14     100      1.53
-ff 80 C     1.219  1.274  1.338  3.62        1.04     93       1.70
+ss 27 C     0.593  0.640  0.693  4.03        1.05     104      1.33
+ss 80 C     0.734  0.783  0.840  3.80        1.04     104      1.40
+tt -20 C    0.726  0.766  0.812  4.74        1.18     105      1.33
+tt 27 C     0.851  0.896  0.946  4.26        1.14     104      1.41
+tt 80 C     0.996  1.044  1.100  3.88        1.13     102      1.50
+ff -20 C    0.935  0.972  1.017  5.06        1.20     104      1.42
+ff 27 C     1.067  1.110  1.164  4.26        1.14     100      1.53
+ff 80 C     1.219  1.268  1.338  3.62        1.04     93       1.70
 =========== ====== ====== ====== =========== ======== ======== =========
+
+Columns V2.2, V2.0 and V1.8 are V_CS in volts for that f0 in MHz, swing is the peak-to-peak swing of s2n as a share of VDD (a little over 100 % where coupling carries the node past the rails), and the last column is f0 in MHz at V_CS = 1.4 V.
 
 The rows' limits and worst figures are listed below.
 
@@ -108,15 +126,15 @@ row                   limit          worst             where
 ===================== ============== ================= ============
 stage_vcs_for_2p2mhz  at least 0.4 V 0.465 V           ss -20 C
 stage_vcs_for_1p8mhz  at most 1.4 V  1.338 V           ff 80 C
-stage_error_2p2mhz    at most 0.5 %  0.16 %            tt 27 C
-stage_error_1p8mhz    at most 0.5 %  0.18 %            tt 27 C
+stage_error_2p2mhz    at most 0.5 %  0.16 %            tt -20 C
+stage_error_1p8mhz    at most 0.5 %  0.17 %            tt 27 C
 stage_trim_error      at most 0.5 %  0.15 %            tt 27 C
 stage_tuning_gain     at most 8      5.06 MHz/V        ff -20 C
 stage_unclean_edges   at most 0      0                 every corner
 stage_current         at most 1.5 uA 1.20 uA           ff -20 C
 ===================== ============== ================= ============
 
-The headroom is about 65 mV at both ends of the pump's range. Above about 1.1 V the tuned share is off and f0 rests on the fixed share, which at ff 80 C gives 1.70 MHz at V_CS = 1.4 V, 6 % below the 1.8 MHz target. The ring current of 1.14 uA at tt 27 C lies within the 1.5 uA line of the current budget. The stage ring's extracted wiring moved V_CS for 2.0 MHz by about 0.4 V against the schematic study, so the extracted bench, not the study, is the one that the rows hold.
+The headroom is about 65 mV at both ends of the pump's range. Above about 1.1 V the tuned share is off and f0 rests on the fixed share, which at ff 80 C gives 1.70 MHz at V_CS = 1.4 V, 6 % below the 1.8 MHz target. The ring current of 1.14 uA at tt 27 C lies within the 1.5 uA line of the current budget. With 20 fF on each node the study ring of section 4 comes within 50 mV of these figures (V_CS for 2.0 MHz is 0.873 V there against 0.896 V here at tt 27 C), but the rows hold the extracted bench, not the study.
 
 7 Iterations on the extracted netlist
 =====================================
@@ -139,7 +157,7 @@ and inverter PMOS at W = 0.42 um (final)       0.46 V       1.34 V       93 %   
 
 tests/test_stage_ring.py runs the bench on behavioural stand-in stages (tests/cases/stage_standin.spice) whose frequency follows a known law of V_CS. A linear law of 4 MHz minus 2.5 MHz/V gives V_CS = 0.72, 0.80 and 0.88 V for 2.2, 2.0 and 1.8 MHz and a gain of 2.5 MHz/V, as the hand calculation does. A rising law gives a negative gain. A fastest frequency 0.6 % below 2.2 MHz gives an error of 0.6 %, and 0.4 % below gives 0.4 %. A ring that stops above 0.85 V, or everywhere, gives errors that fail, and a dip of each high half to 30 % of VDD, or a swing of 70 % of VDD, is counted as unclean edges.
 
-At tt 27 C and V_CS = 0.896 V on the extracted stages, f0 from the bench's edge method was 1.99700 MHz at a 2 ns maximum step and 1.99782 MHz at 1 ns, 0.04 % apart. ngspice's own measure of ten periods gave the same figures to five digits at both steps. The whole bench at 1 ns at tt 27 C gave V_CS of 0.852, 0.896 and 0.947 V and a gain of 4.30 MHz/V, against 0.851, 0.896, 0.946 V and 4.27 MHz/V at 2 ns. The f0 that the bench prints at V_CS = 0.4 V (about 5 MHz, with no row) moved by 0.85 % between the two steps, because 2 ns is a larger share of its 200 ns period.
+At tt 27 C and V_CS = 0.896 V on the extracted stages, f0 from the bench's edge method was 1.99690 MHz at a 2 ns maximum step and 1.99771 MHz at 1 ns, 0.04 % apart. ngspice's own measure of ten periods gave the same figures to five digits at both steps. The whole bench at 1 ns at tt 27 C gave V_CS of 0.852, 0.896 and 0.947 V for 2.2, 2.0 and 1.8 MHz and a gain of 4.30 MHz/V, against 0.851, 0.896 and 0.946 V and 4.26 MHz/V at 2 ns. The ring current moved from 1.143 uA to 1.113 uA (2.6 %). The f0 that the bench prints at V_CS = 0.4 V (about 5 MHz, with no row) moved from 4.979 MHz to 4.937 MHz (0.85 %), more than the 0.2 % that the frequency figures near 2 MHz keep, because 2 ns is a larger share of its 200 ns period.
 
 9 Open items
 ============

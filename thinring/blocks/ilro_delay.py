@@ -25,8 +25,8 @@ COLUMNS = [
 RESISTOR = {"segments": 6, "length": 15.0}
 
 # Track order keeps complementary nets and each inverter's input and output
-# apart, with quiet nets between them, to hold down the Miller and coupling
-# capacitance of the ring nodes
+# two pitches apart, with a quiet net's track between them, to hold down the
+# Miller and coupling capacitance of the ring nodes
 INNER = ["VSS", "OUTN", "VDD", "OUTP", "vsrc", "vdeg"]
 TOP = ["INP", "VCS", "OUTP", "VDD", "OUTN", "VBP", "INN"]
 BOTTOM = ["OUTN", "INN", "VSS", "INP", "OUTP"]
