@@ -11,8 +11,8 @@
 * and takes f0 from the first and the last edge, so a stalled ring reads as
 * 0 Hz and steers the search instead of voiding the run. At the 2 MHz point
 * the bench also counts rising crossings of s2n at 20 % and 80 % of VDD.
-* Every crossing at VDD/2 that is not matched at both is a glitch, which the
-* sampling DFF would take for an edge.
+* Every crossing at VDD/2 that is not matched at both is an unclean edge,
+* which the sampling DFF could take for an extra edge or miss.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -66,7 +66,7 @@ let vtry = 0
 let ftry = 0
 let edges = 0
 let current_a = 0
-let glitches = 0
+let unclean = 0
 let swing = 0
 let vdd_volts = 0
 let phase = 0
@@ -178,7 +178,24 @@ while phase lt 3
       let rising_high = (before lt high) * (after ge high) * (t1 ge window_start)
       let edges_low = mean(rising_low) * length(rising_low)
       let edges_high = mean(rising_high) * length(rising_high)
-      let glitches = (edges - edges_low) + (edges - edges_high)
+      let unclean = edges
+
+      * Crossings are compared between the first at 20 % and the last at
+      * 80 % of VDD, so an edge cut by either end of the window is not
+      * taken for a glitch
+      if (edges_low ge 1) * (edges_high ge 1)
+        let cross_low = t0 + (low - before) / (after - before + 1e-15) * (t1 - t0)
+        let cross_high = t0 + (high - before) / (after - before + 1e-15) * (t1 - t0)
+        let from = vecmin(cross_low * rising_low + (1 - rising_low))
+        let until = vecmax(cross_high * rising_high)
+        let mid_in = rising * (crossing ge from) * (crossing le until)
+        let low_in = rising_low * (cross_low ge from) * (cross_low le until)
+        let high_in = rising_high * (cross_high ge from) * (cross_high le until)
+        let count_mid = mean(mid_in) * length(mid_in)
+        let count_low = mean(low_in) * length(low_in)
+        let count_high = mean(high_in) * length(high_in)
+        let unclean = abs(count_mid - count_low) + abs(count_mid - count_high)
+      end
       let swing = (vecmax(wave * late) - vecmin(wave * late + (1 - late) * 9)) / mean(v(vdd))
     end
     let runs = runs + 1
@@ -263,7 +280,7 @@ echo "vcs_2mhz_v = $&vcs_2mhz_v"
 echo "err_2mhz_pct = $&err_2mhz_pct"
 echo "gain_mhz_per_v = $&gain_mhz_per_v"
 echo "ring_current_ua = $&ring_current_ua"
-echo "glitches = $&glitches"
+echo "unclean_edges = $&unclean"
 echo "swing_pct = $&swing_pct"
 echo "f0_at_0p4v_mhz = $&f0_at_0p4v_mhz"
 echo "f0_at_1p4v_mhz = $&f0_at_1p4v_mhz"

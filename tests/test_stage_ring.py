@@ -44,7 +44,7 @@ def test_linear_law(tmp_path):
     assert figures["gain_mhz_per_v"] == pytest.approx(2.5, rel=0.03)
     for name in ("err_2p2mhz_pct", "err_1p8mhz_pct", "err_2mhz_pct"):
         assert 0 <= figures[name] < 0.3
-    assert figures["glitches"] == 0
+    assert figures["unclean_edges"] == 0
     assert figures["swing_pct"] == pytest.approx(100, abs=1)
 
 
@@ -81,11 +81,23 @@ def test_stopped_ring(tmp_path):
 
 def test_glitch_is_counted(tmp_path):
     figures = run(tmp_path, glitch=1)
-    assert figures["glitches"] > 0
+    assert figures["unclean_edges"] > 0
 
 
 def test_short_swing_is_unclean(tmp_path):
     # the node tops out at 70 % of VDD and never crosses 80 %
     figures = run(tmp_path, top=0.7)
     assert figures["swing_pct"] == pytest.approx(70, abs=1)
-    assert figures["glitches"] > 0
+    assert figures["unclean_edges"] > 0
+
+
+def test_edge_cut_by_the_window_start(tmp_path):
+    # at the 2.05 MHz gain point a soft edge crosses VDD/2 right at 2 us
+    figures = run(tmp_path, soft=1, offset=5 - 2.05e6 * 2e-6)
+    assert figures["unclean_edges"] == 0
+
+
+def test_edge_cut_by_the_run_end(tmp_path):
+    # the last edge crosses VDD/2 at 9.995 us and 80 % of VDD after the run
+    figures = run(tmp_path, soft=1, offset=21 - 2.05e6 * 9.995e-6)
+    assert figures["unclean_edges"] == 0
