@@ -134,7 +134,11 @@ stage_unclean_edges   at most 0      0                 every corner
 stage_current         at most 1.5 uA 1.20 uA           ff -20 C
 ===================== ============== ================= ============
 
-The headroom is about 65 mV at both ends of the pump's range. Above about 1.1 V the tuned share is off and f0 rests on the fixed share, which at ff 80 C gives 1.70 MHz at V_CS = 1.4 V, 6 % below the 1.8 MHz target. The ring current of 1.14 uA at tt 27 C lies within the 1.5 uA line of the current budget. With 20 fF on each node the study ring of section 4 comes within 50 mV of these figures (V_CS for 2.0 MHz is 0.873 V there against 0.896 V here at tt 27 C), but the rows hold the extracted bench, not the study.
+The headroom is about 65 mV at both ends of the pump's range. Above about 1.1 V the tuned share is off and f0 rests on the fixed share, which at ff 80 C gives 1.70 MHz at V_CS = 1.4 V, 6 % below the 1.8 MHz target. The ring current of 1.14 uA at tt 27 C lies within the 1.5 uA line of the current budget.
+
+Two further rows hold the gain and the unclean edges in each of 30 fixed-seed mismatch samples at tt 27 C. In ``signoff sim signoff/demod.toml stage_ring --samples 30 --corner tt`` the gain ranged from 3.27 to 4.99 MHz/V, no sample had an unclean edge, and V_CS for 2.0 MHz ranged from 0.827 V to 0.954 V (sigma 30 mV) with the ring current between 1.11 and 1.18 uA.
+
+With 20 fF on each node the study ring of section 4 comes within 50 mV of these figures (V_CS for 2.0 MHz is 0.873 V there against 0.896 V here at tt 27 C), but the rows hold the extracted bench, not the study.
 
 7 Iterations on the extracted netlist
 =====================================
@@ -162,4 +166,4 @@ At tt 27 C and V_CS = 0.896 V on the extracted stages, f0 from the bench's edge 
 9 Open items
 ============
 
-The ring cell ilro, with its injection switches, equal node loads and OSC buffer, is not built, and nor are its lock and phase benches. Mismatch has not been simulated on the stage. The figures of section 6 hold the stage at the nine corner points only, and the rows on the demodulator (vcs_for_2p2mhz and vcs_for_1p8mhz) stay open until the ring exists.
+The ring cell ilro, with its injection switches, equal node loads and OSC buffer, is not built, and nor are its lock and phase benches. The range rows of section 6 hold the stage at the nine corner points, and under mismatch only the gain and the unclean edges are held. The rows on the demodulator (vcs_for_2p2mhz and vcs_for_1p8mhz) stay open until the ring exists.

@@ -97,15 +97,6 @@ CONTACTS = {
     "via2": ("via2", 0.28, "metal2", (0.01, 0.05), "metal3", (0.03, 0.03)),
 }
 
-# Minimum width and spacing of the routing layers
-WIRE = {
-    "locali": (0.17, 0.17),
-    "metal1": (0.14, 0.14),
-    "metal2": (0.14, 0.14),
-    "metal3": (0.30, 0.30),
-}
-
-
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
@@ -222,13 +213,6 @@ class Script:
     def paint(self, layer, rect):
         self.add(f"box {rect.tcl()}")
         self.add(f"paint {layer}")
-
-    def wire(self, layer, x1, y1, x2, y2, width=None):
-        width = WIRE[layer][0] if width is None else width
-        half = width / 2
-        rect = Rect(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-        self.paint(layer, Rect(*(snap(v) for v in (rect.x1, rect.y1, rect.x2, rect.y2))))
-        return rect
 
     def contact(self, kind, cx, cy, vertical=True):
         layer, size, lower, lower_enc, upper, upper_enc = CONTACTS[kind]

@@ -16,7 +16,6 @@ DEVICE_GAP = 0.60
 RING_CLEARANCE = 0.34
 RING_WIDTH = 0.5
 CHANNEL_MARGIN = 0.45
-SPUR_CLEARANCE = 0.45
 
 
 @dataclass
@@ -65,8 +64,7 @@ class TwoRows:
     tracks in different channels.
     """
 
-    def __init__(self, pmos, nmos, inner, top, bottom, supply=("VDD", "VSS"),
-                 offsets=(0.0, 0.0), columns=False):
+    def __init__(self, pmos, nmos, inner, top, bottom, supply=("VDD", "VSS"), columns=False):
         if columns and len(pmos) != len(nmos):
             raise LayoutError("columns need as many PMOS as NMOS slots (None for an empty place)")
         self.columns = columns
@@ -79,7 +77,6 @@ class TwoRows:
             "bottom": Channel("bottom", list(bottom)),
         }
         self.supply = supply
-        self.offsets = offsets
         self.spurs = []
         self.landings = {}
 
@@ -144,8 +141,8 @@ class TwoRows:
         if self.columns:
             right = self._place_columns(script, footprints, x_start, (pmos_y, nmos_y)) - DEVICE_GAP
         else:
-            right_p = self._place_row(script, footprints, self.pmos, x_start + self.offsets[0], pmos_y)
-            right_n = self._place_row(script, footprints, self.nmos, x_start + self.offsets[1], nmos_y)
+            right_p = self._place_row(script, footprints, self.pmos, x_start, pmos_y)
+            right_n = self._place_row(script, footprints, self.nmos, x_start, nmos_y)
             right = max(right_p, right_n) - DEVICE_GAP
         left = min(slot.placed.bbox.x1 for slot in self.pmos + self.nmos)
         x_start = min(x_start, left)
