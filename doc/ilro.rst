@@ -7,12 +7,12 @@ ILRO delay stage
 
 The cell ilro_delay is one differential stage of the four-stage injection-locked ring of "A 1.0 V, 5.4 pJ/bit GFSK Demodulator Based on an Injection Locked Ring Oscillator for Low-IF Receivers" (IEEE Access, 2020), Section II, moved to SKY130 1.8 V devices. Two inverters (INP to OUTN, INN to OUTP) and a cross-coupled latch across OUTP and OUTN draw every pull-up current from one starved node, vsrc. The NMOS pull-downs are not starved. vsrc is fed by a split source:
 
-- MFIX1 and MFIX2, two repeated pfet_01v8 units mirrored from the IBIAS diode with their gates on VBP, give a fixed share of about 200 nA.
+- MFIX1 and MFIX2, two repeated pfet_01v8 units mirrored from the IBIAS diode with their gates on VBP, give a fixed share, nominally 100 nA for each unit.
 - MSRC, with its gate on VCS, gives the tuned share through a serpentine of six res_xhigh_po_0p35 segments from VDD (node vdeg).
 
 Raising VCS lowers the tuned share and so lowers f0. A stage switches when the rising output of the stage before it passes the NMOS threshold of its inverter, so at a given current f0 follows the NMOS threshold over corners. The fixed share carries part of the current without V_CS headroom, which lets the tuned share work with less resistance and a smaller corner spread of the resistor drop.
 
-The node capacitance is the gates of the next stage and of the latch and the wiring of the layout, about 20 fF of which is wiring (section 5). No MOS capacitor is used. The inverter PMOS devices have L = 0.5 um, because with L = 0.15 um a partly turned-off PMOS leaked enough crowbar current from vsrc into the NMOS pull-down to stop the ring nodes near 57 % of VDD at ff, 80 C (section 7).
+The node capacitance is the gates of the next stage and of the latch and the wiring of the layout, which adds about 20 fF to each ring node (section 5). No MOS capacitor is used. The inverter PMOS devices have L = 0.5 um, because with L = 0.15 um a partly turned-off PMOS leaked enough crowbar current from vsrc into the NMOS pull-down to stop the ring nodes near 57 % of VDD at ff, 80 C (section 7).
 
 2 Ports
 =======
@@ -56,7 +56,7 @@ The long-channel latch PMOS keeps the latch weak, so little of the vsrc current 
 4 Choice of the source form
 ===========================
 
-Both forms of the current source were swept on the schematic in a ring of four stages (benches/ring_sweep). The study ring loads every ring node with an ideal 20 fF, which is used in this study only and stands for the 19 to 20 fF of wiring that extraction puts on a stage's output and the next stage's input (section 5). IBIAS and its diode sit on a separate supply, so the ring current is I(VDD) alone. The corner library (benches/ring_sweep/corners.lib) composes the kit's continuous model files, because the kit's own tt, ss and ff sections keep resistors and capacitors nominal. f0 is taken from the rising edges of V1P at VDD/2 after 3 us, from the first to the last edge, and a point also fails when V1P stays above 10 % of VDD at its low level or below 75 % of VDD at its top. V_CS for 1.8, 2.0 and 2.2 MHz is interpolated on a 0.1 V grid from 0.3 V to 1.4 V, and the gain is taken from two further runs at 20 mV on either side of the 2.0 MHz point.
+Both forms of the current source were swept on the schematic in a ring of four stages (benches/ring_sweep). The study ring loads every ring node with an ideal 20 fF, which is used in this study only. It stands for the 15 to 17 fF of wiring that extraction puts on a stage's output and the next stage's input, with about 4 fF more in effect from the coupling of the two ring nodes (section 5). IBIAS and its diode sit on a separate supply, so the ring current is I(VDD) alone. The corner library (benches/ring_sweep/corners.lib) composes the kit's continuous model files, because the kit's own tt, ss and ff sections keep resistors and capacitors nominal. f0 is taken from the rising edges of V1P at VDD/2 after 3 us, from the first to the last edge, and a point also fails when V1P stays above 10 % of VDD at its low level or below 75 % of VDD at its top. V_CS for 1.8, 2.0 and 2.2 MHz is interpolated on a 0.1 V grid from 0.3 V to 1.4 V, and the gain is taken from two further runs at 20 mV on either side of the 2.0 MHz point.
 
 The degenerated-only form (benches/ring_sweep/ilro_delay_degen.sch) is the same stage without MFIX1 and MFIX2, with MSRC at L = 0.3 um. The figures below come from run A, ``python3 benches/ring_sweep/sweep.py``, started from the repository root.
 
@@ -83,7 +83,7 @@ The split source is chosen. It meets both range rows and the gain ceiling at all
 5 Layout
 ========
 
-The layout is drawn by ``python3 -m thinring.cells ilro_delay`` (thinring/blocks/ilro_delay.py). The PMOS devices form the upper row and the NMOS devices the lower row, each PMOS placed over the NMOS of the same inverter or latch half. Sources and drains run on metal1 into the channel between the rows, gates into the channels outside them, and metal3 jumpers join the ring nets across the channels. The serpentine sits to the right with both of its ends facing the inner channel. The track order keeps the two ring nodes, and each inverter's input and output, at least two track pitches apart, with a supply or bias track position between them, which took the OUTP to OUTN coupling from 4.8 fF to 2.3 fF and the INN to OUTP coupling from 3.5 fF to 0.3 fF in the extracted netlist.
+The layout is drawn by ``python3 -m thinring.cells ilro_delay`` (thinring/blocks/ilro_delay.py). The PMOS devices form the upper row and the NMOS devices the lower row, each PMOS placed over the NMOS of the same inverter or latch half. Sources and drains run on metal1 into the channel between the rows, gates into the channels outside them, and metal3 jumpers join the ring nets across the channels. The serpentine sits to the right with both of its ends facing the inner channel. The track order keeps the two ring nodes, and each inverter's input and output, at least two track pitches apart, with a supply or bias track position between them. With the study's devices, this took the extracted OUTP to OUTN coupling from 4.8 fF to 2.3 fF and the INN to OUTP coupling from 3.5 fF to 0.3 fF. The final stage has 1.8 fF and 0.3 fF.
 
 ``signoff run signoff/demod.toml`` gives the figures below. DRC, LVS and extraction pass. Four stages take about 3030 um2, within the 4200 um2 that the area budget gives the ring devices and their degeneration resistors together.
 
@@ -91,9 +91,9 @@ The layout is drawn by ``python3 -m thinring.cells ilro_delay`` (thinring/blocks
 figure                             value
 ================================== ==========
 area (bounding box)                758 um2
-wiring capacitance, whole cell     61 fF
-wiring on OUTP, OUTN               12 to 13 fF
-wiring on INP, INN                 6 to 7 fF
+wiring capacitance, whole cell     57 fF
+wiring on OUTP, OUTN               9 to 10 fF
+wiring on INP, INN                 5 to 6 fF
 ================================== ==========
 
 6 Extracted ring

@@ -80,8 +80,8 @@ The figures below were printed by ``signoff run signoff/primitives.toml`` on the
      - 15.86
      - 1.42
    * - prim_latch
-     - 69.67
-     - 11.09
+     - 73.02
+     - 11.05
    * - prim_guard
      - 14.35
      - 0.68

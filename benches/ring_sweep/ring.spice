@@ -29,8 +29,9 @@ X3  v2p  v2n  v3p  v3n  vcs  {bias}  vdd  vss  {cell}
 X4  v3p  v3n  v4p  v4n  vcs  {bias}  vdd  vss  {cell}
 
 * Wiring of 20 fF on every ring node, used in this study only. It stands for
-* the extracted stage, whose output and next-stage input nets carry 19 to
-* 20 fF of wiring between them.
+* the extracted stage, whose output and next-stage input nets carry 15 to
+* 17 fF of wiring between them, and about 4 fF more in effect from the
+* coupling of the two ring nodes.
 C1P  v1p  0  20f
 C1N  v1n  0  20f
 C2P  v2p  0  20f
