@@ -12,7 +12,7 @@ The cell ilro_delay is one differential stage of the four-stage injection-locked
 
 Raising VCS lowers the tuned share and so lowers f0. A stage switches when the rising output of the stage before it passes the NMOS threshold of its inverter, so at a given current f0 follows the NMOS threshold over corners. The fixed share carries part of the current without V_CS headroom, which lets the tuned share work with less resistance and a smaller corner spread of the resistor drop.
 
-The node capacitance is the gates of the next stage and of the latch and the wiring of the layout, which adds about 20 fF to each ring node (section 5). No MOS capacitor is used. The inverter PMOS devices have L = 0.5 um, because with L = 0.15 um a partly turned-off PMOS leaked enough crowbar current from vsrc into the NMOS pull-down to stop the ring nodes near 57 % of VDD at ff, 80 C (section 7).
+The node capacitance is the gates of the next stage and of the latch and the wiring of the layout, which adds about 20 fF to each ring node (section 5). No MOS capacitor is used. The inverter PMOS devices have L = 0.5 um, because with L = 0.15 um the ring nodes stopped near 57 % of VDD at ff, 80 C (section 7). The likely cause is the current that a partly turned-off short PMOS leaks from vsrc into the NMOS pull-down, which the longer channel cuts.
 
 2 Ports
 =======
