@@ -11,9 +11,7 @@ from thinring.blocks.ilro_delay import DelayStage
 from thinring.primitives.guard_ring import GuardRing
 from thinring.primitives.latch import LatchPair
 from thinring.primitives.switch import InjectionSwitch
-from thinring.route import TwoRows
-
-RING_CLEARANCE = 0.34
+from thinring.route import RING_CLEARANCE, TwoRows
 
 
 def ring_around(script, box, tap="p"):

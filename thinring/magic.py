@@ -177,18 +177,16 @@ class Footprint:
 
     bbox: Rect
     terminals: dict
-    wells: tuple
 
     def at(self, x, y):
         moved = {name: rect.moved(x, y) for name, rect in self.terminals.items()}
-        return Placed(self.bbox.moved(x, y), moved, tuple(w.moved(x, y) for w in self.wells))
+        return Placed(self.bbox.moved(x, y), moved)
 
 
 @dataclass(frozen=True)
 class Placed:
     bbox: Rect
     terminals: dict
-    wells: tuple
 
     def __getitem__(self, name):
         return self.terminals[name]
@@ -300,10 +298,7 @@ def is_error(line):
 # Device probe
 # ----------------------------------------------------------------------------
 
-LAYERS = {
-    "diff": (65, 20), "poly": (66, 20), "li": (67, 20), "m1": (68, 20),
-    "nwell": (64, 20), "xhrpoly": (66, 13),
-}
+LAYERS = {"diff": (65, 20), "m1": (68, 20)}
 
 
 def probe(devices, workdir=None):
@@ -311,32 +306,37 @@ def probe(devices, workdir=None):
     workdir = Path(workdir) if workdir else BUILD / "probe"
     workdir.mkdir(parents=True, exist_ok=True)
     unique = {device.key(): device for device in devices}
-    missing = [d for k, d in unique.items() if not (workdir / f"{k}.json").is_file()]
+
+    # The cache file is named by the generator call and the kit's start-up
+    # file, so a changed call or kit is probed afresh
+    rcfile = str(magicrc())
+    stems = {k: f"{k}_{hashlib.sha1((d.gencell() + rcfile).encode()).hexdigest()[:10]}"
+             for k, d in unique.items()}
+    missing = [d for k, d in unique.items() if not (workdir / f"{stems[k]}.json").is_file()]
     if missing:
         lines = ["drc off", "crashbackups stop"]
         for device in missing:
-            cell = "probe_" + hashlib.sha1(device.key().encode()).hexdigest()[:10]
-            lines += [f"cellname create {cell}", f"load {cell}", "box 0 0 0 0",
-                      device.gencell(), f"save {cell}", f"gds write {device.key()}.gds"]
+            stem = stems[device.key()]
+            lines += [f"cellname create probe_{stem[-10:]}", f"load probe_{stem[-10:]}",
+                      "box 0 0 0 0", device.gencell(), f"gds write {stem}.gds"]
         lines.append("quit -noprompt")
         run_magic("\n".join(lines) + "\n", workdir, "probe")
         for device in missing:
-            footprint = read_footprint(device, workdir / f"{device.key()}.gds")
-            (workdir / f"{device.key()}.json").write_text(json.dumps(encode(footprint)))
-    return {k: decode(json.loads((workdir / f"{k}.json").read_text())) for k in unique}
+            stem = stems[device.key()]
+            footprint = read_footprint(device, workdir / f"{stem}.gds")
+            (workdir / f"{stem}.json").write_text(json.dumps(encode(footprint)))
+    return {k: decode(json.loads((workdir / f"{stems[k]}.json").read_text())) for k in unique}
 
 
 def encode(footprint):
     return {
         "bbox": list(vars(footprint.bbox).values()),
         "terminals": {k: list(vars(r).values()) for k, r in footprint.terminals.items()},
-        "wells": [list(vars(r).values()) for r in footprint.wells],
     }
 
 
 def decode(data):
-    return Footprint(Rect(*data["bbox"]), {k: Rect(*v) for k, v in data["terminals"].items()},
-                     tuple(Rect(*v) for v in data["wells"]))
+    return Footprint(Rect(*data["bbox"]), {k: Rect(*v) for k, v in data["terminals"].items()})
 
 
 def read_footprint(device, gds):
@@ -358,7 +358,6 @@ def read_footprint(device, gds):
     box = top.dbbox()
     bbox = Rect(round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3))
     metal = sorted(boxes("m1"), key=lambda r: (r.cx, r.cy))
-    wells = tuple(boxes("nwell"))
     if device.kind == "mos":
         diff = boxes("diff")
         if len(diff) != 1:
@@ -371,11 +370,8 @@ def read_footprint(device, gds):
                              f"on metal1, found {len(stripes)} and {len(gates)}")
         terminals = {"s": stripes[0], "d": stripes[1], "g": gates[0], "active": active}
     else:
-        body = boxes("xhrpoly") or boxes("poly")
         ends = sorted(metal, key=lambda r: r.cy)
         if len(ends) != 2:
             raise MagicError(f"{device.key()}: expected two resistor heads on metal1, found {len(ends)}")
         terminals = {"m": ends[0], "p": ends[1]}
-        if body:
-            terminals["body"] = body[0]
-    return Footprint(bbox, terminals, wells)
+    return Footprint(bbox, terminals)
