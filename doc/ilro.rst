@@ -161,7 +161,7 @@ and inverter PMOS at W = 0.42 um (final)       0.46 V       1.34 V       93 %   
 
 tests/test_stage_ring.py runs the bench on behavioural stand-in stages (tests/cases/stage_standin.spice) whose frequency follows a known law of V_CS. A linear law of 4 MHz minus 2.5 MHz/V gives V_CS = 0.72, 0.80 and 0.88 V for 2.2, 2.0 and 1.8 MHz and a gain of 2.5 MHz/V, as the hand calculation does. A rising law gives a negative gain. A fastest frequency 0.6 % below 2.2 MHz gives an error of 0.6 %, and 0.4 % below gives 0.4 %. A ring that stops above 0.85 V, or everywhere, gives errors that fail, and a dip of each high half to 30 % of VDD, or a swing of 70 % of VDD, is counted as unclean edges.
 
-At tt 27 C and V_CS = 0.896 V on the extracted stages, f0 from the bench's edge method was 1.99690 MHz at a 2 ns maximum step and 1.99771 MHz at 1 ns, 0.04 % apart. ngspice's own measure of ten periods gave the same figures to five digits at both steps. The whole bench at 1 ns at tt 27 C gave V_CS of 0.852, 0.896 and 0.947 V for 2.2, 2.0 and 1.8 MHz and a gain of 4.30 MHz/V, against 0.851, 0.896 and 0.946 V and 4.26 MHz/V at 2 ns. The ring current moved from 1.143 uA to 1.113 uA (2.6 %). The f0 that the bench prints at V_CS = 0.4 V (about 5 MHz, with no row) moved from 4.979 MHz to 4.937 MHz (0.85 %), more than the 0.2 % that the frequency figures near 2 MHz keep, because 2 ns is a larger share of its 200 ns period.
+The figures below come from ``bash benches/stage_ring_step.sh``, run after ``signoff run signoff/demod.toml`` on the deck that signoff wrote for tt 27 C. At V_CS = 0.896 V on the extracted stages, f0 from the bench's edge method was 1.99827 MHz at a 2 ns maximum step and 1.99911 MHz at 1 ns, 0.04 % apart. ngspice's own measure of ten periods gave the same figures to six digits at both steps. The whole bench at 1 ns at tt 27 C gave V_CS of 0.852, 0.896 and 0.947 V for 2.2, 2.0 and 1.8 MHz and a gain of 4.30 MHz/V, against 0.851, 0.896 and 0.946 V and 4.26 MHz/V at 2 ns. The ring current moved from 1.143 uA to 1.113 uA (2.6 %). The f0 that the bench prints at V_CS = 0.4 V (about 5 MHz, with no row) moved from 4.979 MHz to 4.937 MHz (0.85 %), more than the 0.2 % that the frequency figures near 2 MHz keep, because 2 ns is a larger share of its 200 ns period.
 
 9 Open items
 ============
