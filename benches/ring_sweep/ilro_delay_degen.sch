@@ -8,37 +8,109 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -1260 0 0 {name=R1
+N 100 -1000 100 -950 {lab=VDD}
+N 100 -890 100 -870 {lab=#net1}
+N 100 -810 100 -790 {lab=#net2}
+N 100 -730 100 -710 {lab=#net3}
+N 100 -650 100 -630 {lab=#net4}
+N 100 -570 100 -550 {lab=#net5}
+N 60 -920 80 -920 {lab=VSS}
+N 60 -840 80 -840 {lab=VSS}
+N 60 -760 80 -760 {lab=VSS}
+N 60 -680 80 -680 {lab=VSS}
+N 60 -600 80 -600 {lab=VSS}
+N 60 -520 80 -520 {lab=VSS}
+N 60 -920 60 -480 {lab=VSS}
+N 100 -490 100 -460 {lab=vdeg}
+N 100 -460 100 -430 {lab=vdeg}
+N 0 -400 60 -400 {lab=VCS}
+N 100 -400 200 -400 {lab=VDD}
+N 100 -370 100 -320 {lab=vsrc}
+N 0 -1000 100 -1000 {lab=VDD}
+N 440 -200 440 -20 {lab=INP}
+N 480 -230 480 -320 {lab=vsrc}
+N 480 10 480 100 {lab=VSS}
+N 480 -20 590 -20 {lab=VSS}
+N 590 -20 590 100 {lab=VSS}
+N 480 -200 570 -200 {lab=VDD}
+N 680 -200 680 -20 {lab=INN}
+N 720 -230 720 -320 {lab=vsrc}
+N 720 10 720 100 {lab=VSS}
+N 720 -20 830 -20 {lab=VSS}
+N 830 -20 830 100 {lab=VSS}
+N 720 -200 810 -200 {lab=VDD}
+N 920 -200 920 -20 {lab=OUTN}
+N 960 -230 960 -320 {lab=vsrc}
+N 960 10 960 100 {lab=VSS}
+N 960 -20 1070 -20 {lab=VSS}
+N 1070 -20 1070 100 {lab=VSS}
+N 960 -200 1050 -200 {lab=VDD}
+N 1160 -200 1160 -20 {lab=OUTP}
+N 1200 -230 1200 -320 {lab=vsrc}
+N 1200 10 1200 100 {lab=VSS}
+N 1200 -20 1310 -20 {lab=VSS}
+N 1310 -20 1310 100 {lab=VSS}
+N 1200 -200 1290 -200 {lab=VDD}
+N 480 -170 480 -130 {lab=OUTN}
+N 480 -130 480 -50 {lab=OUTN}
+N 720 -170 720 -90 {lab=OUTP}
+N 720 -90 720 -50 {lab=OUTP}
+N 960 -170 960 -90 {lab=OUTP}
+N 960 -90 960 -50 {lab=OUTP}
+N 1200 -170 1200 -130 {lab=OUTN}
+N 1200 -130 1200 -50 {lab=OUTN}
+N 100 -320 480 -320 {lab=vsrc}
+N 480 -320 720 -320 {lab=vsrc}
+N 720 -320 960 -320 {lab=vsrc}
+N 960 -320 1200 -320 {lab=vsrc}
+N 0 100 480 100 {lab=VSS}
+N 480 100 590 100 {lab=VSS}
+N 590 100 720 100 {lab=VSS}
+N 720 100 830 100 {lab=VSS}
+N 830 100 960 100 {lab=VSS}
+N 960 100 1070 100 {lab=VSS}
+N 1070 100 1200 100 {lab=VSS}
+N 1200 100 1310 100 {lab=VSS}
+N 0 -110 440 -110 {lab=INP}
+N 0 -260 680 -260 {lab=INN}
+N 680 -260 680 -200 {lab=INN}
+N 480 -130 920 -130 {lab=OUTN}
+N 920 -130 1200 -130 {lab=OUTN}
+N 1200 -130 1400 -130 {lab=OUTN}
+N 720 -90 960 -90 {lab=OUTP}
+N 960 -90 1160 -90 {lab=OUTP}
+N 1160 -90 1400 -90 {lab=OUTP}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -920 0 0 {name=R1
 L=15
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -1140 0 0 {name=R2
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -840 0 0 {name=R2
 L=15
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -1020 0 0 {name=R3
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -760 0 0 {name=R3
 L=15
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -900 0 0 {name=R4
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -680 0 0 {name=R4
 L=15
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -780 0 0 {name=R5
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -600 0 0 {name=R5
 L=15
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -660 0 0 {name=R6
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -520 0 0 {name=R6
 L=15
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=MSRC
+C {sky130_fd_pr/pfet_01v8.sym} 80 -400 0 0 {name=MSRC
 W=3.0
 L=0.3
 nf=1
@@ -52,7 +124,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MPN
+C {sky130_fd_pr/pfet_01v8.sym} 460 -200 0 0 {name=MPN
 W=0.42
 L=0.5
 nf=1
@@ -66,7 +138,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 300 -250 0 0 {name=MNN
+C {sky130_fd_pr/nfet_01v8.sym} 460 -20 0 0 {name=MNN
 W=0.42
 L=0.15
 nf=1
@@ -80,7 +152,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MPP
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MPP
 W=0.42
 L=0.5
 nf=1
@@ -94,7 +166,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=MNP
+C {sky130_fd_pr/nfet_01v8.sym} 700 -20 0 0 {name=MNP
 W=0.42
 L=0.15
 nf=1
@@ -108,7 +180,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MLPP
+C {sky130_fd_pr/pfet_01v8.sym} 940 -200 0 0 {name=MLPP
 W=0.42
 L=1.0
 nf=1
@@ -122,7 +194,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=MLNP
+C {sky130_fd_pr/nfet_01v8.sym} 940 -20 0 0 {name=MLNP
 W=0.42
 L=0.15
 nf=1
@@ -136,7 +208,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MLPN
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -200 0 0 {name=MLPN
 W=0.42
 L=1.0
 nf=1
@@ -150,7 +222,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 900 -250 0 0 {name=MLNN
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -20 0 0 {name=MLNN
 W=0.42
 L=0.15
 nf=1
@@ -164,64 +236,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/ipin.sym} -200 -900 0 0 {name=p1 lab=INP}
-C {devices/ipin.sym} -200 -860 0 0 {name=p2 lab=INN}
-C {devices/opin.sym} -200 -820 0 0 {name=p3 lab=OUTP}
-C {devices/opin.sym} -200 -780 0 0 {name=p4 lab=OUTN}
-C {devices/ipin.sym} -200 -740 0 0 {name=p5 lab=VCS}
-C {devices/iopin.sym} -200 -700 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -200 -660 0 0 {name=p7 lab=VSS}
-C {devices/lab_pin.sym} 100 -1290 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 -1230 0 1 {name=l2 sig_type=std_logic lab=vres1}
-C {devices/lab_pin.sym} 80 -1260 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 -1170 0 1 {name=l4 sig_type=std_logic lab=vres1}
-C {devices/lab_pin.sym} 100 -1110 0 1 {name=l5 sig_type=std_logic lab=vres2}
-C {devices/lab_pin.sym} 80 -1140 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 -1050 0 1 {name=l7 sig_type=std_logic lab=vres2}
-C {devices/lab_pin.sym} 100 -990 0 1 {name=l8 sig_type=std_logic lab=vres3}
-C {devices/lab_pin.sym} 80 -1020 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 -930 0 1 {name=l10 sig_type=std_logic lab=vres3}
-C {devices/lab_pin.sym} 100 -870 0 1 {name=l11 sig_type=std_logic lab=vres4}
-C {devices/lab_pin.sym} 80 -900 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 -810 0 1 {name=l13 sig_type=std_logic lab=vres4}
-C {devices/lab_pin.sym} 100 -750 0 1 {name=l14 sig_type=std_logic lab=vres5}
-C {devices/lab_pin.sym} 80 -780 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 -690 0 1 {name=l16 sig_type=std_logic lab=vres5}
-C {devices/lab_pin.sym} 100 -630 0 1 {name=l17 sig_type=std_logic lab=vdeg}
-C {devices/lab_pin.sym} 80 -660 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 -570 0 1 {name=l19 sig_type=std_logic lab=vsrc}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=l20 sig_type=std_logic lab=VCS}
-C {devices/lab_pin.sym} 320 -630 0 1 {name=l21 sig_type=std_logic lab=vdeg}
-C {devices/lab_pin.sym} 320 -600 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -370 0 1 {name=l23 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=l24 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 320 -430 0 1 {name=l25 sig_type=std_logic lab=vsrc}
-C {devices/lab_pin.sym} 320 -400 0 1 {name=l26 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -280 0 1 {name=l27 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 280 -250 0 0 {name=l28 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 320 -220 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 -250 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 -370 0 1 {name=l31 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 480 -400 0 0 {name=l32 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 520 -430 0 1 {name=l33 sig_type=std_logic lab=vsrc}
-C {devices/lab_pin.sym} 520 -400 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 -280 0 1 {name=l35 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 480 -250 0 0 {name=l36 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 520 -220 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 -250 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 -370 0 1 {name=l39 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 680 -400 0 0 {name=l40 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 720 -430 0 1 {name=l41 sig_type=std_logic lab=vsrc}
-C {devices/lab_pin.sym} 720 -400 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 -280 0 1 {name=l43 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 680 -250 0 0 {name=l44 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 720 -220 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 -250 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 -370 0 1 {name=l47 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 880 -400 0 0 {name=l48 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 920 -430 0 1 {name=l49 sig_type=std_logic lab=vsrc}
-C {devices/lab_pin.sym} 920 -400 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 -280 0 1 {name=l51 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 880 -250 0 0 {name=l52 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 920 -220 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 -250 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/ipin.sym} 0 -110 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} 0 -260 0 0 {name=p2 lab=INN}
+C {devices/opin.sym} 1400 -90 0 0 {name=p3 lab=OUTP}
+C {devices/opin.sym} 1400 -130 0 0 {name=p4 lab=OUTN}
+C {devices/ipin.sym} 0 -400 0 0 {name=p5 lab=VCS}
+C {devices/iopin.sym} 0 -1000 0 1 {name=p6 lab=VDD}
+C {devices/iopin.sym} 0 100 0 1 {name=p7 lab=VSS}
+C {devices/lab_pin.sym} 60 -480 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 -460 0 1 {name=l2 sig_type=std_logic lab=vdeg}
+C {devices/lab_pin.sym} 200 -400 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 570 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 810 -200 0 1 {name=l5 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1050 -200 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1290 -200 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} 1200 -320 0 0 {name=l8 sig_type=std_logic lab=vsrc}
