@@ -9,15 +9,16 @@ RCFILE  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # Every schematic of a cell; LAYOUTS empty builds every layout of thinring.cells
 LAYOUTS   ?=
 SCHEMATIC := $(patsubst xschem/%.sch,build/spice/%.spice,$(wildcard xschem/*.sch))
+TESTBENCH := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*_tb.sch))
 
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build netlists layouts signoff test unit clean
+.PHONY: all build netlists benches layouts signoff test unit clean
 
 all: build signoff
 
-build: netlists layouts
+build: netlists benches layouts
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -32,6 +33,16 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	    --tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1' \
 	    -o $(CURDIR)/build/spice $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "error: $@ holds no subcircuit $*"; rm -f $@; exit 1; }
+
+# Testbenches are plain decks, with the cells' symbols found in xschem/
+benches: $(TESTBENCH)
+
+build/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p build/benches build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(RCFILE) \
+	    --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	    -o $(CURDIR)/build/benches $<
+	@grep -q '^\.control' $@ || { echo "error: $@ holds no control script"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Layouts
