@@ -121,17 +121,22 @@ C {devices/code.sym} -440 240 0 0 {name=control only_toplevel=false value=".ic v
 * gmin stepping. It draws 2 pA at most, far below the stage currents.
 .option method=gear reltol=1e-4 rshunt=1e12
 
+* The kit's mismatch switch, read by the control script
+.csparam mismatch_sample = \{MC_MM_SWITCH\}
+
 .control
 set num_threads = 1
 
 * Vectors made before the first run live in the constant plot and outlive
 * every transient plot, which is destroyed once it is read
-let window_start = 2e-6
-let run_time     = 10e-6
+let periods      = 3
 let max_step     = 2e-9
-let steps_max    = 8
-let gain_delta   = 0.02
+let steps_max    = 6
+let pairs_max    = 3
 let tolerance    = 0.002
+let gain_delta   = 0.02
+let gain_seed    = -4.3e6
+let step_most    = 0.3
 
 let targets    = vector(3)
 let targets[0] = 2.0e6
@@ -139,102 +144,216 @@ let targets[1] = 2.2e6
 let targets[2] = 1.8e6
 let found      = vector(3)
 let found_f    = vector(3)
-let probes     = vector(4)
+let found_row  = vector(3)
+let pair_v     = vector(2)
+let pair_f     = vector(2)
+let pair_u     = vector(2)
+let near       = vector(3)
 let table_v    = vector(40) * 0
 let table_f    = vector(40) * 0
-let around     = vector(2)
+let table_i    = vector(40) * 0
+let table_u    = vector(40) * 0
+let table_s    = vector(40) * 0
+
+* Stage 0 runs pairs 2 gain_delta apart until one brackets 2.0 MHz, and
+* stages 1 to 3 search 2.0, 2.2 and 1.8 MHz from all runs so far. A
+* mismatch sample holds only the gain and edge rows, which the pair
+* serves, so it stops after stage 0.
+let stages = 4 - 3 * mismatch_sample
 
 let rows = 0
-let runs = 0
+let stage = 0
+let step = 0
+let index = 0
+let pairs = 0
+let run_now = 0
 let vtry = 0
 let ftry = 0
+let fexpect = 0
+let run_time = 0
 let edges = 0
+let which = 0
+let target = 0
+let best = 0
+let above = 0
+let below = 0
+let known = 0
+let rank = 0
+let row = 0
+let other = 0
+let miss = 0
+let guess = 0
+let slope = 0
+let move = 0
+let fa = 0
+let fb = 0
+let open = 0
+let side = 0
+let now = 0
+let scale_above = 1
+let scale_below = 1
+let center = 0
+let bracketed = 0
+let vdd_volts = 0
 let current_a = 0
 let unclean = 0
 let swing = 0
-let vdd_volts = 0
-let phase = 0
-let index = 0
-let step = 0
-let run_now = 0
-let va = 0
-let fa = 0
-let vb = 0
-let fb = 0
-let kept = 0
-let best_v = 0
-let best_f = 0
-let target = 0
+let celsius = $temp
 
 op
 let vdd_volts = v(vdd)
 destroy $curplot
-let probes[0] = 0.4
-let probes[1] = 1.4
-let probes[2] = 0
-let probes[3] = vdd_volts
+
+* Seed from the extracted stages at tt 27 C, where V_CS for 2.0 MHz
+* moves by about 1.4 V for each volt of supply and 2.8 mV for each kelvin
+let predicted = 0.896 + 1.4 * (vdd_volts - 1.8) + 2.8e-3 * (celsius - 27)
 
 * ----------------------------------------------------------------------------
 * One transient a pass
 * ----------------------------------------------------------------------------
 
-* phase 0 runs the pump range ends, and the rails only where a target lies
-* past them. Phase 1 runs a regula falsi (Illinois) search on each target
-* from the tightest bracket in the table, 2.0 MHz first so that the later
-* searches start close. Phase 2 runs the gain points.
-while phase lt 3
+while stage lt stages
   let run_now = 0
+  let which = (stage gt 1) * (stage - 1)
+  let target = targets[which]
 
-  if phase eq 0
-    let vtry = probes[index]
-    let run_now = 1
-    if index eq 2
-      let run_now = table_f[0] lt targets[1]
-    end
-    if index eq 3
-      let run_now = table_f[1] gt targets[2]
-    end
-  end
-
-  if phase eq 1
-    if step eq 0
-      let target = targets[index]
-      let va = -1
-      let vb = 99
-      let best_v = table_v[0]
-      let best_f = table_f[0]
-      let row = 0
-      while row lt rows
-        if abs(table_f[row] - target) lt abs(best_f - target)
-          let best_v = table_v[row]
-          let best_f = table_f[row]
-        end
-        if (table_f[row] gt target) * (table_v[row] gt va)
-          let va = table_v[row]
-          let fa = table_f[row] - target
-        end
-        if (table_f[row] lt target) * (table_v[row] lt vb)
-          let vb = table_v[row]
-          let fb = table_f[row] - target
-        end
-        let row = row + 1
+  * Nearest run to the target, and the nearest on either side of it
+  let best = -1
+  let above = -1
+  let below = -1
+  let row = 0
+  while row lt rows
+    let miss = table_f[row] - target
+    if best lt 0
+      let best = row
+    else
+      if abs(miss) lt abs(table_f[best] - target)
+        let best = row
       end
-      let kept = 0
     end
-    let open = (va gt -1) * (vb lt 99) * (step lt steps_max)
-    let open = open * (abs(best_f - target) ge tolerance * target)
-    if open gt 0
-      let vtry = (va * fb - vb * fa) / (fb - fa)
-      let run_now = 1
+    if miss gt 0
+      if above lt 0
+        let above = row
+      else
+        if miss lt table_f[above] - target
+          let above = row
+        end
+      end
     end
+    if miss lt 0
+      if below lt 0
+        let below = row
+      else
+        if miss gt table_f[below] - target
+          let below = row
+        end
+      end
+    end
+    let row = row + 1
   end
 
-  if phase eq 2
-    let vtry = found[0] + (2 * index - 1) * gain_delta
+  * Up to three runs that oscillated, nearest to the target first, each
+  * at a V_CS of its own
+  let known = 0
+  let near = near * 0 - 1
+  let rank = 0
+  while (rank lt 3) * (known eq rank)
+    let row = 0
+    while row lt rows
+      let other = 0
+      if rank gt 0
+        let other = (row eq near[0]) + (abs(table_v[row] - table_v[near[0]]) lt 1e-3)
+      end
+      if rank gt 1
+        let other = other + (row eq near[1]) + (abs(table_v[row] - table_v[near[1]]) lt 1e-3)
+      end
+      if (table_f[row] gt 0) * (other eq 0)
+        if near[rank] lt 0
+          let near[rank] = row
+        else
+          if abs(table_f[row] - target) lt abs(table_f[near[rank]] - target)
+            let near[rank] = row
+          end
+        end
+      end
+      let row = row + 1
+    end
+    let known = known + (near[rank] ge 0)
+    let rank = rank + 1
+  end
+
+  * Next guess: the prediction, then regula falsi (Illinois, the side
+  * kept twice counts half) inside a bracket, else inverse quadratic
+  * interpolation through three runs, a secant through two, or the seed
+  * gain from one, each step held to step_most
+  let guess = predicted
+  if best ge 0
+    if (above ge 0) * (below ge 0)
+      let fa = (table_f[above] - target) * scale_above
+      let fb = (table_f[below] - target) * scale_below
+      let guess = (table_v[above] * fb - table_v[below] * fa) / (fb - fa)
+    else
+      let move = (target - table_f[best]) / gain_seed
+      if known gt 0
+        let move = (target - table_f[near[0]]) / gain_seed
+      end
+      if known gt 1
+        let slope = (table_f[near[0]] - table_f[near[1]]) / (table_v[near[0]] - table_v[near[1]])
+        if abs(slope) gt 0.1 * abs(gain_seed)
+          let move = (target - table_f[near[0]]) / slope
+        end
+      end
+      if known gt 2
+        let fa = table_f[near[0]]
+        let fb = table_f[near[1]]
+        let fc = table_f[near[2]]
+        if (fa ne fb) * (fb ne fc) * (fa ne fc)
+          let guess = table_v[near[0]] * (target - fb) * (target - fc) / ((fa - fb) * (fa - fc))
+          let guess = guess + table_v[near[1]] * (target - fa) * (target - fc) / ((fb - fa) * (fb - fc))
+          let guess = guess + table_v[near[2]] * (target - fa) * (target - fb) / ((fc - fa) * (fc - fb))
+          let move = guess - table_v[near[0]]
+        end
+      end
+      if abs(move) gt step_most
+        let move = step_most * move / abs(move)
+      end
+      let guess = table_v[best] + move
+      if known gt 0
+        let guess = table_v[near[0]] + move
+      end
+    end
+  end
+  if guess lt gain_delta
+    let guess = gain_delta
+  end
+  if guess gt vdd_volts - gain_delta
+    let guess = vdd_volts - gain_delta
+  end
+
+  if stage eq 0
+    if index eq 0
+      let center = guess
+    end
+    let vtry = center + (2 * index - 1) * gain_delta
+    let fexpect = target + gain_seed * (vtry - center)
     let run_now = 1
+  else
+    let open = step lt steps_max
+    let open = open * (abs(table_f[best] - target) ge tolerance * target)
+    let open = open * (abs(guess - table_v[best]) ge 1e-4)
+    if open gt 0
+      let vtry = guess
+      let fexpect = target
+      let run_now = 1
+    else
+      let found[which] = table_v[best]
+      let found_f[which] = table_f[best]
+      let found_row[which] = best
+    end
   end
 
   if run_now gt 0
+    let run_time = periods / fexpect
     alter vcs dc = $&vtry
     tran $&max_step $&run_time 0 $&max_step
     let wave = v(s2n)
@@ -244,99 +363,96 @@ while phase lt 3
     let after = wave[1,count-1]
     let t0 = time[0,count-2]
     let t1 = time[1,count-1]
-    let rising = (before lt half) * (after ge half) * (t1 ge window_start)
+    let rising = (before lt half) * (after ge half)
     let crossing = t0 + (half - before) / (after - before + 1e-15) * (t1 - t0)
-    let edges = mean(rising) * length(rising)
+    * Counts are rounded, because mean times length can fall just short
+    * of a whole number
+    let edges = floor(mean(rising) * length(rising) + 0.5)
     let ftry = 0
+    let current_a = 0
+    let swing = 0
     if edges ge 3
       let first = vecmin(crossing * rising + (1 - rising))
       let last = vecmax(crossing * rising)
       let ftry = (edges - 1) / (last - first)
-    end
-    if (phase eq 2) * (index eq 0)
-      let late = time ge window_start
-      let current_a = mean(-i(vdd) * late) / mean(late)
-      let low = 0.2 * mean(v(vdd))
-      let high = 0.8 * mean(v(vdd))
-      let rising_low = (before lt low) * (after ge low) * (t1 ge window_start)
-      let rising_high = (before lt high) * (after ge high) * (t1 ge window_start)
-      let edges_low = mean(rising_low) * length(rising_low)
-      let edges_high = mean(rising_high) * length(rising_high)
-      let unclean = edges
 
-      * Crossings are compared between the first at 20 % and the last at
-      * 80 % of VDD, so an edge cut by either end of the window is not
-      * taken for a glitch
-      if (edges_low ge 1) * (edges_high ge 1)
-        let cross_low = t0 + (low - before) / (after - before + 1e-15) * (t1 - t0)
-        let cross_high = t0 + (high - before) / (after - before + 1e-15) * (t1 - t0)
-        let from = vecmin(cross_low * rising_low + (1 - rising_low))
-        let until = vecmax(cross_high * rising_high)
-        let mid_in = rising * (crossing ge from) * (crossing le until)
-        let low_in = rising_low * (cross_low ge from) * (cross_low le until)
-        let high_in = rising_high * (cross_high ge from) * (cross_high le until)
-        let count_mid = mean(mid_in) * length(mid_in)
-        let count_low = mean(low_in) * length(low_in)
-        let count_high = mean(high_in) * length(high_in)
-        let unclean = abs(count_mid - count_low) + abs(count_mid - count_high)
-      end
+      * Supply current over whole periods, by the trapezoid rule
+      let flow = -(i(vdd)[0,count-2] + i(vdd)[1,count-1]) / 2
+      let inner = (t0 ge first) * (t1 le last)
+      let current_a = mean(flow * (t1 - t0) * inner) * length(inner) / (last - first)
+      let late = time ge first
       let swing = (vecmax(wave * late) - vecmin(wave * late + (1 - late) * 9)) / mean(v(vdd))
     end
-    let runs = runs + 1
+
+    * Crossings are compared between the first at 20 % and the last at
+    * 80 % of VDD, so an edge cut by either end of the run is not taken
+    * for a glitch
+    let low = 0.2 * mean(v(vdd))
+    let high = 0.8 * mean(v(vdd))
+    let rising_low = (before lt low) * (after ge low)
+    let rising_high = (before lt high) * (after ge high)
+    let edges_low = floor(mean(rising_low) * length(rising_low) + 0.5)
+    let edges_high = floor(mean(rising_high) * length(rising_high) + 0.5)
+    let unclean = edges
+    if (edges_low ge 1) * (edges_high ge 1)
+      let cross_low = t0 + (low - before) / (after - before + 1e-15) * (t1 - t0)
+      let cross_high = t0 + (high - before) / (after - before + 1e-15) * (t1 - t0)
+      let from = vecmin(cross_low * rising_low + (1 - rising_low))
+      let until = vecmax(cross_high * rising_high)
+      let mid_in = rising * (crossing ge from) * (crossing le until)
+      let low_in = rising_low * (cross_low ge from) * (cross_low le until)
+      let high_in = rising_high * (cross_high ge from) * (cross_high le until)
+      let count_mid = floor(mean(mid_in) * length(mid_in) + 0.5)
+      let count_low = floor(mean(low_in) * length(low_in) + 0.5)
+      let count_high = floor(mean(high_in) * length(high_in) + 0.5)
+      let unclean = abs(count_mid - count_low) + abs(count_mid - count_high)
+    end
     echo \\"step vcs_v = $&vtry edges = $&edges f0_hz = $&ftry\\"
     destroy $curplot
+
     let table_v[rows] = vtry
     let table_f[rows] = ftry
+    let table_i[rows] = current_a
+    let table_u[rows] = unclean
+    let table_s[rows] = swing
     let rows = rows + 1
   end
 
   * advance
-  if phase eq 0
+  if stage eq 0
+    let pair_v[index] = vtry
+    let pair_f[index] = ftry
+    let pair_u[index] = unclean
     let index = index + 1
-    if index eq 4
-      let phase = 1
+    if index eq 2
       let index = 0
-      let step = 0
+      let pairs = pairs + 1
+      let bracketed = (pair_f[0] - target) * (pair_f[1] - target) le 0
+      if bracketed + (pairs ge pairs_max)
+        let stage = 1
+      end
     end
   else
-    if phase eq 1
-      if run_now gt 0
-        let step = step + 1
-        if abs(ftry - target) lt abs(best_f - target)
-          let best_v = vtry
-          let best_f = ftry
-        end
-        if ftry gt target
-          let va = vtry
-          let fa = ftry - target
-          if kept lt 0
-            let fb = fb / 2
-          end
-          let kept = -1
+    if run_now gt 0
+      let step = step + 1
+      let now = 1 - 2 * (ftry lt target)
+      if now eq side
+        if side gt 0
+          let scale_below = scale_below / 2
         else
-          let vb = vtry
-          let fb = ftry - target
-          if kept gt 0
-            let fa = fa / 2
-          end
-          let kept = 1
+          let scale_above = scale_above / 2
         end
       else
-        let found[index] = best_v
-        let found_f[index] = best_f
-        let index = index + 1
-        let step = 0
-        if index eq 3
-          let phase = 2
-          let index = 0
-        end
+        let scale_above = 1
+        let scale_below = 1
       end
+      let side = now
     else
-      let around[index] = ftry
-      let index = index + 1
-      if index eq 2
-        let phase = 3
-      end
+      let stage = stage + 1
+      let step = 0
+      let side = 0
+      let scale_above = 1
+      let scale_below = 1
     end
   end
 end
@@ -345,29 +461,33 @@ end
 * Figures
 * ----------------------------------------------------------------------------
 
-let vcs_2mhz_v = found[0]
-let err_2mhz_pct = 100 * abs(found_f[0] - targets[0]) / targets[0]
-let vcs_2p2mhz_v = found[1]
-let err_2p2mhz_pct = 100 * abs(found_f[1] - targets[1]) / targets[1]
-let vcs_1p8mhz_v = found[2]
-let err_1p8mhz_pct = 100 * abs(found_f[2] - targets[2]) / targets[2]
-let gain_mhz_per_v = (around[0] - around[1]) / (2 * gain_delta) / 1e6
-let ring_current_ua = current_a * 1e6
-let swing_pct = 100 * swing
-let f0_at_0p4v_mhz = table_f[0] / 1e6
-let f0_at_1p4v_mhz = table_f[1] / 1e6
-echo \\"vcs_1p8mhz_v = $&vcs_1p8mhz_v\\"
-echo \\"err_1p8mhz_pct = $&err_1p8mhz_pct\\"
-echo \\"vcs_2p2mhz_v = $&vcs_2p2mhz_v\\"
-echo \\"err_2p2mhz_pct = $&err_2p2mhz_pct\\"
-echo \\"vcs_2mhz_v = $&vcs_2mhz_v\\"
-echo \\"err_2mhz_pct = $&err_2mhz_pct\\"
+* The gain comes from the last pair, which brackets 2.0 MHz unless the
+* pair limit ran out, and the edges from both of its runs
+let gain_mhz_per_v = (pair_f[0] - pair_f[1]) / (pair_v[1] - pair_v[0]) / 1e6
+let unclean_edges = pair_u[0] + pair_u[1]
 echo \\"gain_mhz_per_v = $&gain_mhz_per_v\\"
-echo \\"ring_current_ua = $&ring_current_ua\\"
-echo \\"unclean_edges = $&unclean\\"
-echo \\"swing_pct = $&swing_pct\\"
-echo \\"f0_at_0p4v_mhz = $&f0_at_0p4v_mhz\\"
-echo \\"f0_at_1p4v_mhz = $&f0_at_1p4v_mhz\\"
-echo \\"transient_runs = $&runs\\"
+echo \\"unclean_edges = $&unclean_edges\\"
+echo \\"gain_bracketed = $&bracketed\\"
+if mismatch_sample lt 1
+  let at_2mhz = found_row[0]
+  let vcs_2mhz_v = found[0]
+  let err_2mhz_pct = 100 * abs(found_f[0] - targets[0]) / targets[0]
+  let ring_current_ua = table_i[at_2mhz] * 1e6
+  let swing_pct = 100 * table_s[at_2mhz]
+  let vcs_2p2mhz_v = found[1]
+  let err_2p2mhz_pct = 100 * abs(found_f[1] - targets[1]) / targets[1]
+  let vcs_1p8mhz_v = found[2]
+  let err_1p8mhz_pct = 100 * abs(found_f[2] - targets[2]) / targets[2]
+  echo \\"vcs_2mhz_v = $&vcs_2mhz_v\\"
+  echo \\"err_2mhz_pct = $&err_2mhz_pct\\"
+  echo \\"ring_current_ua = $&ring_current_ua\\"
+  echo \\"swing_pct = $&swing_pct\\"
+  echo \\"vcs_2p2mhz_v = $&vcs_2p2mhz_v\\"
+  echo \\"err_2p2mhz_pct = $&err_2p2mhz_pct\\"
+  echo \\"vcs_1p8mhz_v = $&vcs_1p8mhz_v\\"
+  echo \\"err_1p8mhz_pct = $&err_1p8mhz_pct\\"
+end
+echo \\"transient_runs = $&rows\\"
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 "}

@@ -1,0 +1,22 @@
+#!/bin/sh
+# ============================================================================
+# cpu_time.sh  CPU seconds of the calling ngspice run
+# ============================================================================
+# ngspice here has no getrusage, so its rusage prints elapsed time only.
+# Called by a deck's shell command, this walks up from the shell to the
+# ngspice process and prints its user and system time from /proc.
+
+pid=$PPID
+while [ "$pid" -gt 1 ] && [ "$(cat /proc/"$pid"/comm 2>/dev/null)" != ngspice ]; do
+    pid=$(awk '/^PPid:/ { print $2 }' /proc/"$pid"/status 2>/dev/null)
+    [ -n "$pid" ] || pid=0
+done
+if [ "$pid" -le 1 ]; then
+    echo "error: no ngspice process above $$" >&2
+    exit 1
+fi
+
+# The line opens with a newline because ngspice may have left a progress
+# line unfinished in the same log
+ticks=$(getconf CLK_TCK)
+sed 's/^.*) //' /proc/"$pid"/stat | awk -v ticks="$ticks" '{ printf "\ncpu_s = %.2f\n", ($12 + $13) / ticks }'
