@@ -155,11 +155,12 @@ let table_i    = vector(40) * 0
 let table_u    = vector(40) * 0
 let table_s    = vector(40) * 0
 
-* Stage 0 runs pairs 2 gain_delta apart until one brackets 2.0 MHz, and
-* stages 1 to 3 search 2.0, 2.2 and 1.8 MHz from all runs so far. A
-* mismatch sample holds only the gain and edge rows, which the pair
-* serves, so it stops after stage 0.
-let stages = 4 - 3 * mismatch_sample
+* Stage 0 runs the predicted point. Stage 1 runs pairs 2 gain_delta apart,
+* centred where the runs so far put 2.0 MHz, until one brackets it, and
+* stages 2 to 4 search 2.0, 2.2 and 1.8 MHz from all runs. A mismatch
+* sample holds only the gain and edge rows, which the pair serves, so it
+* stops after stage 1.
+let stages = 5 - 3 * mismatch_sample
 
 let rows = 0
 let stage = 0
@@ -214,7 +215,7 @@ let predicted = 0.896 + 1.4 * (vdd_volts - 1.8) + 2.8e-3 * (celsius - 27)
 
 while stage lt stages
   let run_now = 0
-  let which = (stage gt 1) * (stage - 1)
+  let which = (stage gt 2) * (stage - 2)
   let target = targets[which]
 
   * Nearest run to the target, and the nearest on either side of it
@@ -252,8 +253,8 @@ while stage lt stages
     let row = row + 1
   end
 
-  * Up to three runs that oscillated, nearest to the target first, each
-  * at a V_CS of its own
+  * Up to three runs that oscillated, nearest to the target first, at
+  * least 10 mV apart so that a fit through them is well conditioned
   let known = 0
   let near = near * 0 - 1
   let rank = 0
@@ -262,10 +263,10 @@ while stage lt stages
     while row lt rows
       let other = 0
       if rank gt 0
-        let other = (row eq near[0]) + (abs(table_v[row] - table_v[near[0]]) lt 1e-3)
+        let other = (row eq near[0]) + (abs(table_v[row] - table_v[near[0]]) lt 0.01)
       end
       if rank gt 1
-        let other = other + (row eq near[1]) + (abs(table_v[row] - table_v[near[1]]) lt 1e-3)
+        let other = other + (row eq near[1]) + (abs(table_v[row] - table_v[near[1]]) lt 0.01)
       end
       if (table_f[row] gt 0) * (other eq 0)
         if near[rank] lt 0
@@ -330,7 +331,7 @@ while stage lt stages
     let guess = vdd_volts - gain_delta
   end
 
-  if stage eq 0
+  if stage eq 1
     if index eq 0
       let center = guess
     end
@@ -338,9 +339,11 @@ while stage lt stages
     let fexpect = target + gain_seed * (vtry - center)
     let run_now = 1
   else
-    let open = step lt steps_max
-    let open = open * (abs(table_f[best] - target) ge tolerance * target)
-    let open = open * (abs(guess - table_v[best]) ge 1e-4)
+    let open = step lt (steps_max - (stage eq 0) * (steps_max - 1))
+    if best ge 0
+      let open = open * (abs(table_f[best] - target) ge tolerance * target)
+      let open = open * (abs(guess - table_v[best]) ge 1e-4)
+    end
     if open gt 0
       let vtry = guess
       let fexpect = target
@@ -419,7 +422,7 @@ while stage lt stages
   end
 
   * advance
-  if stage eq 0
+  if stage eq 1
     let pair_v[index] = vtry
     let pair_f[index] = ftry
     let pair_u[index] = unclean
@@ -429,7 +432,7 @@ while stage lt stages
       let pairs = pairs + 1
       let bracketed = (pair_f[0] - target) * (pair_f[1] - target) le 0
       if bracketed + (pairs ge pairs_max)
-        let stage = 1
+        let stage = 2
       end
     end
   else
