@@ -17,6 +17,8 @@ if [ "$pid" -le 1 ]; then
 fi
 
 # The line opens with a newline because ngspice may have left a progress
-# line unfinished in the same log
+# line unfinished in the same log. ngspice must run line-buffered
+# (stdbuf -oL, as signoff runs it), or this line can land inside a figure
+# line that ngspice still holds in its buffer.
 ticks=$(getconf CLK_TCK)
 sed 's/^.*) //' /proc/"$pid"/stat | awk -v ticks="$ticks" '{ printf "\ncpu_s = %.2f\n", ($12 + $13) / ticks }'

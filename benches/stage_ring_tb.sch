@@ -130,6 +130,7 @@ set num_threads = 1
 * Vectors made before the first run live in the constant plot and outlive
 * every transient plot, which is destroyed once it is read
 let periods      = 3
+let periods_once = 4
 let max_step     = 2e-9
 let steps_max    = 6
 let pairs_max    = 3
@@ -194,7 +195,9 @@ let now = 0
 let scale_above = 1
 let scale_below = 1
 let center = 0
+let last_center = -1
 let bracketed = 0
+let repeat = 0
 let vdd_volts = 0
 let current_a = 0
 let unclean = 0
@@ -331,18 +334,27 @@ while stage lt stages
     let guess = vdd_volts - gain_delta
   end
 
+  * A run already made at the guess would add nothing, so a search stage
+  * ends there, and a pair around a centre already run ends the pairs
+  let repeat = 0
+  let row = 0
+  while row lt rows
+    let repeat = repeat + (abs(table_v[row] - guess) lt 1e-4)
+    let row = row + 1
+  end
+
   if stage eq 1
     if index eq 0
       let center = guess
     end
     let vtry = center + (2 * index - 1) * gain_delta
     let fexpect = target + gain_seed * (vtry - center)
-    let run_now = 1
+    let run_now = abs(center - last_center) ge 1e-4
   else
     let open = step lt (steps_max - (stage eq 0) * (steps_max - 1))
     if best ge 0
       let open = open * (abs(table_f[best] - target) ge tolerance * target)
-      let open = open * (abs(guess - table_v[best]) ge 1e-4)
+      let open = open * (repeat eq 0)
     end
     if open gt 0
       let vtry = guess
@@ -355,8 +367,10 @@ while stage lt stages
     end
   end
 
+  * The predicted point runs a period longer, because its frequency is
+  * the least certain and a ring read below three edges counts as stopped
   if run_now gt 0
-    let run_time = periods / fexpect
+    let run_time = (periods + (stage eq 0) * (periods_once - periods)) / fexpect
     alter vcs dc = $&vtry
     tran $&max_step $&run_time 0 $&max_step
     let wave = v(s2n)
@@ -423,17 +437,22 @@ while stage lt stages
 
   * advance
   if stage eq 1
-    let pair_v[index] = vtry
-    let pair_f[index] = ftry
-    let pair_u[index] = unclean
-    let index = index + 1
-    if index eq 2
-      let index = 0
-      let pairs = pairs + 1
-      let bracketed = (pair_f[0] - target) * (pair_f[1] - target) le 0
-      if bracketed + (pairs ge pairs_max)
-        let stage = 2
+    if run_now gt 0
+      let pair_v[index] = vtry
+      let pair_f[index] = ftry
+      let pair_u[index] = unclean
+      let index = index + 1
+      if index eq 2
+        let index = 0
+        let pairs = pairs + 1
+        let bracketed = (pair_f[0] - target) * (pair_f[1] - target) le 0
+        if bracketed + (pairs ge pairs_max)
+          let stage = 2
+        end
+        let last_center = center
       end
+    else
+      let stage = 2
     end
   else
     if run_now gt 0
