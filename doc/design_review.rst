@@ -104,10 +104,70 @@ The cases and their state are listed in the table below.
    * - SR2
      - A V_CS search clamped to 0.4 V to 1.4 V reports the clamp when the target is never reached, and the range rows then pass.
      - The searches for 1.8 MHz and 2.2 MHz run past 0.4 V and 1.4 V and print the frequency error at the V_CS they report, held to 0.5 % by a project row.
-     - The stage_ring bench searches from 0 V to VDD, prints the frequency error at each V_CS it reports, and holds it to 0.5 % (rows stage_error_2p2mhz and stage_error_1p8mhz). tests/test_stage_ring.py runs it on stand-in stages whose fastest frequency lies 0.4 % and 0.6 % below 2.2 MHz.
+     - The stage_ring bench searches from 20 mV above ground to 20 mV below VDD, prints the frequency error at each V_CS it reports, and holds it to 0.5 % (rows stage_error_2p2mhz and stage_error_1p8mhz). tests/test_stage_ring.py runs it on stand-in stages whose fastest frequency lies 0.4 % and 0.6 % below 2.2 MHz.
      - fixed for the delay stage; the ring's own searches are listed under unbuilt:cell:ilro
    * - SR3
      - INJN starts at the falling edge of B, so a limiter at 55 % duty starts it 18 degrees late, and the higher R1C1 peak widens it by another 7 degrees. A ring designed to 35 degrees of margin keeps about 10.
      - B's duty error enters the low-tone margin budget, and the limiter is held to 50 +/- 2 % over corners and mismatch.
      - benches/review/case3_rc.sp: the R1C1 node peaks at 0.771 VDD at 50 % duty and 0.808 VDD at 55 %, and INJN widens from 95.2 ns to 105.6 ns (7.0 degrees at 1.875 MHz), run with ngspice -b.
      - not built yet, listed under unbuilt:cell:limiter
+
+3 Findings on the first signed-off cells and the second review
+==============================================================
+
+Two findings came from running the project's CI on a clean clone and reading its files after the delay stage was signed off (DR11 and DR12). Five more came from a second review of the changed plan and the next work items, by reading and hand calculation (DR13 to DR17). Each is listed with the run or part that covers it.
+
+The findings and their coverage are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR11
+     - The plan's 250 CPU minutes take over two hours on a 2-core machine, and the stage_ring bench alone took about 64 CPU minutes for its 39 runs.
+     - high
+     - 90 CPU minutes for all simulation, a CPU time printed by every bench, and rows on sub-cells that an assembled cell may take over.
+     - Every run prints cpu_s (benches/cpu_time.sh), and .ci/run prints the table of benches/cpu_table.py, which fails on a run without it. The stage_ring bench takes 12 CPU seconds at tt 27 C run alone, where the hand-written deck's 15 transients of 10 us took 204 CPU seconds on the same machine, and its 39 runs fit the 8-minute line (doc/simulation_budget.rst, from a named run).
+     - covered for the benches that exist
+   * - DR12
+     - ilro_delay.sch joined every device by net labels, and the stage_ring bench was a hand-written deck that no CACE datasheet can drive.
+     - medium
+     - Drawn schematics, and an xschem testbench for every bench, netlisted into the deck that sign-off runs.
+     - xschem/ilro_delay.sch, prim_switch.sch, prim_latch.sch, prim_guard.sch and benches/ring_sweep/ilro_delay_degen.sch are drawn with wires, with the netlists unchanged, and LVS passes on every cell. benches/stage_ring_tb.sch is netlisted by make into build/benches/stage_ring_tb.spice, which signoff/demod.toml runs.
+     - covered
+   * - DR13
+     - At 2 CPU seconds per simulated microsecond, 30 lock samples with two 10 us trim steps take 40 minutes against 30, and the whole table passes 106 CPU minutes.
+     - high
+     - The CPU table of the plan rebuilt from run shapes (5 us trim steps seeded by the measured gain, 12-cycle tones measured over 6, faults against a project row at one PVT point).
+     - The stage ring follows the same shapes: a seeded start, runs of three periods and mismatch samples that run only their rows. The lock, pattern and fault benches that the table sizes are not built.
+     - covered for the stage ring; the demodulator benches are not built
+   * - DR14
+     - ss, -20 C, 1.875 MHz: a pulse of 25 % duty passes the slicer's rows, and margin_low ends between 17 and -4 degrees.
+     - high
+     - The upper width bound taken from the margin budget at every corner and sample, and tau of about 105 ns.
+     - The slicer's width rows and the demodulator's lock rows.
+     - not covered, the slicer is not built
+   * - DR15
+     - The ring's lock bench places INJN exactly half a period after INJP, so a ring with 26 degrees passes, while B at 52 % duty takes about 10 degrees more.
+     - medium
+     - The ring's lock bench run once with INJN moved by the measured duty error of B, and margin_low on the demodulator with the real limiter as the binding check.
+     - The limiter's work item and the demodulator's lock rows.
+     - not covered, the ring and limiter are not built
+   * - DR16
+     - C1 draws about 0.5 uA from whatever drives R1, so with the limiter's buffer driving it the slicer's current row never sees that charge.
+     - medium
+     - The slicer buffers B with an inverter pair of its own that drives R1.
+     - The slicer's current row.
+     - not covered, the slicer is not built
+   * - DR17
+     - R1 of about 815 kOhm on res_xhigh_po_1p41 with its heads and C1 needs about 1300 um2 against a 1000 um2 line.
+     - low
+     - A line of 1400 um2 for R1 and C1, 13600 um2 in all.
+     - The slicer's bounding box and the demodulator's area row.
+     - not covered, the slicer is not built

@@ -27,19 +27,20 @@ The repository is laid out as follows.
 | ------------- | -------- |
 | thinring/     | Python package: magic.py (Tcl writer, runner, device probe), route.py, cells.py, primitives/, blocks/, phase.py |
 | xschem/       | schematics and symbols of every cell |
-| benches/      | testbenches and studies |
+| benches/      | xschem testbenches (NAME_tb.sch), their measurement scripts, and studies |
 | signoff/      | configurations, copies of the locked limits, pending |
 | doc/          | datasheets, design review, studies |
 | tests/        | unit tests, tests/cases (own inputs), tests/fixtures, tests/faults (planted bugs) |
 
-Layouts are written to build/gds/ and netlists to build/spice/. Neither is committed.
+Layouts are written to build/gds/, cell netlists to build/spice/ and testbench decks to build/benches/. None of them is committed.
 
 ## 4 Documents
 
 The design is described in the documents below.
 
-| document              | contents |
-| --------------------- | -------- |
-| doc/primitives.rst    | the layout primitives, their limits and test cells |
-| doc/ilro.rst          | the ILRO delay stage, the choice of its current source and its extracted ring figures |
-| doc/design_review.rst | the findings of the plan's reviews and the test or run that covers each |
+| document                  | contents |
+| ------------------------- | -------- |
+| doc/primitives.rst        | the layout primitives, their limits and test cells |
+| doc/ilro.rst              | the ILRO delay stage, the choice of its current source and its extracted ring figures |
+| doc/design_review.rst     | the findings of the plan's reviews and the test or run that covers each |
+| doc/simulation_budget.rst | the CPU time of every sign-off bench against the budget |
