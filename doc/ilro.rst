@@ -99,7 +99,7 @@ wiring on INP, INN                 5 to 6 fF
 6 Extracted ring
 ================
 
-The testbench benches/stage_ring_tb.sch places four extracted stages in a ring, the last crossed into the first, with V_CS from an ideal source and VBP from a pfet_01v8 diode fed by 100 nA on a supply of its own. ``make`` netlists it into build/benches/stage_ring_tb.spice, the deck that signoff/demod.toml runs. Each run is a transient of three periods of the frequency expected for that run, at a 2 ns maximum step, and f0 is taken from the first to the last rising crossing of s2n at VDD/2. The ring settles within its first half period from the initial condition, so no settling window is needed (section 8). A run with fewer than three crossings reads as 0 Hz, so a stalled ring steers the search instead of voiding the run.
+The testbench benches/stage_ring_tb.sch places four extracted stages in a ring, the last crossed into the first, with V_CS from an ideal source and VBP from a pfet_01v8 diode fed by 100 nA on a supply of its own. ``make`` netlists it into build/benches/stage_ring_tb.spice, the deck that signoff/demod.toml runs. Each run is a transient of three periods of the frequency expected for that run, at a 2 ns maximum step, and f0 is taken from the first to the last rising crossing of s2n at VDD/2. From the initial condition the first rising edge of s2n comes about half a period in, and f0 read from the first three edges lies at most 0.11 % above the settled figure (section 8), so no settling window is needed. A run with fewer than three crossings reads as 0 Hz, so a stalled ring steers the search instead of voiding the run.
 
 The first run is made, one period longer than the others, at a predicted V_CS for 2.0 MHz, 0.896 V + 1.4 (VDD - 1.8 V) + 2.8 mV/K (T - 27 C), taken from the extracted stages. A pair of runs 20 mV either side of the point that this run and the seed gain of 4.3 MHz/V put at 2.0 MHz follows. The gain is the difference quotient of the pair, and its two runs are checked for unclean edges, which are crossings of s2n at VDD/2 that are not matched at 20 % and 80 % of VDD. A pair that does not bracket 2.0 MHz is run again around the point that all runs so far give, three pairs at most. Searches for 2.0, 2.2 and 1.8 MHz then follow from all runs so far, by regula falsi (Illinois) inside a bracket, otherwise by inverse quadratic interpolation through three runs at least 10 mV apart, a secant through two or the seed gain, each step at most 0.3 V and V_CS held within 20 mV of the rails. A search stops at 0.2 % of its target, after six runs, or where its next point has been run already, and prints the V_CS reached with its frequency error, so an unreached target fails the error row instead of passing at a clamp. The supply current of the four stages and the swing of s2n are taken from the run that the 2.0 MHz search reports, the current averaged over whole periods between its first and last rising edge.
 
@@ -145,7 +145,7 @@ The mismatch rows hold the gain, the unclean edges and the bracketing pair in ea
 
 The first sign-off ran the hand-written deck benches/stage_ring.sp (removed since, and kept in the history at commit f49df72), with 10 us runs measured after 2 us, a search from fixed points at the pump range ends, and the gain 20 mV on either side of the 2.0 MHz point. The testbench was first netlisted with that deck's control script unchanged. At tt 27 C the two gave V_CS of 0.8512 and 0.8511 V, 0.8965 and 0.8963 V, 0.9459 and 0.9457 V for 2.2, 2.0 and 1.8 MHz, a gain of 4.266 and 4.264 MHz/V, f0 of 4.978 and 4.979 MHz at 0.4 V and a ring current of 1.142 and 1.143 uA, so every figure agreed within 0.05 %. The figures came from ``signoff sim signoff/demod.toml stage_ring --corner tt --at temp=27 --samples 0`` at commit 3d55c0e and from ``signoff sim signoff/demod.toml stage_ring --corner tt`` at commit f49df72. The frequency errors at the found points (0.145 and 0.149 % at 2.0 MHz) differ by more, because they are the residuals of two searches that stop at 0.2 %.
 
-Against the hand-written deck, the present bench gives V_CS within 1.4 mV and the gain within 1.5 % at every corner. The ring current reads about 7 % lower (1.065 against 1.143 uA at tt 27 C), because the hand-written deck took a plain mean over the time points of the run at 2.09 MHz, where the points crowd at the edges, while the present bench averages over whole periods at 2.0 MHz. ngspice's own average over ten periods gives 1.0656 uA at the same point (section 8). The hand-written deck also ran the pump range ends, which no row holds. At ff 80 C it gave 1.70 MHz at V_CS = 1.4 V, 6 % below 1.8 MHz, where the tuned share is off and f0 rests on the fixed share. The present bench does not run those points.
+Against the hand-written deck, the present bench gives V_CS within 1.5 mV and the gain within 1.5 % at every corner. The ring current reads about 7 % lower (1.065 against 1.143 uA at tt 27 C), because the hand-written deck took a plain mean over the time points of the run at 2.09 MHz, where the points crowd at the edges, while the present bench averages over whole periods at 2.0 MHz. ngspice's own average over ten periods gives 1.0656 uA at the same point (section 8). The hand-written deck also ran the pump range ends, which no row holds. At ff 80 C it gave 1.70 MHz at V_CS = 1.4 V, 6 % below 1.8 MHz, where the tuned share is off and f0 rests on the fixed share. The present bench does not run those points.
 
 With 20 fF on each node the study ring of section 4 comes within 50 mV of these figures (V_CS for 2.0 MHz is 0.873 V there against 0.896 V here at tt 27 C), but the rows hold the extracted bench, not the study.
 

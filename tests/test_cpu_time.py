@@ -75,8 +75,9 @@ def test_cpu_time_of_the_calling_run(tmp_path):
     assert len(lines) == 1, result.stdout[-2000:]
     cpu = float(lines[0])
     child = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    assert cpu > 0
-    assert cpu == pytest.approx(child, abs=1.0)
+    # Long enough that a factor of 2 or a tick rate off by 10 shows
+    assert child > 0.5
+    assert cpu == pytest.approx(child, rel=0.1)
 
 
 # glibc fills a pipe's buffer in 4 KiB blocks, and the script's line is
