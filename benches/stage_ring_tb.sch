@@ -121,7 +121,8 @@ C {devices/code.sym} -440 240 0 0 {name=control only_toplevel=false value=".ic v
 * gmin stepping. It draws 2 pA at most, far below the stage currents.
 .option method=gear reltol=1e-4 rshunt=1e12
 
-* The kit's mismatch switch, read by the control script
+* The supply and the kit's mismatch switch, read by the control script
+.csparam supply = \{vdd\}
 .csparam mismatch_sample = \{MC_MM_SWITCH\}
 
 .control
@@ -130,7 +131,7 @@ set num_threads = 1
 * Vectors made before the first run live in the constant plot and outlive
 * every transient plot, which is destroyed once it is read
 let periods      = 3
-let periods_once = 4
+let periods_seed = 2.5
 let max_step     = 2e-9
 let steps_max    = 6
 let pairs_max    = 3
@@ -156,11 +157,12 @@ let table_i    = vector(40) * 0
 let table_u    = vector(40) * 0
 let table_s    = vector(40) * 0
 
-* Stage 0 runs the predicted point. Stage 1 runs pairs 2 gain_delta apart,
-* centred where the runs so far put 2.0 MHz, until one brackets it, and
-* stages 2 to 4 search 2.0, 2.2 and 1.8 MHz from all runs. A mismatch
-* sample holds only the gain and edge rows, which the pair serves, so it
-* stops after stage 1.
+* Stage 0 runs a seed at the predicted point, read from a single period
+* and kept out of the table. Stage 1 runs pairs 2 gain_delta apart, the
+* first centred where the seed and the seed gain put 2.0 MHz and the next
+* where the runs so far put it, until one brackets it, and stages 2 to 4
+* search 2.0, 2.2 and 1.8 MHz from all runs. A mismatch sample holds only
+* the gain and edge rows, which the pair serves, so it stops after stage 1.
 let stages = 5 - 3 * mismatch_sample
 
 let rows = 0
@@ -202,11 +204,11 @@ let vdd_volts = 0
 let current_a = 0
 let unclean = 0
 let swing = 0
+let seed_v = 0
+let seed_f = 0
+let edges_needed = 3
+let vdd_volts = supply
 let celsius = $temp
-
-op
-let vdd_volts = v(vdd)
-destroy $curplot
 
 * Seed from the extracted stages at tt 27 C, where V_CS for 2.0 MHz
 * moves by about 1.4 V for each volt of supply and 2.8 mV for each kelvin
@@ -347,15 +349,32 @@ while stage lt stages
     if index eq 0
       let center = guess
     end
+    if (index eq 0) * (pairs eq 0)
+      let move = (target - seed_f) / gain_seed
+      if abs(move) gt step_most
+        let move = step_most * move / abs(move)
+      end
+      let center = seed_v + move
+      if center lt gain_delta
+        let center = gain_delta
+      end
+      if center gt vdd_volts - gain_delta
+        let center = vdd_volts - gain_delta
+      end
+    end
     let vtry = center + (2 * index - 1) * gain_delta
     let fexpect = target + gain_seed * (vtry - center)
     let run_now = abs(center - last_center) ge 1e-4
-  else
-    let open = step lt (steps_max - (stage eq 0) * (steps_max - 1))
-    if best ge 0
-      let open = open * (abs(table_f[best] - target) ge tolerance * target)
-      let open = open * (repeat eq 0)
-    end
+  end
+  if stage eq 0
+    let vtry = predicted
+    let fexpect = target
+    let run_now = 1
+  end
+  if stage gt 1
+    let open = step lt steps_max
+    let open = open * (abs(table_f[best] - target) ge tolerance * target)
+    let open = open * (repeat eq 0)
     if open gt 0
       let vtry = guess
       let fexpect = target
@@ -367,10 +386,9 @@ while stage lt stages
     end
   end
 
-  * The predicted point runs a period longer, because its frequency is
-  * the least certain and a ring read below three edges counts as stopped
   if run_now gt 0
-    let run_time = (periods + (stage eq 0) * (periods_once - periods)) / fexpect
+    let run_time = (periods + (stage eq 0) * (periods_seed - periods)) / fexpect
+    let edges_needed = 3 - (stage eq 0)
     alter vcs dc = $&vtry
     tran $&max_step $&run_time 0 $&max_step
     let wave = v(s2n)
@@ -388,7 +406,7 @@ while stage lt stages
     let ftry = 0
     let current_a = 0
     let swing = 0
-    if edges ge 3
+    if edges ge edges_needed
       let first = vecmin(crossing * rising + (1 - rising))
       let last = vecmax(crossing * rising)
       let ftry = (edges - 1) / (last - first)
@@ -427,54 +445,63 @@ while stage lt stages
     echo \\"step vcs_v = $&vtry edges = $&edges f0_hz = $&ftry\\"
     destroy $curplot
 
-    let table_v[rows] = vtry
-    let table_f[rows] = ftry
-    let table_i[rows] = current_a
-    let table_u[rows] = unclean
-    let table_s[rows] = swing
-    let rows = rows + 1
+    if stage eq 0
+      let seed_v = vtry
+      let seed_f = ftry
+    else
+      let table_v[rows] = vtry
+      let table_f[rows] = ftry
+      let table_i[rows] = current_a
+      let table_u[rows] = unclean
+      let table_s[rows] = swing
+      let rows = rows + 1
+    end
   end
 
   * advance
-  if stage eq 1
-    if run_now gt 0
-      let pair_v[index] = vtry
-      let pair_f[index] = ftry
-      let pair_u[index] = unclean
-      let index = index + 1
-      if index eq 2
-        let index = 0
-        let pairs = pairs + 1
-        let bracketed = (pair_f[0] - target) * (pair_f[1] - target) le 0
-        if bracketed + (pairs ge pairs_max)
-          let stage = 2
-        end
-        let last_center = center
-      end
-    else
-      let stage = 2
-    end
+  if stage eq 0
+    let stage = 1
   else
-    if run_now gt 0
-      let step = step + 1
-      let now = 1 - 2 * (ftry lt target)
-      if now eq side
-        if side gt 0
-          let scale_below = scale_below / 2
-        else
-          let scale_above = scale_above / 2
+    if stage eq 1
+      if run_now gt 0
+        let pair_v[index] = vtry
+        let pair_f[index] = ftry
+        let pair_u[index] = unclean
+        let index = index + 1
+        if index eq 2
+          let index = 0
+          let pairs = pairs + 1
+          let bracketed = (pair_f[0] - target) * (pair_f[1] - target) le 0
+          if bracketed + (pairs ge pairs_max)
+            let stage = 2
+          end
+          let last_center = center
         end
       else
+        let stage = 2
+      end
+    else
+      if run_now gt 0
+        let step = step + 1
+        let now = 1 - 2 * (ftry lt target)
+        if now eq side
+          if side gt 0
+            let scale_below = scale_below / 2
+          else
+            let scale_above = scale_above / 2
+          end
+        else
+          let scale_above = 1
+          let scale_below = 1
+        end
+        let side = now
+      else
+        let stage = stage + 1
+        let step = 0
+        let side = 0
         let scale_above = 1
         let scale_below = 1
       end
-      let side = now
-    else
-      let stage = stage + 1
-      let step = 0
-      let side = 0
-      let scale_above = 1
-      let scale_below = 1
     end
   end
 end
@@ -509,7 +536,8 @@ if mismatch_sample lt 1
   echo \\"vcs_1p8mhz_v = $&vcs_1p8mhz_v\\"
   echo \\"err_1p8mhz_pct = $&err_1p8mhz_pct\\"
 end
-echo \\"transient_runs = $&rows\\"
+let transient_runs = rows + 1
+echo \\"transient_runs = $&transient_runs\\"
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 "}
