@@ -2,9 +2,9 @@
 # ============================================================================
 # cpu_time.sh  CPU seconds of the calling ngspice run
 # ============================================================================
-# ngspice here has no getrusage, so its rusage prints elapsed time only.
-# Called by a deck's shell command, this walks up from the shell to the
-# ngspice process and prints its user and system time from /proc.
+# The rusage command of the installed ngspice prints elapsed time and no
+# CPU time. Called by a deck's shell command, this walks up from the shell
+# to the ngspice process and prints its user and system time from /proc.
 
 pid=$PPID
 while [ "$pid" -gt 1 ] && [ "$(cat /proc/"$pid"/comm 2>/dev/null)" != ngspice ]; do

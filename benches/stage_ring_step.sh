@@ -3,10 +3,11 @@
 # stage_ring_step.sh  step, window and method checks of stage_ring
 # ============================================================================
 # Reruns the deck that signoff wrote for one point at a 1 ns maximum step.
-# At the V_CS found for 2.0 MHz it compares the bench's short run with a
-# 10 us run measured after 2 us, at 2 ns and 1 ns, and with ngspice's own
-# measures of the period and of the mean supply current, and it takes the
-# gain from settled runs 20 mV and 5 mV either side. Run after signoff.
+# At the V_CS found for 2.0 MHz it compares the bench's short run, and the
+# single period that a seed run reads, with a 10 us run measured after 2 us,
+# at 2 ns and 1 ns, and with ngspice's own measures of the period and of
+# the mean supply current. It also takes the gain from settled runs 20 mV
+# and 5 mV either side. Run after signoff.
 set -euo pipefail
 
 run=${1:-build/signoff/demod/spec/stage_ring/tt_temp_27}
@@ -58,10 +59,12 @@ foreach step 2e-9 1e-9
     let first = vecmin(crossing * rising + (1 - rising))
     let last = vecmax(crossing * rising)
     let f_edges = (edges - 1) / (last - first)
+    let second = vecmin(crossing * rising * (crossing gt first) + (1 - rising * (crossing gt first)))
+    let f_seed = 1 / (second - first)
     let flow = -(i(vdd)[0,count-2] + i(vdd)[1,count-1]) / 2
     let inner = (t0 ge first) * (t1 le last)
     let i_trapezoid = mean(flow * (t1 - t0) * inner) * length(inner) / (last - first)
-    echo "step \$step run \$length edges = \$&edges f_edges = \$&f_edges i_trapezoid = \$&i_trapezoid"
+    echo "step \$step run \$length edges = \$&edges f_edges = \$&f_edges i_trapezoid = \$&i_trapezoid f_seed = \$&f_seed"
     if \$length gt 5e-6
       meas tran ta when v(s2n)=half rise=3
       meas tran tb when v(s2n)=half rise=13

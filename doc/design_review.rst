@@ -133,7 +133,7 @@ The findings and their coverage are listed in the table below.
      - The plan's 250 CPU minutes take over two hours on a 2-core machine, and the stage_ring bench alone took about 64 CPU minutes for its 39 runs.
      - high
      - 90 CPU minutes for all simulation, a CPU time printed by every bench, and rows on sub-cells that an assembled cell may take over.
-     - Every run prints cpu_s (benches/cpu_time.sh), and .ci/run prints the table of benches/cpu_table.py, which fails on a run without it. The stage_ring bench takes 12 CPU seconds at tt 27 C run alone, where the hand-written deck's 15 transients of 10 us took 204 CPU seconds on the same machine, and its 39 runs fit the 8-minute line (doc/simulation_budget.rst, from a named run).
+     - Every run prints cpu_s (benches/cpu_time.sh), and .ci/run prints the table of benches/cpu_table.py, which fails on a run without it. The stage_ring bench took 12.6 CPU seconds at tt 27 C and 4.65 CPU minutes for its 39 runs in the two-core run of doc/simulation_budget.rst, within its 8-minute line, where the hand-written deck's 15 transients of 10 us took about 200 CPU seconds at tt 27 C on the same machine.
      - covered for the benches that exist
    * - DR12
      - ilro_delay.sch joined every device by net labels, and the stage_ring bench was a hand-written deck that no CACE datasheet can drive.

@@ -101,27 +101,27 @@ wiring on INP, INN                 5 to 6 fF
 
 The testbench benches/stage_ring_tb.sch places four extracted stages in a ring, the last crossed into the first, with V_CS from an ideal source and VBP from a pfet_01v8 diode fed by 100 nA on a supply of its own. ``make`` netlists it into build/benches/stage_ring_tb.spice, the deck that signoff/demod.toml runs. Each run is a transient of three periods of the frequency expected for that run, at a 2 ns maximum step, and f0 is taken from the first to the last rising crossing of s2n at VDD/2. From the initial condition the first rising edge of s2n comes about half a period in, and f0 read from the first three edges lies at most 0.11 % above the settled figure (section 8), so no settling window is needed. A run with fewer than three crossings reads as 0 Hz, so a stalled ring steers the search instead of voiding the run.
 
-The first run is made, one period longer than the others, at a predicted V_CS for 2.0 MHz, 0.896 V + 1.4 (VDD - 1.8 V) + 2.8 mV/K (T - 27 C), taken from the extracted stages. A pair of runs 20 mV either side of the point that this run and the seed gain of 4.3 MHz/V put at 2.0 MHz follows. The gain is the difference quotient of the pair, and its two runs are checked for unclean edges, which are crossings of s2n at VDD/2 that are not matched at 20 % and 80 % of VDD. A pair that does not bracket 2.0 MHz is run again around the point that all runs so far give, three pairs at most. Searches for 2.0, 2.2 and 1.8 MHz then follow from all runs so far, by regula falsi (Illinois) inside a bracket, otherwise by inverse quadratic interpolation through three runs at least 10 mV apart, a secant through two or the seed gain, each step at most 0.3 V and V_CS held within 20 mV of the rails. A search stops at 0.2 % of its target, after six runs, or where its next point has been run already, and prints the V_CS reached with its frequency error, so an unreached target fails the error row instead of passing at a clamp. The supply current of the four stages and the swing of s2n are taken from the run that the 2.0 MHz search reports, the current averaged over whole periods between its first and last rising edge.
+A seed run of 2.5 periods is made first at a predicted V_CS for 2.0 MHz, 0.896 V + 1.4 (VDD - 1.8 V) + 2.8 mV/K (T - 27 C), taken from the extracted stages. Its f0 is read from its first two rising edges, which lies within 0.25 % of the settled figure, about 1 mV of V_CS (section 8), and it only places the first pair, so it enters no search. A pair of runs 20 mV either side of the point that the seed and a seed gain of 4.3 MHz/V put at 2.0 MHz follows. The gain is the difference quotient of the pair, and its two runs are checked for unclean edges, which are crossings of s2n at VDD/2 that are not matched at 20 % and 80 % of VDD. A pair that does not bracket 2.0 MHz is run again around the point that all runs so far give, three pairs at most. Searches for 2.0, 2.2 and 1.8 MHz then follow from all runs so far, by regula falsi (Illinois) inside a bracket, otherwise by inverse quadratic interpolation through three runs at least 10 mV apart, a secant through two or the seed gain, each step at most 0.3 V and V_CS held within 20 mV of the rails. A search stops at 0.2 % of its target, after six runs, or where its next point has been run already, and prints the V_CS reached with its frequency error, so an unreached target fails the error row instead of passing at a clamp. The supply current of the four stages and the swing of s2n are taken from the run that the 2.0 MHz search reports, the current averaged over whole periods between its first and last rising edge.
 
-A mismatch sample holds only the gain and unclean-edge rows, so it stops after the pair and makes three runs. The deck reads the kit's mismatch switch (MC_MM_SWITCH) through a .csparam line to tell the two cases apart. Every run prints its CPU time as cpu_s, from benches/cpu_time.sh, because the rusage command of the installed ngspice reports elapsed time only.
+A mismatch sample holds only the gain and unclean-edge rows, so it stops after the pair and makes three runs. The deck reads the supply and the kit's mismatch switch (MC_MM_SWITCH) through .csparam lines, the latter to tell the two cases apart. Every run prints its CPU time as cpu_s, from benches/cpu_time.sh, because the rusage command of the installed ngspice reports elapsed time only.
 
-The project rows on ilro_delay in signoff/demod.toml hold these figures at tt, ss and ff, each at -20, 27 and 80 C. The row stage_gain_bracketed, and its 30-sample form, holds that the pair which gives the gain brackets 2.0 MHz, so the gain is always measured at the 2.0 MHz point. The table below lists the figures of ``signoff run signoff/demod.toml`` at commit cd0517a. Every row is met.
+The project rows on ilro_delay in signoff/demod.toml hold these figures at tt, ss and ff, each at -20, 27 and 80 C. The row stage_gain_bracketed, and its 30-sample form, holds that the pair which gives the gain brackets 2.0 MHz, so the gain is always measured at the 2.0 MHz point. The table below lists the figures of ``signoff run signoff/demod.toml`` at commit 8ea6d0e. Every row is met.
 
 =========== ====== ====== ====== =========== ======== ======== ====
 corner      V2.2   V2.0   V1.8   gain MHz/V  ring uA  swing %  runs
 =========== ====== ====== ====== =========== ======== ======== ====
-ss -20 C    0.465  0.511  0.559  4.26        0.97     105      6
+ss -20 C    0.465  0.511  0.559  4.27        0.97     105      6
 ss 27 C     0.593  0.641  0.692  4.05        0.97     104      6
 ss 80 C     0.735  0.784  0.840  3.83        0.97     104      6
-tt -20 C    0.726  0.766  0.811  4.76        1.06     105      7
-tt 27 C     0.852  0.896  0.947  4.30        1.06     105      6
-tt 80 C     0.996  1.044  1.101  3.88        1.06     102      6
-ff -20 C    0.935  0.973  1.017  4.98        1.11     104      7
-ff 27 C     1.068  1.111  1.164  4.25        1.07     100      8
-ff 80 C     1.220  1.269  1.337  3.67        0.99     92       8
+tt -20 C    0.726  0.767  0.812  4.75        1.06     105      7
+tt 27 C     0.852  0.897  0.947  4.30        1.06     105      7
+tt 80 C     0.997  1.045  1.102  3.88        1.06     102      7
+ff -20 C    0.935  0.973  1.017  4.95        1.11     104      8
+ff 27 C     1.067  1.111  1.164  4.24        1.07     100      7
+ff 80 C     1.220  1.268  1.337  3.65        0.99     92       9
 =========== ====== ====== ====== =========== ======== ======== ====
 
-Columns V2.2, V2.0 and V1.8 are V_CS in volts for that f0 in MHz, swing is the peak-to-peak swing of s2n as a share of VDD (a little over 100 % where coupling carries the node past the rails), and runs is the number of transients.
+Columns V2.2, V2.0 and V1.8 are V_CS in volts for that f0 in MHz, swing is the peak-to-peak swing of s2n as a share of VDD (a little over 100 % where coupling carries the node past the rails), and runs is the number of transients, the seed included.
 
 The rows' limits and worst figures are listed below.
 
@@ -130,10 +130,10 @@ row                     limit          worst             where
 ======================= ============== ================= ============
 stage_vcs_for_2p2mhz    at least 0.4 V 0.465 V           ss -20 C
 stage_vcs_for_1p8mhz    at most 1.4 V  1.337 V           ff 80 C
-stage_error_2p2mhz      at most 0.5 %  0.13 %            ss 80 C
-stage_error_1p8mhz      at most 0.5 %  0.20 %            ss 80 C
-stage_trim_error        at most 0.5 %  0.12 %            ff 80 C
-stage_tuning_gain       at most 8      4.98 MHz/V        ff -20 C
+stage_error_2p2mhz      at most 0.5 %  0.17 %            tt 80 C
+stage_error_1p8mhz      at most 0.5 %  0.16 %            ss 80 C
+stage_trim_error        at most 0.5 %  0.15 %            ff 27 C
+stage_tuning_gain       at most 8      4.95 MHz/V        ff -20 C
 stage_unclean_edges     at most 0      0                 every corner
 stage_current           at most 1.5 uA 1.11 uA           ff -20 C
 stage_gain_bracketed    at least 1     1                 every corner
@@ -141,13 +141,13 @@ stage_gain_bracketed    at least 1     1                 every corner
 
 The headroom is about 65 mV at both ends of the pump's range. The ring current of 1.06 uA at tt 27 C lies within the 1.5 uA line of the current budget.
 
-The mismatch rows hold the gain, the unclean edges and the bracketing pair in each of 30 fixed-seed samples at tt 27 C. In the same run the gain ranged from 3.76 to 4.84 MHz/V (mean 4.28 MHz/V, sigma 0.26 MHz/V), no sample had an unclean edge, and every first pair bracketed 2.0 MHz, so each sample made three runs. The hand-written deck gave 3.27 to 4.99 MHz/V over its 30 samples, but the samples are not the same ones, because the mismatch draws follow the order of the devices in the netlist, which xschem writes differently.
+The mismatch rows hold the gain, the unclean edges and the bracketing pair in each of 30 fixed-seed samples at tt 27 C. In the same run the gain ranged from 3.77 to 4.84 MHz/V (mean 4.28 MHz/V, sigma 0.26 MHz/V), no sample had an unclean edge, and every first pair bracketed 2.0 MHz, so each sample made three runs. The hand-written deck gave 3.27 to 4.99 MHz/V over its 30 samples, but the samples are not the same ones, because the mismatch draws follow the order of the devices in the netlist, which xschem writes differently.
 
 The first sign-off ran the hand-written deck benches/stage_ring.sp (removed since, and kept in the history at commit f49df72), with 10 us runs measured after 2 us, a search from fixed points at the pump range ends, and the gain 20 mV on either side of the 2.0 MHz point. The testbench was first netlisted with that deck's control script unchanged. At tt 27 C the two gave V_CS of 0.8512 and 0.8511 V, 0.8965 and 0.8963 V, 0.9459 and 0.9457 V for 2.2, 2.0 and 1.8 MHz, a gain of 4.266 and 4.264 MHz/V, f0 of 4.978 and 4.979 MHz at 0.4 V and a ring current of 1.142 and 1.143 uA, so every figure agreed within 0.05 %. The figures came from ``signoff sim signoff/demod.toml stage_ring --corner tt --at temp=27 --samples 0`` at commit 3d55c0e and from ``signoff sim signoff/demod.toml stage_ring --corner tt`` at commit f49df72. The frequency errors at the found points (0.145 and 0.149 % at 2.0 MHz) differ by more, because they are the residuals of two searches that stop at 0.2 %.
 
-Against the hand-written deck, the present bench gives V_CS within 1.5 mV and the gain within 1.5 % at every corner. The ring current reads about 7 % lower (1.065 against 1.143 uA at tt 27 C), because the hand-written deck took a plain mean over the time points of the run at 2.09 MHz, where the points crowd at the edges, while the present bench averages over whole periods at 2.0 MHz. ngspice's own average over ten periods gives 1.0656 uA at the same point (section 8). The hand-written deck also ran the pump range ends, which no row holds. At ff 80 C it gave 1.70 MHz at V_CS = 1.4 V, 6 % below 1.8 MHz, where the tuned share is off and f0 rests on the fixed share. The present bench does not run those points.
+Against the hand-written deck, the present bench gives V_CS within 2 mV and the gain within 2.2 % at every corner. The ring current reads about 7 % lower (1.063 against 1.143 uA at tt 27 C), because the hand-written deck took a plain mean over the time points of the run at 2.09 MHz, where the points crowd at the edges, while the present bench averages over whole periods at 2.0 MHz. ngspice's own average over ten periods gives 1.0647 uA at the same point (section 8). The hand-written deck also ran the pump range ends, which no row holds. At ff 80 C it gave 1.70 MHz at V_CS = 1.4 V, 6 % below 1.8 MHz, where the tuned share is off and f0 rests on the fixed share. The present bench does not run those points.
 
-With 20 fF on each node the study ring of section 4 comes within 50 mV of these figures (V_CS for 2.0 MHz is 0.873 V there against 0.896 V here at tt 27 C), but the rows hold the extracted bench, not the study.
+With 20 fF on each node the study ring of section 4 comes within 50 mV of these figures (V_CS for 2.0 MHz is 0.873 V there against 0.897 V here at tt 27 C), but the rows hold the extracted bench, not the study.
 
 7 Iterations on the extracted netlist
 =====================================
@@ -170,19 +170,19 @@ and inverter PMOS at W = 0.42 um (final)       0.46 V       1.34 V       93 %   
 
 tests/test_stage_ring.py runs the netlisted testbench on behavioural stand-in stages (tests/cases/stage_standin.spice) whose frequency follows a known law of V_CS. A linear law of 4 MHz minus 2.5 MHz/V gives V_CS = 0.72, 0.80 and 0.88 V for 2.2, 2.0 and 1.8 MHz and a gain of 2.5 MHz/V, as the hand calculation does. A rising law gives a negative gain. A fastest frequency 0.6 % below 2.2 MHz gives an error of 0.6 %, and 0.4 % below gives 0.4 %. A ring that stops above 0.85 V, or everywhere, gives errors that fail, and a dip of each high half to 30 % of VDD, or a swing of 70 % of VDD, is counted as unclean edges. An edge cut by the start or the end of a run is not counted.
 
-The figures below come from ``bash benches/stage_ring_step.sh``, run after ``signoff run signoff/demod.toml`` at commit cd0517a on the deck and the ngspice start-up file that signoff wrote for tt 27 C, at the V_CS found for 2.0 MHz (0.896 V). They are listed in the table below.
+The figures below come from ``bash benches/stage_ring_step.sh``, run after ``signoff run signoff/demod.toml`` at commit 8ea6d0e on the deck and the ngspice start-up file that signoff wrote for tt 27 C, at the V_CS found for 2.0 MHz (0.8966 V). They are listed in the table below.
 
 =================================== ============ ============ ==============
 measure                             2 ns step    1 ns step    method
 =================================== ============ ============ ==============
-f0, bench run of 1.5 us             2.00009 MHz  2.00119 MHz  edges
-f0, 10 us run after 2 us            1.99875 MHz  1.99977 MHz  edges
-f0, 10 us run, ten periods          1.99875 MHz  1.99977 MHz  ngspice meas
-current, bench run of 1.5 us        1.0641 uA    1.0652 uA    trapezoid
-current, 10 us run, ten periods     1.0656 uA    1.0661 uA    ngspice meas
+f0, bench run of 1.5 us             1.99768 MHz  1.99841 MHz  edges
+f0, 10 us run after 2 us            1.99632 MHz  1.99699 MHz  edges
+f0, 10 us run, ten periods          1.99632 MHz  1.99699 MHz  ngspice meas
+current, bench run of 1.5 us        1.0633 uA    1.0644 uA    trapezoid
+current, 10 us run, ten periods     1.0647 uA    1.0646 uA    ngspice meas
 =================================== ============ ============ ==============
 
-The short run reads f0 0.067 % above the 10 us run at 2 ns and 0.071 % above at 1 ns, within the 0.2 % that a frequency figure must keep, and halving the step moves it by 0.055 %. ngspice's own measure of ten periods agrees with the edge method to six digits, and its average of the supply current agrees with the bench's within 0.15 %. The whole bench at 1 ns gave V_CS of 0.8527, 0.8960 and 0.9466 V for 2.2, 2.0 and 1.8 MHz, against 0.8522, 0.8960 and 0.9468 V at 2 ns, a ring current of 1.0654 uA against 1.0646 uA, and a gain of 4.314 MHz/V against 4.296 MHz/V (0.42 %).
+The short run reads f0 0.068 % above the 10 us run at 2 ns and 0.071 % above at 1 ns, within the 0.2 % that a frequency figure must keep, and halving the step moves it by 0.037 %. ngspice's own measure of ten periods agrees with the edge method to six digits, and its average of the supply current agrees with the bench's within 0.13 %. The whole bench at 1 ns gave V_CS of 0.8532, 0.8969 and 0.9461 V for 2.2, 2.0 and 1.8 MHz, against 0.8524, 0.8966 and 0.9470 V at 2 ns, a ring current of 1.0643 uA against 1.0633 uA, and a gain of 4.308 MHz/V against 4.296 MHz/V.
 
 The same script was run on the deck of every corner, as ``for run in build/signoff/demod/spec/stage_ring/*_temp_*; do bash benches/stage_ring_step.sh $run; done``. It also takes the gain from settled runs of 8 us, over nine periods after the fifth rising edge, 20 mV and 5 mV either side of the 2.0 MHz point. The results are listed in the table below, where short is the bench's run, long the 10 us run measured after 2 us, and the last column is the largest move of the three V_CS figures when the whole bench runs at 1 ns.
 
@@ -190,18 +190,18 @@ The same script was run on the deck of every corner, as ``for run in build/signo
 corner      f0 short      f0 at 1 ns    current       gain       gain       V_CS at
 \           against long  against 2 ns  against meas  bench      settled    1 ns
 =========== ============= ============= ============= ========== ========== ==========
-ss -20 C    +0.024 %      +0.163 %      -0.22 %       4.26       4.25       1.0 mV
-ss 27 C     +0.055 %      +0.068 %      -0.08 %       4.05       4.03       0.7 mV
-ss 80 C     +0.091 %      -0.014 %      -0.26 %       3.83       3.79       0.9 mV
-tt -20 C    +0.025 %      +0.177 %      -0.18 %       4.76       4.75       1.9 mV
-tt 27 C     +0.067 %      +0.055 %      -0.15 %       4.30       4.28       0.5 mV
-tt 80 C     +0.105 %      -0.016 %      -0.08 %       3.88       3.87       0.2 mV
-ff -20 C    +0.113 %      -0.032 %      -0.12 %       4.98       5.01       0.8 mV
-ff 27 C     +0.036 %      -0.062 %      -0.10 %       4.25       4.25       0.7 mV
-ff 80 C     +0.053 %      -0.084 %      -0.03 %       3.67       3.60       0.8 mV
+ss -20 C    +0.023 %      +0.163 %      -0.22 %       4.27       4.25       0.8 mV
+ss 27 C     +0.055 %      +0.068 %      -0.08 %       4.05       4.03       0.6 mV
+ss 80 C     +0.091 %      -0.016 %      -0.10 %       3.83       3.79       0.2 mV
+tt -20 C    +0.055 %      +0.139 %      -0.26 %       4.75       4.71       0.9 mV
+tt 27 C     +0.068 %      +0.037 %      -0.13 %       4.30       4.26       0.9 mV
+tt 80 C     +0.113 %      -0.008 %      -0.08 %       3.88       3.86       0.2 mV
+ff -20 C    +0.128 %      -0.050 %      -0.13 %       4.95       5.00       1.3 mV
+ff 27 C     +0.065 %      -0.074 %      -0.16 %       4.24       4.25       1.4 mV
+ff 80 C     +0.059 %      -0.090 %      -0.21 %       3.65       3.61       0.8 mV
 =========== ============= ============= ============= ========== ========== ==========
 
-Every frequency stays within 0.2 % of the longer run and of the run at half the step. The bench's gain lies within 1.8 % of the settled difference quotient over 20 mV either side, which is at ff 80 C, where f0 bends most as the tuned share turns off. Over 5 mV either side the settled quotient scatters by up to 7 % from the 20 mV one (5.37 against 5.01 MHz/V at ff -20 C), because an error of 0.05 % in f0 (1 kHz) is a quarter of what 1 mV of V_CS moves it, so the gain is taken over the wider span.
+Every frequency stays within 0.2 % of the longer run and of the run at half the step. The single period that a seed run reads, from the first to the second rising edge of the bench's run, lies 0.04 % to 0.25 % above the longer run (0.25 % at ff -20 C), which is about 1 mV of V_CS. The bench's gain lies within 1.1 % of the settled difference quotient over 20 mV either side, and within 1.6 % of its own figure at half the step (4.24 against 4.31 MHz/V at ff 27 C). Over 5 mV either side the settled quotient scatters by up to 5 % from the 20 mV one (5.24 against 5.00 MHz/V at ff -20 C), because an error of 0.05 % in f0 (1 kHz) is a quarter of what 1 mV of V_CS moves it, so the gain is taken over the wider span.
 
 9 Open items
 ============
