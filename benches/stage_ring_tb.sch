@@ -154,7 +154,6 @@ let near       = vector(3)
 let table_v    = vector(40) * 0
 let table_f    = vector(40) * 0
 let table_i    = vector(40) * 0
-let table_u    = vector(40) * 0
 let table_s    = vector(40) * 0
 
 * Stage 0 runs a seed at the predicted point, read from a single period
@@ -452,7 +451,6 @@ while stage lt stages
       let table_v[rows] = vtry
       let table_f[rows] = ftry
       let table_i[rows] = current_a
-      let table_u[rows] = unclean
       let table_s[rows] = swing
       let rows = rows + 1
     end
