@@ -199,7 +199,7 @@ let center = 0
 let last_center = -1
 let bracketed = 0
 let repeat = 0
-let vdd_volts = 0
+let fc = 0
 let current_a = 0
 let unclean = 0
 let swing = 0
