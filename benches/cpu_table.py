@@ -6,6 +6,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,13 +35,25 @@ def cpu_seconds(log):
     return values[0]
 
 
-def collect(build, configs):
+def benches(source):
+    """The benches that a configuration names."""
+    if not source.is_file():
+        raise TableError(f"{source}: no such configuration")
+    return [bench["name"] for bench in tomllib.loads(source.read_text()).get("bench", [])]
+
+
+def collect(build, configs, sources=ROOT / "signoff"):
     """CPU seconds and run count for each configuration and bench."""
     table = {}
     for config in configs:
         folder = build / config
         if not (folder / "report.json").is_file():
             raise TableError(f"{folder}: no sign-off report; run signoff run signoff/{config}.toml first")
+
+        # A bench of the configuration that left no run was never simulated
+        for name in benches(sources / f"{config}.toml"):
+            if not any((folder / "spec" / name).glob("*/run.sp")):
+                raise TableError(f"{folder}: bench {name} left no run")
 
         # Every ngspice deck that signoff wrote, faults' copies included
         decks = sorted(folder.rglob("run.sp"))
@@ -77,10 +90,11 @@ def render(table):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU minutes of each sign-off bench")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "signoff")
+    parser.add_argument("--sources", type=Path, default=ROOT / "signoff")
     parser.add_argument("configs", nargs="*", default=list(CONFIGS))
     args = parser.parse_args(argv)
     try:
-        print(render(collect(args.build, args.configs)))
+        print(render(collect(args.build, args.configs, args.sources)))
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

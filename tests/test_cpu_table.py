@@ -11,6 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import cpu_table  # noqa: E402
 
 
+def configuration(tmp_path, config, *names):
+    sources = tmp_path / "sources"
+    sources.mkdir(exist_ok=True)
+    text = "".join(f'[[bench]]\nname = "{name}"\ndeck = "x.sp"\n' for name in names)
+    (sources / f"{config}.toml").write_text(text)
+    return sources
+
+
 def make_run(build, config, bench, run, log):
     folder = build / config / "spec" / bench / run
     folder.mkdir(parents=True)
@@ -24,7 +32,7 @@ def test_sums_each_bench(tmp_path):
     make_run(tmp_path, "demod", "ring", "tt", "step\n\ncpu_s = 12.50\nNote: done\n")
     make_run(tmp_path, "demod", "ring", "ss", "Reference value : 1e-07\ncpu_s = 7.50\n")
     make_run(tmp_path, "demod", "trim", "tt", "cpu_s = 60\n")
-    table = cpu_table.collect(tmp_path, ["demod"])
+    table = cpu_table.collect(tmp_path, ["demod"], configuration(tmp_path, "demod", "ring", "trim"))
     assert table[("demod", "spec/ring")] == (20.0, 2)
     assert table[("demod", "spec/trim")] == (60.0, 1)
     rows = [line.split() for line in cpu_table.render(table).splitlines()]
@@ -35,7 +43,21 @@ def test_sums_each_bench(tmp_path):
 def test_configuration_without_simulation(tmp_path):
     (tmp_path / "pump").mkdir()
     (tmp_path / "pump" / "report.json").write_text("{}")
-    assert cpu_table.collect(tmp_path, ["pump"]) == {("pump", "no simulation"): (0.0, 0)}
+    sources = configuration(tmp_path, "pump")
+    assert cpu_table.collect(tmp_path, ["pump"], sources) == {("pump", "no simulation"): (0.0, 0)}
+
+
+def test_bench_without_a_run_fails(tmp_path):
+    # The ring ran, the trim bench of the same configuration did not
+    make_run(tmp_path, "demod", "ring", "tt", "cpu_s = 1.0\n")
+    with pytest.raises(cpu_table.TableError, match="bench trim left no run"):
+        cpu_table.collect(tmp_path, ["demod"], configuration(tmp_path, "demod", "ring", "trim"))
+
+
+def test_missing_configuration_fails(tmp_path):
+    make_run(tmp_path, "demod", "ring", "tt", "cpu_s = 1.0\n")
+    with pytest.raises(cpu_table.TableError, match="no such configuration"):
+        cpu_table.collect(tmp_path, ["demod"], tmp_path / "nowhere")
 
 
 @pytest.mark.parametrize("log, words", [
@@ -48,13 +70,13 @@ def test_configuration_without_simulation(tmp_path):
 def test_bad_figure_fails(tmp_path, log, words):
     make_run(tmp_path, "demod", "ring", "tt", log)
     with pytest.raises(cpu_table.TableError, match=words):
-        cpu_table.collect(tmp_path, ["demod"])
+        cpu_table.collect(tmp_path, ["demod"], configuration(tmp_path, "demod", "ring"))
 
 
 def test_missing_log_fails(tmp_path):
     make_run(tmp_path, "demod", "ring", "tt", None)
     with pytest.raises(cpu_table.TableError, match="no run log"):
-        cpu_table.collect(tmp_path, ["demod"])
+        cpu_table.collect(tmp_path, ["demod"], configuration(tmp_path, "demod", "ring"))
 
 
 def test_missing_report_fails(tmp_path, capsys):
