@@ -27,10 +27,10 @@ build: netlists benches layouts
 # xschem wants a .xschem folder in HOME, so it gets one of its own here
 netlists: $(SCHEMATIC)
 
-build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p build/spice build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(RCFILE) \
-	    --tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1' \
+	    --tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	    -o $(CURDIR)/build/spice $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "error: $@ holds no subcircuit $*"; rm -f $@; exit 1; }
 

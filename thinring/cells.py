@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from thinring.magic import BUILD, Device, MagicError, LayoutError, Rect, Script, probe, run_magic, snap
+from thinring.blocks.ilro import Ring
 from thinring.blocks.ilro_delay import DelayStage
 from thinring.primitives.guard_ring import GuardRing
 from thinring.primitives.latch import LatchPair
@@ -80,11 +81,16 @@ def ilro_delay(footprints=None):
     return DelayStage().layout(footprints)
 
 
+def ilro(footprints=None):
+    return Ring().layout(footprints)
+
+
 CELLS = {
     "prim_switch": prim_switch,
     "prim_latch": prim_latch,
     "prim_guard": prim_guard,
     "ilro_delay": ilro_delay,
+    "ilro": ilro,
 }
 
 

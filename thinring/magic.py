@@ -95,6 +95,7 @@ CONTACTS = {
     "mcon": ("mcon", 0.17, "locali", (0.0, 0.08), "metal1", (0.03, 0.06)),
     "via1": ("via1", 0.26, "metal1", (0.0, 0.03), "metal2", (0.0, 0.03)),
     "via2": ("via2", 0.28, "metal2", (0.01, 0.05), "metal3", (0.03, 0.03)),
+    "via3": ("via3", 0.32, "metal3", (0.0, 0.03), "metal4", (0.005, 0.005)),
 }
 
 # ----------------------------------------------------------------------------
@@ -248,6 +249,28 @@ class Script:
             "quit -noprompt",
         ]
         return "\n".join(head + self.lines + tail) + "\n"
+
+
+class Shifted:
+    """A script seen through an offset, so a block draws in its own frame."""
+
+    def __init__(self, script, dx, dy):
+        self.script = script
+        self.dx, self.dy = snap(dx), snap(dy)
+
+    def paint(self, layer, rect):
+        self.script.paint(layer, rect.moved(self.dx, self.dy))
+
+    def contact(self, kind, cx, cy, vertical=True):
+        cut = self.script.contact(kind, cx + self.dx, cy + self.dy, vertical)
+        return cut.moved(-self.dx, -self.dy)
+
+    def place(self, device, footprint, x, y):
+        self.script.place(device, footprint, x + self.dx, y + self.dy)
+        return footprint.at(snap(x), snap(y))
+
+    def label(self, name, layer, rect, port=True):
+        self.script.label(name, layer, rect.moved(self.dx, self.dy), port)
 
 
 # ----------------------------------------------------------------------------

@@ -45,21 +45,23 @@ def slot(entry, model, gate):
 class DelayStage:
     """Two starved inverters and a latch on one split, degenerated PMOS source."""
 
-    def __init__(self, columns=COLUMNS, resistor=RESISTOR):
+    def __init__(self, columns=COLUMNS, resistor=RESISTOR, inner=INNER, top=TOP, bottom=BOTTOM,
+                 name="ilro_delay"):
         self.pmos = [slot(p, "pfet_01v8", "top") for p, _ in columns]
         self.nmos = [slot(n, "nfet_01v8", "bottom") for _, n in columns]
         if resistor["segments"] % 2:
             raise LayoutError(f"segments = {resistor['segments']} must be even, so both ends face the inner channel")
         self.resistor = Serpentine(resistor["segments"], resistor["length"])
+        self.tracks = {"inner": list(inner), "top": list(top), "bottom": list(bottom)}
+        self.name = name
 
     def devices(self):
         mos = [s.device for s in self.pmos + self.nmos if s is not None]
         return mos + self.resistor.devices()
 
-    def layout(self, footprints=None):
-        rows = TwoRows(self.pmos, self.nmos, columns=True, inner=INNER, top=TOP, bottom=BOTTOM)
-        footprints = footprints or probe(self.devices())
-        script = Script("ilro_delay")
+    def draw(self, script, footprints):
+        """Devices, tracks and jumpers in the stage's own frame; returns the rows."""
+        rows = TwoRows(self.pmos, self.nmos, columns=True, **self.tracks)
         rows.draw(script, footprints)
 
         # serpentine right of the jumpers, heads across the VDD and vdeg tracks
@@ -75,6 +77,13 @@ class DelayStage:
             ("inner", "VDD"): [snap(ends["a"].cx)],
             ("inner", "vdeg"): [snap(ends["b"].cx)],
         })
+        rows.bbox = ends["bbox"].union(rows.pring.outer).union(rows.nring.outer)
+        return rows
+
+    def layout(self, footprints=None):
+        footprints = footprints or probe(self.devices())
+        script = Script(self.name)
+        rows = self.draw(script, footprints)
         for net in ("INP", "INN", "VCS", "VBP"):
             script.label(net, "metal2", rows.track(net, "top"))
         for net in ("OUTP", "OUTN", "VDD", "VSS"):
