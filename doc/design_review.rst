@@ -29,32 +29,32 @@ The findings and their coverage are listed in the table below.
      - ss, -20 C, 1.875 MHz: R1C1 stretched by 1.30 widens the injection pulse to 150 to 160 ns, and the released node takes 30 to 60 ns more, so margin_low lands between -8 and +29 degrees.
      - high
      - Pulse width from the unsettled RC formula with tau near 220 ns, R1 of res_xhigh_po_1p41, a centred threshold, the release time counted in a 35 degree margin budget, both widths between 50 ns and 25 % duty.
-     - Lock deck printing both pulse widths and the release times, margin_low at ss -20 C on the extracted demodulator.
-     - not covered, the ring, slicer and lock deck are not built
+     - The ring bench prints both pulse widths and the release times at every corner and holds margin_low on the extracted ring (ring_margin_low, doc/ilro.rst, sections 11 and 12). With widths from tau of 105 ns, margin_low is 49.2 to 52.9 degrees wherever the trim reaches 2.0 MHz. At ss -20 C the trim does not reach it (DR18), so the row is open. margin_low at ss -20 C on the extracted demodulator is not run.
+     - open, the ring misses at ss (DR18); the demodulator is not built
    * - DR3
      - ss, 1.60 V, -20 C: a degeneration drop large enough for 4 MHz/V at ff 80 C puts V_CS for 2.2 MHz near 0.35 V.
      - high
      - Pump step of 2.5 mV, a gain ceiling of 8 MHz/V, and the split current source kept open.
-     - Schematic-level ring sweep of both source forms (doc/ilro.rst, section 4), and the stage_ring bench of signoff/demod.toml, which searches V_CS for 1.8, 2.0 and 2.2 MHz on four extracted stages at every corner and temperature and holds the gain to 8 MHz/V. The vcs deck on the extracted ring with its injection switches is not built.
-     - covered for the delay stage; the ring is not built
+     - Schematic-level ring sweep of both source forms (doc/ilro.rst, section 4), the stage_ring bench on four extracted stages, and the ring bench on the extracted ilro cell, which searches V_CS for 2.2 MHz and 1.8 MHz past the pump range at every corner (rows ring_vcs_for_2p2mhz and ring_vcs_for_1p8mhz). The ring reaches 2.2 MHz only at 0.068 V at ss -20 C (DR18).
+     - covered for the delay stage; the ring misses at ss, listed in signoff/pending
    * - DR4
      - ss, -20 C, first trim step at 0.9 V: the ring runs near 0.45 MHz and a measure over the last 10 cycles fails, which voids every row at that corner.
      - medium
      - 10 us steps counting OSC edges in the last 8 us, f0 from the first and last edge, fewer than 3 edges read as below range, secant search of at most 6 steps.
-     - Trim log at ss -20 C and ff 80 C.
-     - not covered, the trim bench needs the ring
+     - Trim of the ring bench (5 us steps, OSC edges from 1 us on, fewer than 3 edges read as 0 Hz, regula falsi or secant, at most 6 steps, every step printed). At ss -20 C the steps read 1.35 MHz at 0.4 V and the run goes on to its lock runs with trim_error_pct of 32.6 %, so the rows fail as numbers and the run is not void.
+     - covered on the ring
    * - DR5
      - The planted V1P to V1N short stops the ring, the trim cannot converge, and a deck that stops there prints no bit_errors.
      - high
      - Every deck goes on from the best V_CS found and prints trim_error_pct, held to 0.5 %.
-     - Report of the v1p_v1n_short_function fault run, with bit_errors failing as a number.
-     - not covered, the demodulator is not built
+     - The ring bench goes on from the best V_CS and prints trim_error_pct, held by ring_trim_error. The fault v1p_v1n_short is caught by LVS on the ring. The function fault v1p_v1n_short_function needs the demodulator's bit-error bench.
+     - covered for the ring's trim; the function fault is not built
    * - DR6
      - Only the V1P switch shrunk: the ring still locks on INJP alone and margin_low moves about 11 degrees in the safe direction.
      - high
      - Keep the fault as specified and list it as a miss if simulation confirms the estimate, and add the two-sided fault that the margin row catches.
-     - Faults injection_switch_shrunk and injection_switches_shrunk.
-     - not covered, the ring is not built
+     - Faults injection_switch_shrunk and injection_switches_shrunk, both against ring_margin_low_tt (doc/ilro.rst, section 14). The weakest nfet_01v8 that the models cover (W = 0.42 um, L = 20 um) still pulls its node down. Both faults are caught, the one-sided one because the ring stalls at the low tone (margin_low -180 degrees), the two-sided one because the wider stages slow the ring below the trim range (-114.3 degrees). The estimate that the one-sided fault leaves a locked ring was not confirmed.
+     - covered, both caught; the one-sided case for another reason than the estimate
    * - DR7
      - Counting errors at 0.1 % takes about 10,000 bits, 20 ms of transient a point, far past the CI budget.
      - high
@@ -65,8 +65,8 @@ The findings and their coverage are listed in the table below.
      - 8 sources near 290 nA with a drop of 0.46 V need about 15 MOhm of res_xhigh_po, 2700 um2, more than the whole ring was given.
      - medium
      - The degeneration resistors enter the area budget (13200 um2 in all).
-     - ilro_delay.area_um2 from sign-off of signoff/demod.toml (doc/ilro.rst, section 6). The ilro and demod bounding boxes follow with those cells.
-     - covered for the delay stage only
+     - ilro_delay.area_um2 and ilro.area_um2 from sign-off of signoff/demod.toml. The ring takes 5497 um2 against the 4200 um2 of its two lines (doc/ilro.rst, section 10). The demod bounding box follows with that cell.
+     - covered for the stage and the ring, the ring is over its lines
    * - DR9
      - ff, 80 C: C1's swing and the threshold inverter's crowbar current need about 0.9 uA against 0.8 uA for the slicer.
      - medium
@@ -104,8 +104,8 @@ The cases and their state are listed in the table below.
    * - SR2
      - A V_CS search clamped to 0.4 V to 1.4 V reports the clamp when the target is never reached, and the range rows then pass.
      - The searches for 1.8 MHz and 2.2 MHz run past 0.4 V and 1.4 V and print the frequency error at the V_CS they report, held to 0.5 % by a project row.
-     - The stage_ring bench searches from 20 mV above ground to 20 mV below VDD, prints the frequency error at each V_CS it reports, and holds it to 0.5 % (rows stage_error_2p2mhz and stage_error_1p8mhz). tests/test_stage_ring.py runs it on stand-in stages whose fastest frequency lies 0.4 % and 0.6 % below 2.2 MHz.
-     - fixed for the delay stage; the ring's own searches are listed under unbuilt:cell:ilro
+     - The stage_ring bench searches from 20 mV above ground to 20 mV below VDD, prints the frequency error at each V_CS it reports, and holds it to 0.5 % (rows stage_error_2p2mhz and stage_error_1p8mhz). tests/test_stage_ring.py runs it on stand-in stages whose fastest frequency lies 0.4 % and 0.6 % below 2.2 MHz. The ring bench searches the same span and holds the same error (rows ring_error_2p2mhz and ring_error_1p8mhz), and its searches are not run on stand-ins.
+     - fixed for the delay stage and the ring; the ring's searches have no stand-in test yet
    * - SR3
      - INJN starts at the falling edge of B, so a limiter at 55 % duty starts it 18 degrees late, and the higher R1C1 peak widens it by another 7 degrees. A ring designed to 35 degrees of margin keeps about 10.
      - B's duty error enters the low-tone margin budget, and the limiter is held to 50 +/- 2 % over corners and mismatch.
@@ -115,7 +115,7 @@ The cases and their state are listed in the table below.
 3 Findings on the first signed-off cells and the second review
 ==============================================================
 
-Two findings came from running the project's CI on a clean clone and reading its files after the delay stage was signed off (DR11 and DR12). Five more came from a second review of the changed plan and the next work items, by reading and hand calculation (DR13 to DR17). Each is listed with the run or part that covers it.
+Two findings came from running the project's CI on a clean clone and reading its files after the delay stage was signed off (DR11 and DR12). Five more came from a second review of the changed plan and the next work items, by reading and hand calculation (DR13 to DR17). DR18 came from the first simulation of the extracted ring. Each is listed with the run or part that covers it.
 
 The findings and their coverage are listed in the table below.
 
@@ -145,8 +145,8 @@ The findings and their coverage are listed in the table below.
      - At 2 CPU seconds per simulated microsecond, 30 lock samples with two 10 us trim steps take 40 minutes against 30, and the whole table passes 106 CPU minutes.
      - high
      - The CPU table of the plan rebuilt from run shapes (5 us trim steps seeded by the measured gain, 12-cycle tones measured over 6, faults against a project row at one PVT point).
-     - The stage ring follows the same shapes: a seeded start, runs of three periods and mismatch samples that run only their rows. The lock, pattern and fault benches that the table sizes are not built.
-     - covered for the stage ring; the demodulator benches are not built
+     - The stage ring and the ring bench follow the same shapes. The ring makes 5 us trim steps from a predicted V_CS and 12-period tones measured over the last 6, a mismatch sample runs only the trim, and both switch faults run at one PVT point (doc/simulation_budget.rst).
+     - covered for the stage ring and the ring; the pattern bench is not built
    * - DR14
      - ss, -20 C, 1.875 MHz: a pulse of 25 % duty passes the slicer's rows, and margin_low ends between 17 and -4 degrees.
      - high
@@ -157,8 +157,8 @@ The findings and their coverage are listed in the table below.
      - The ring's lock bench places INJN exactly half a period after INJP, so a ring with 26 degrees passes, while B at 52 % duty takes about 10 degrees more.
      - medium
      - The ring's lock bench run once with INJN moved by the measured duty error of B, and margin_low on the demodulator with the real limiter as the binding check.
-     - The limiter's work item and the demodulator's lock rows.
-     - not covered, the ring and limiter are not built
+     - benches/ring_step.sh reruns the tt 27 C point of the ring bench with INJN 2 % of a period late, as a limiter at 52 % duty starts it. margin_low falls by 8.7 degrees to 41.9 degrees (doc/ilro.rst, section 13). The demodulator with the real limiter is not built.
+     - covered for the ring at tt 27 C; the limiter and demodulator are not built
    * - DR16
      - C1 draws about 0.5 uA from whatever drives R1, so with the limiter's buffer driving it the slicer's current row never sees that charge.
      - medium
@@ -171,3 +171,9 @@ The findings and their coverage are listed in the table below.
      - A line of 1400 um2 for R1 and C1, 13600 um2 in all.
      - The slicer's bounding box and the demodulator's area row.
      - not covered, the slicer is not built
+   * - DR18
+     - The stage ring joins its four stages by ideal wires, so each node carries about 16 fF of wiring. The ilro layout carries 33 to 37 fF, which puts V_CS for 2.2 MHz at 0.068 V at ss -20 C and stops the trim at 0.4 V with the ring at 1.35 MHz. The ring draws 3.34 uA at tt 27 C and 9.96 uA at ff 80 C against 1.9 uA, 7.69 uA of the latter in the two output inverters that the starved taps drive.
+     - high
+     - Not fixed yet. The stage must be sized for the node load of the ring layout, or the layout must carry less wiring per node (loads at the jumpers, shorter runs between stages), and the output inverters need sharper inputs or a current limit of their own.
+     - The ring bench on the extracted ilro cell (doc/ilro.rst, sections 10 and 12).
+     - open, listed in signoff/pending

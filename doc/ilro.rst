@@ -1,6 +1,6 @@
-================
-ILRO delay stage
-================
+===========================
+ILRO delay stage and ring
+===========================
 
 1 Design
 ========
@@ -203,7 +203,122 @@ ff 80 C     +0.059 %      -0.090 %      -0.21 %       3.65       3.61       0.8 
 
 Every frequency stays within 0.2 % of the longer run and of the run at half the step. The single period that a seed run reads, from the first to the second rising edge of the bench's run, lies 0.04 % to 0.25 % above the longer run (0.25 % at ff -20 C), which is about 1 mV of V_CS. The bench's gain lies within 1.1 % of the settled difference quotient over 20 mV either side, and within 1.6 % of its own figure at half the step (4.24 against 4.31 MHz/V at ff 27 C). Over 5 mV either side the settled quotient scatters by up to 5 % from the 20 mV one (5.24 against 5.00 MHz/V at ff -20 C), because an error of 0.05 % in f0 (1 kHz) is a quarter of what 1 mV of V_CS moves it, so the gain is taken over the wider span.
 
-9 Open items
-============
+9 Ring
+======
 
-The ring cell ilro, with its injection switches, equal node loads and OSC buffer, is not built, and nor are its lock and phase benches. The range rows of section 6 hold the stage at the nine corner points, and under mismatch only the gain and the unclean edges are held. The rows on the demodulator (vcs_for_2p2mhz and vcs_for_1p8mhz) stay open until the ring exists.
+The cell ilro is the four-stage ring of the demodulator. Stage 1 takes stage 4 straight (INP from V4P, INN from V4N), and stages 2 to 4 take the stage before them crossed (INP from V(k-1)N), so the rising edge of VkN follows that of V(k-1)N by about 225 degrees, as in the reference's Fig. 7. Every stage output carries the same load, drawn in xschem/ilro_load.sch for the two outputs of a stage:
+
+- an injection switch, nfet_01v8 of W = 1 um and L = 0.15 um, from the node to VSS;
+- a tap inverter of W = 0.42 um and L = 0.15 um, whose pull-up runs through a limiter, a pfet_01v8 unit of W = 1 um and L = 2 um on VBP that the two taps of a stage share.
+
+The switch on V1P has its gate on INJN and the one on V1N on INJP. The six others are dummies with their gates on VSS. The tap of V2N drives V2NBUF and the tap of V3N drives OSC, each through an output inverter of W = 0.42 um and L = 0.15 um. The limiter keeps the crowbar current of a tap on the slow ring edges (90 ns from 20 % to 80 % at tt 27 C) under the 100 nA of one unit.
+
+The ports are listed below in the order of the .subckt line.
+
+====== ========= ======================================================
+port   direction function
+====== ========= ======================================================
+INJP   input     injection pulse at each rising edge of B, pulls V1N low
+INJN   input     injection pulse at each falling edge of B, pulls V1P low
+VCS    input     gate of the tuned sources of all four stages
+VBP    input     gate of the fixed sources and of the tap limiters
+OSC    output    buffered V3N, for the trim counter
+V2NBUF output    buffered V2N, for the sampling flip-flop
+VDD    supply    1.8 V
+VSS    supply    ground
+====== ========= ======================================================
+
+10 Ring layout
+==============
+
+The layout is drawn by ``python3 -m thinring.cells ilro`` (thinring/blocks/ilro.py). Each stage is the delay stage's generator with five more columns (the limiter, the two taps and the two switches) and three more inner tracks, so every node carries the same devices and the same wiring inside its stage. Stages 1 and 2 form the upper row and stages 4 and 3 the lower row, so that every ring node runs about one stage pitch. The nodes within a row run on metal4 between the metal3 jumpers of the stages, and the nodes that change rows drop on a metal3 column over the devices of the stage that they feed. The two long runs of a row take its outermost metal4 levels. Supply, VCS and VBP tracks are bridged across each row on metal2 and joined between the rows by metal3 straps at the left edge. The dummy switch gates of stages 2, 3 and 4 reach VSS on the same tracks, and the output inverters sit right of the straps.
+
+``signoff run signoff/demod.toml`` gives DRC, LVS and extraction passing on ilro. The cell is 95.3 um by 57.7 um (5497 um2), against 4200 um2 that the area budget gives the ring devices and their degeneration resistors. The extracted wiring is 473 fF in all. Each ring node carries 33 to 37 fF of wiring, where a node of the stage ring of section 6 carried about 16 fF (the output of one stage and the input of the next, joined by an ideal wire). Inside a stage the loads add 8 fF to each output and 3.5 fF to each input, because every track of a node reaches over the five load columns to the jumpers. The runs between the stages add about 8 fF, 2.7 to 5.4 fF of it to the partner node.
+
+11 Ring testbench
+=================
+
+The testbench benches/ilro_tb.sch places the extracted ring with a 4 pF loop capacitor on VCS (the size of the pump's), 5 fF loads on OSC and V2NBUF, VBP from a pfet_01v8 diode fed by 100 nA on a supply of its own, and INJP and INJN from pulse sources of 2 ns edges. ``make`` netlists it into build/benches/ilro_tb.spice, the deck of the bench ring in signoff/demod.toml. V_CS is set by an initial condition on the loop capacitor, which holds it through each run. Every run uses a 2 ns maximum step and reltol = 1e-3 (section 13).
+
+The free-running searches follow architecture section 5.1. Each step is a transient of 5 us with the injection off, and the rising edges of OSC at VDD/2 from 1 us on are counted. With at least 3 edges f0 is taken from the first to the last of them, and with fewer the step reads 0 Hz, so a stopped ring steers the search. The trim searches 2.0 MHz between 0.4 V and 1.4 V, starting at a predicted V_CS of 0.593 V + 1.4 (VDD - 1.8 V) + 2.8 mV/K (T - 27 C). The searches for 2.2 MHz and 1.8 MHz follow from all runs so far, between 20 mV and VDD - 20 mV. Each search takes regula falsi (Illinois) inside a bracket, else a secant through the two nearest runs or a seed gain of -4.3 MHz/V, each step at most 0.3 V, and stops at 0.2 % of its target, after six runs, or at a point already run. Every step is printed (``trim step vcs_v = ... edges = ... f0_hz = ...`` for the trim). A mismatch sample runs only the trim.
+
+The lock runs start from the trimmed V_CS and the same initial state as the trim run there. The first INJP pulse is placed on the first rising edge of V2N after 0.5 us in that run, so each tone starts between its two lock points, and each tone runs for 12 periods. The pulse width follows the unsettled R1C1 formula of architecture section 3.2, w = tau ln(2 / (1 + exp(-T/(2 tau)))), with tau = 105 ns scaled by 1.209 at ss and 0.8605 at ff (the supply tells the corner apart) and by the temperature terms of res_xhigh_po (-1.47e-3/K and 2.7e-6/K2). This gives tau 30 % higher at ss -20 C and 20 % lower at ff 80 C, and widths of 76.5 ns, 64.8 ns and 54.8 ns at 1.875 MHz at ss -20 C, tt 27 C and ff 80 C. INJN follows INJP by half a period. The deck writes the waveforms of both tones to lock_low.txt and lock_high.txt, and the post script ``python3 -m thinring.lock`` turns them into the figures of architecture section 5.2 over the last 6 cycles of each tone, with the release times, both pulse widths, the trim error and the stage phases of doc/phase_study.rst. tests/test_lock.py runs that code on synthetic waveforms.
+
+The project rows on ilro in signoff/demod.toml hold the ring at tt, ss and ff, each at -20, 27 and 80 C: V_CS for 2.2 MHz at least 0.4 V and for 1.8 MHz at most 1.4 V with the frequency error at both at most 0.5 %, trim_error_pct at most 0.5 %, margin_low, margin_high and the nearest-edge distance at least 25 degrees, and the supply current of the cell at most 1.9 uA (the ILRO and the buffer lines of the current budget). Four more rows hold the margins, the edge distance and the trim error in 30 mismatch samples. ring_margin_low_tt holds margin_low at tt 27 C alone, for the faults of section 14.
+
+12 Ring figures
+===============
+
+The figures below come from ``signoff run signoff/demod.toml`` at commit 7a09033, with the measurement code of commit 39b09fe. V_CS is in volts, the current in uA and the margins in degrees.
+
+=========== ====== ====== ====== ======== ====== ====== ====== ====== ====
+corner      trim   V2.2   V1.8   trim err  ring  margin margin edge   runs
+\           V_CS                 %        uA    low    high   deg
+=========== ====== ====== ====== ======== ====== ====== ====== ====== ====
+ss -20 C    0.400  0.068  0.229  32.6     1.30   -171.7 -180.0 6.8    8
+ss 27 C     0.400  0.204  0.352  16.5     1.70   -93.9  106.9  93.9   6
+ss 80 C     0.416  0.342  0.490  0.008    2.32   52.9   92.7   52.9   7
+tt -20 C    0.476  0.416  0.536  0.009    2.75   49.4   97.4   49.4   7
+tt 27 C     0.593  0.534  0.654  0.171    3.34   50.6   99.6   50.6   6
+tt 80 C     0.729  0.668  0.791  0.026    4.13   51.4   101.2  51.4   7
+ff -20 C    0.728  0.680  0.779  0.013    5.40   49.2   102.6  49.2   8
+ff 27 C     0.846  0.796  0.898  0.037    6.95   50.0   104.2  50.0   8
+ff 80 C     0.983  0.931  1.035  0.0005   9.96   50.8   107.3  50.8   8
+=========== ====== ====== ====== ======== ====== ====== ====== ====== ====
+
+Where the trim reaches 2.0 MHz the ring locks at both tones, with margin_low of 49.2 to 52.9 degrees and margin_high of 92.7 to 107.3 degrees, and the edge of V2N nearest to INJP is the rising one at every point. The release of V1N after INJP took 58 ns at ss 80 C, 68 ns at tt 27 C and 82 ns at ff 80 C, and the widths were those of section 11. In the 30 mismatch samples at tt 27 C margin_low ranged from 41.8 to 58.4 degrees (mean 50.7, sigma 4.1), margin_high from 89.7 to 109.9 degrees, the trim error was at most 0.19 %, and each sample made one to three trim runs before its two lock runs.
+
+The ring is too slow at ss. V_CS for 2.2 MHz falls to 0.068 V at -20 C, 0.204 V at 27 C and 0.342 V at 80 C, so the trim stops at 0.4 V with the ring at 1.35 MHz and 1.67 MHz at ss -20 C and ss 27 C. There the ring cannot lock to the tones with the right sense, and the margin rows fail as numbers. At ff 80 C V_CS for 1.8 MHz is 1.035 V, 365 mV inside the range. The whole tuning curve lies about 0.3 V below that of the stage ring, because the node load of section 10 is about twice that of the stage ring, so a stage needs about twice the current for the same frequency. The gain at tt 27 C, taken from the two range points, is 3.3 MHz/V.
+
+The supply current is 3.34 uA at tt 27 C and 9.96 uA at ff 80 C, against 1.9 uA. A rerun of the trimmed tt 27 C and ff 80 C points with the supplies of the output inverters and the tap limiters parted, made outside the committed benches, gave the split below.
+
+=========== ======== ================ ============ ============
+corner      cell uA  output inverters tap limiters four stages
+=========== ======== ================ ============ ============
+tt 27 C     3.34     1.15             0.27         1.92
+ff 80 C     9.98     7.69             0.37         1.92
+=========== ======== ================ ============ ============
+
+The output inverters are driven by the taps, whose outputs rise at the 100 nA of the limiter, and they conduct through most of each rising edge. The four stages draw 1.9 uA, against 1.06 uA in the stage ring, in line with the doubled node load. Both findings are listed in signoff/pending and in doc/design_review.rst (DR18).
+
+13 Checks of the ring measurement
+=================================
+
+``bash benches/ring_step.sh`` reruns the deck and the start-up file that signoff wrote for one point, as it stands, at a 1 ns maximum step, with tones of 20 periods, with INJN 2 % of a period late and at reltol = 1e-4. The figures below come from that script on the tt 27 C point of the run of section 12. The first trim step runs at the same V_CS (0.593 V) in every variant.
+
+=================== ======== ======== ======== ======== ========
+figure              bench    1 ns     20 per.  INJN 2 % reltol
+                                                late     1e-4
+=================== ======== ======== ======== ======== ========
+f0, first step, MHz 2.00341  2.00310  2.00341  2.00359  2.00216
+V_CS for 2.2 MHz, V 0.53373  0.53365  0.53373  0.53364  0.53330
+V_CS for 1.8 MHz, V 0.65433  0.65422  0.65433  0.65453  0.65400
+margin_low, deg     50.55    50.66    50.55    41.89    50.64
+margin_high, deg    99.65    99.44    99.65    98.01    99.44
+PD2 low tone, deg   309.36   309.33   309.37   318.11   309.30
+cpu_s               58.0     90.2     69.3     59.1     84.1
+=================== ======== ======== ======== ======== ========
+
+Halving the step moves f0 by 0.015 % and the margins by at most 0.21 degree, within the 0.2 % and 1 degree that each kind of frequency and phase figure must keep. Tones of 20 periods give the same margins within 0.003 degree, so 12 periods measured over the last 6 are settled. reltol = 1e-4 moves f0 by 0.06 % and the margins by at most 0.21 degree, and it costs 45 % more CPU time. With INJN 2 % of a period late, as a limiter at 52 % duty would start it, margin_low falls by 8.7 degrees to 41.9 degrees, still above the 35-degree design target. The hand check of the phase conversion is in doc/phase_study.rst, section 4.
+
+14 Faults of the ring
+=====================
+
+Three faults of signoff/demod.toml are patches in tests/faults, applied by signoff to a copy of the project. The switch faults are drawn in the layout only, and their run is held by ring_margin_low_tt. The fault run of section 12 caught all three, with the figures below.
+
+=========================== ========================================== =====================
+fault                       change                                     caught by
+=========================== ========================================== =====================
+injection_switch_shrunk     V1P switch at W = 0.42 um, L = 20 um       ring_margin_low_tt,
+                                                                       -180 deg
+injection_switches_shrunk   shared InjectionSwitch at W = 0.42 um,     ring_margin_low_tt,
+                            L = 20 um, both sides and the dummies      -114.3 deg
+v1p_v1n_short               metal4 bar joining the V1P and V1N runs    lvs
+=========================== ========================================== =====================
+
+L = 20 um is the longest nfet_01v8 that the kit's models cover, and W = 0.42 um the narrowest, so these switches are the weakest that can be drawn. They still pull their node down, because a switch of that size sinks a few microamps against the 0.3 uA of a starved pull-up, so the fault as first described (a V1P switch that can no longer pull V1P down) cannot be drawn with the kit's devices. The faults are caught for other reasons than a lost pull-down. With the one-sided fault the trim still reached 2.0 MHz (0.03 %), but each INJN edge coupled through the 8.4 um2 gate onto V1P, which sat 0.28 to 0.46 V below ground between the pulses, and after three cycles of the low tone the ring stood still with V1P and V1N low and V3N high. No V2N edge came within half a period, so margin_low read -180 degrees. With the two-sided fault the longer switch columns widen every stage and lengthen the runs between them, the trim stopped at 0.4 V with the ring at 1.67 MHz (16.6 %), and at 1.875 MHz the ring locked with the wrong sense (phase +114.3 degrees). The hand estimate of the review (the ring locks on INJP alone and margin_low moves by about 11 degrees) was not confirmed, and no minimum-size switch was run.
+
+15 Open items
+=============
+
+The ring misses its range, trim and margin rows at ss, and its current row at every corner. These rows are listed in signoff/pending with their figures. Both misses come from the node load. The stage must either drive about twice the load it was sized for, which doubles the ring current again, or the ring must carry less wiring per node, by loads placed at the jumpers and shorter runs between the stages. The output inverters need sharper inputs or a current limit of their own. The rows on the demodulator (vcs_for_2p2mhz, vcs_for_1p8mhz and the margins) stay open until the demodulator exists.
