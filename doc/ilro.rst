@@ -299,7 +299,7 @@ PD2 low tone, deg   309.36   309.33   309.37   318.11   309.30
 cpu_s               58.0     90.2     69.3     59.1     84.1
 =================== ======== ======== ======== ======== ========
 
-Halving the step moves f0 by 0.015 % and the margins by at most 0.21 degree, within the 0.2 % and 1 degree that each kind of frequency and phase figure must keep. Tones of 20 periods give the same margins within 0.003 degree, so 12 periods measured over the last 6 are settled. reltol = 1e-4 moves f0 by 0.06 % and the margins by at most 0.21 degree, and it costs 45 % more CPU time. With INJN 2 % of a period late, as a limiter at 52 % duty would start it, margin_low falls by 8.7 degrees to 41.9 degrees, still above the 35-degree design target. The hand check of the phase conversion is in doc/phase_study.rst, section 4.
+Halving the step moves f0 by 0.015 % and the margins by at most 0.21 degree, within the 0.2 % and 1 degree that each kind of frequency and phase figure must keep. Tones of 20 periods give the same margins within 0.003 degree, so 12 periods measured over the last 6 are settled. reltol = 1e-4 moves f0 by 0.06 % and the margins by at most 0.21 degree, and it costs 45 % more CPU time. With INJN 2 % of a period late, as a limiter at 52 % duty would start it, margin_low falls by 8.7 degrees to 41.9 degrees, still above the 35-degree design target. The check of the phase conversion against a calculation from one printed pair of edge times is in doc/phase_study.rst, section 4.
 
 14 Faults of the ring
 =====================

@@ -51,7 +51,7 @@ ff 80 C   2.000   11.3 45.1 46.9   0.1      1.7 467.3  406.7
 
 Above f0 the ring does not follow equation (3). The stage phases stay near 45 degrees, so theta reads -0.4 to 0.9 degrees against 1.7 degrees, and psi' does not fall to the 39.9 degrees of the equation. PD2 lies 46.0 to 60.6 degrees above equation (6). Equation (6) takes V1N to rise at the start of the INJN pulse, but in the extracted ring V1N stays low until INJN ends and the node is released, which is the behaviour that architecture section 3.2 reports from its probe. The width of INJN (62.2 ns, 47.6 degrees at tt 27 C) accounts for most of the difference. The upper tone is sampled low with a wide margin (margin_high of 92.7 to 107.3 degrees), so the difference works for the design.
 
-4 Hand check
-============
+4 Check of the phase conversion
+===============================
 
-The phase conversion was checked once by hand on the printed pair of the tt 27 C run. The first measured INJP rising edge of the low tone crosses VDD/2 at 4.051619000 us and the nearest V2N rising edge at 3.976548101 us. 360 x (3.976548101 - 4.051619000) us x 1.875 MHz gives -50.673 degrees, which is the printed check_phase_deg of -50.6729. The mean phase of the six cycles is -50.642 degrees and margin_low is 50.552 degrees.
+The phase conversion is compared once with a calculation from the printed pair of the tt 27 C run. The first measured INJP rising edge of the low tone crosses VDD/2 at 4.051619000 us and the nearest V2N rising edge at 3.976548101 us. 360 x (3.976548101 - 4.051619000) us x 1.875 MHz gives -50.673 degrees, which is the printed check_phase_deg of -50.6729. The mean phase of the six cycles is -50.642 degrees and margin_low is 50.552 degrees.

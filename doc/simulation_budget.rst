@@ -10,21 +10,25 @@ One clean run of the three sign-off configurations, faults included, must spend 
 2 Measured run
 ==============
 
-The figures below come from ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at commit 8ea6d0e, with an empty HOME and CI=true. taskset holds the run to two cores, so signoff runs two simulations at a time, as it does on the smallest machine that the project can be given. The whole of .ci/run took 176 s. The table gives the CPU minutes of each bench against the line of the budget that it falls under.
+The figures below come from ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at commit 3855a9f, with an empty HOME and CI=true. taskset holds the run to two cores, so signoff runs two simulations at a time, as it does on the smallest machine that the project can be given. The whole of .ci/run took 1249 s. The table gives the CPU minutes of each bench against the line of the budget that it falls under.
 
-============= =============== ==== ======= ====================================== ==========
-configuration bench           runs CPU min budget line                            line, min
-============= =============== ==== ======= ====================================== ==========
-primitives    no simulation   0    0.00    pump and primitives                    4
-pump          no simulation   0    0.00    pump and primitives                    4
-demod         stage_ring      39   4.65    sub-cell benches (stage, ring, slicer, 8
-                                           limiter)
-all           total           39   4.65    total                                  90
-============= =============== ==== ======= ====================================== ==========
+============= ========================= ==== ======= ====================================== ==========
+configuration bench                     runs CPU min budget line                            line, min
+============= ========================= ==== ======= ====================================== ==========
+primitives    no simulation             0    0.00    pump and primitives                    4
+pump          no simulation             0    0.00    pump and primitives                    4
+demod         stage_ring                39   5.28    sub-cell benches (stage, ring, slicer, 8
+                                                     limiter)
+demod         ring                      40   31.47   V_CS searches and lock with trim, 9    44
+                                                     PVT points and 30 samples, until the
+                                                     demodulator's rows replace them
+demod         faults on ring, 2 runs    2    2.11    simulated faults                       5
+all           total                     81   38.86   total                                  90
+============= ========================= ==== ======= ====================================== ==========
 
-The stage ring spent 1.87 CPU minutes on its nine PVT points and 2.78 on its 30 mismatch samples (5.6 s a sample). The CPU time of a run grows with the number of simulations that share the machine. The same commit run by ``signoff run signoff/demod.toml`` on all eight cores of this machine, eight simulations at a time, gave 6.55 CPU minutes for the stage ring with the same figures.
+The ring bench spent 10.3 CPU minutes on its ten PVT runs (the nine points and the tt point of ring_margin_low_tt) and 21.2 on its 30 mismatch samples (42.3 s a sample, one to three trim runs and two lock runs each). Its runs cost about 1.7 CPU seconds a simulated microsecond at reltol = 1e-3, against 3.0 at reltol = 1e-4 (doc/ilro.rst, section 13), so the ring's 44 minutes come from the demodulator's lines for the V_CS searches and the lock runs, which the ring's rows stand in for until the demodulator exists. ``signoff run signoff/demod.toml`` on the tree of commit 39b09fe, on all eight cores of this machine and eight simulations at a time, gave 38.01 CPU minutes for the ring and 46.41 for the whole configuration, with the same figures.
 
-The lines of the budget that have no bench yet are the V_CS searches and the lock and pattern runs on the demodulator (9, 35 and 24 CPU minutes), the simulated faults (5), the pump and primitive benches (4) and the reserve (5). The only fault of the three configurations, guard_ring_removed, is caught by LVS and runs no simulation.
+The lines of the budget that have no bench yet are the pattern runs on the demodulator (24 CPU minutes), the pump and primitive benches (4) and the reserve (5). guard_ring_removed and v1p_v1n_short are caught by LVS and run no simulation.
 
 3 Stage ring
 ============
