@@ -295,6 +295,12 @@ while search lt searches
       let flow = -(i(vdd)[0,count-2] + i(vdd)[1,count-1]) / 2
       let inner = (t0 ge first) * (t1 le last)
       let current_a = mean(flow * (t1 - t0) * inner) * length(inner) / (last - first)
+    else
+      * A ring that has stopped still draws current, so it is averaged
+      * over the counting window, never read as 0
+      let flow = -(i(vdd)[0,count-2] + i(vdd)[1,count-1]) / 2
+      let inner = t0 ge window
+      let current_a = mean(flow * (t1 - t0) * inner) * length(inner) / (time[count-1] - window)
     end
 
     * First V2N rise after the start, where a lock run places its first INJP

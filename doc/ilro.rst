@@ -244,7 +244,7 @@ The free-running searches follow architecture section 5.1. Each step is a transi
 
 The lock runs start from the trimmed V_CS and the same initial state as the trim run there. The first INJP pulse is placed on the first rising edge of V2N after 0.5 us in that run, so each tone starts between its two lock points, and each tone runs for 12 periods. The pulse width follows the unsettled R1C1 formula of architecture section 3.2, w = tau ln(2 / (1 + exp(-T/(2 tau)))), with tau = 105 ns scaled by 1.209 at ss and 0.8605 at ff (the supply tells the corner apart) and by the temperature terms of res_xhigh_po (-1.47e-3/K and 2.7e-6/K2). This gives tau 30 % higher at ss -20 C and 20 % lower at ff 80 C, and widths of 76.5 ns, 64.8 ns and 54.8 ns at 1.875 MHz at ss -20 C, tt 27 C and ff 80 C. INJN follows INJP by half a period. The deck writes the waveforms of both tones to lock_low.txt and lock_high.txt, and the post script ``python3 -m thinring.lock`` turns them into the figures of architecture section 5.2 over the last 6 cycles of each tone, with the release times, both pulse widths, the trim error and the stage phases of doc/phase_study.rst. tests/test_lock.py runs that code on synthetic waveforms.
 
-The project rows on ilro in signoff/demod.toml hold the ring at tt, ss and ff, each at -20, 27 and 80 C: V_CS for 2.2 MHz at least 0.4 V and for 1.8 MHz at most 1.4 V with the frequency error at both at most 0.5 %, trim_error_pct at most 0.5 %, margin_low, margin_high and the nearest-edge distance at least 25 degrees, and the supply current of the cell at most 1.9 uA (the ILRO and the buffer lines of the current budget). Four more rows hold the margins, the edge distance and the trim error in 30 mismatch samples. ring_margin_low_tt holds margin_low at tt 27 C alone, for the faults of section 14.
+The project rows on ilro in signoff/demod.toml hold the ring at tt, ss and ff, each at -20, 27 and 80 C: V_CS for 2.2 MHz at least 0.4 V and for 1.8 MHz at most 1.4 V with the frequency error at both at most 0.5 %, trim_error_pct at most 0.5 %, margin_low, margin_high and the nearest-edge distance at least 25 degrees, and the supply current of the cell at most 1.9 uA (the ILRO and the buffer lines of the current budget). The current is taken from the trim run that the deck goes on with, over whole periods of OSC, or over the counting window where that run has fewer than 3 edges, so a stopped ring does not read 0. Four more rows hold the margins, the edge distance and the trim error in 30 mismatch samples. ring_margin_low_tt holds margin_low at tt 27 C alone, for the faults of section 14.
 
 12 Ring figures
 ===============
@@ -270,7 +270,7 @@ Where the trim reaches 2.0 MHz the ring locks at both tones, with margin_low of 
 
 The ring is too slow at ss. V_CS for 2.2 MHz falls to 0.068 V at -20 C, 0.204 V at 27 C and 0.342 V at 80 C, so the trim stops at 0.4 V with the ring at 1.35 MHz and 1.67 MHz at ss -20 C and ss 27 C. There the ring cannot lock to the tones with the right sense, and the margin rows fail as numbers. At ff 80 C V_CS for 1.8 MHz is 1.035 V, 365 mV inside the range. The whole tuning curve lies about 0.3 V below that of the stage ring, because the node load of section 10 is about twice that of the stage ring, so a stage needs about twice the current for the same frequency. The gain at tt 27 C, taken from the two range points, is 3.3 MHz/V.
 
-The supply current is 3.34 uA at tt 27 C and 9.96 uA at ff 80 C, against 1.9 uA. A rerun of the trimmed tt 27 C and ff 80 C points with the supplies of the output inverters and the tap limiters parted, made outside the committed benches, gave the split below.
+The supply current is 3.34 uA at tt 27 C and 9.96 uA at ff 80 C, against 1.9 uA. ``bash benches/ring_current_split.sh``, run on the tt 27 C and ff 80 C points of the same run, repeats the trimmed free-running run for 5 us with the sources of the output inverters and of the tap limiters on supplies of their own, and gave the split below, averaged from 1 us to 5 us.
 
 =========== ======== ================ ============ ============
 corner      cell uA  output inverters tap limiters four stages

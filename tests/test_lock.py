@@ -166,7 +166,10 @@ def write_run(folder, low=None, high=None, log=LOG):
 
 
 def trimmed_log(f0):
-    return LOG.replace("trim_f0_hz = 2.004e6", f"trim_f0_hz = {f0}")
+    """A log whose single trim step, the chosen one, runs at f0."""
+    return (LOG.replace("trim step vcs_v = 0.60 edges = 9 f0_hz = 1.95e6\n", "")
+               .replace("f0_hz = 2.004e6", f"f0_hz = {f0}")
+               .replace("trim_f0_hz = 2.004e6", f"trim_f0_hz = {f0}"))
 
 
 def run(argv, capsys):
@@ -535,10 +538,12 @@ def garble_number(path):
      "injp period"),
     (lambda folder: (folder / "run.log").write_text("trim step vcs_v = 0.65 edges = 9 f0_hz = 2.0e6\n"),
      "0 trim_vcs_v lines"),
+    (lambda folder: (folder / "run.log").write_text(LOG.replace("trim_f0_hz = 2.004e6", "trim_f0_hz = 1.95e6")),
+     "not the f0 of the chosen trim step"),
     (lambda folder: (folder / "run.log").write_text(LOG.replace("trim_f0_hz = 2.004e6\n", "")),
      "0 trim_f0_hz lines"),
 ], ids=["no-low", "no-high", "no-log", "no-column", "no-v3n", "no-v4n", "garbled", "few-edges", "period",
-        "no-trim-vcs", "no-trim-f0"])
+        "no-trim-vcs", "f0-not-chosen", "no-trim-f0"])
 def test_bad_input_fails(tmp_path, capsys, damage, words):
     write_run(tmp_path)
     damage(tmp_path)

@@ -26,6 +26,7 @@ MEASURED_EDGES   = 6
 MIN_INJP_EDGES   = 7
 PERIOD_TOLERANCE = 1e-3
 VCS_TOLERANCE    = 1e-6
+F0_TOLERANCE     = 1e-5
 
 # An edge with no V2N crossing in reach reads 180 degrees. Its margin is set
 # to -180 at both tones, because min(phase) would turn 180 into a wide margin.
@@ -269,6 +270,11 @@ def measure_tone(wave, tone):
 
 def trim_error(log_text):
     """Frequency error in percent of the trim step that the deck went on with."""
+    return 100.0 * abs(chosen_frequency(log_text) - F_TRIM) / F_TRIM
+
+
+def chosen_frequency(log_text):
+    """f0 of the trim step that the deck went on with, checked to be the nearest."""
     steps, chosen = [], []
     for number, line in enumerate(log_text.splitlines(), 1):
         if not TRIM_START.match(line):
@@ -298,7 +304,7 @@ def trim_error(log_text):
         if abs(f0_hz - F_TRIM) > best:
             raise LockError(f"run.log: trim_vcs_v = {chosen[0]:.6g} V gives {f0_hz:.6g} Hz, "
                             f"not the step nearest to {F_TRIM:.6g} Hz")
-    return 100.0 * abs(matches[0] - F_TRIM) / F_TRIM
+    return matches[0]
 
 
 def trim_frequency(log_text):
@@ -390,8 +396,10 @@ def figures(folder):
     values["check_v2n_s"]     = math.nan if low.v2n[0] is None else low.v2n[0]
     values["check_phase_deg"] = low.phases[0]
 
-    # Stage study against the reference
+    # Stage study against the reference, at the f0 of the chosen trim step
     f0 = trim_frequency(log_text)
+    if abs(f0 - chosen_frequency(log_text)) > F0_TOLERANCE * max(f0, 1.0):
+        raise LockError(f"run.log: trim_f0_hz = {f0:.6g} Hz is not the f0 of the chosen trim step")
     free_running = 180.0 / STAGES
     per_stage = {}
     for name, symbol, sense in (("low", "zeta", -1.0), ("high", "psi", 1.0)):

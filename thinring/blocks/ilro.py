@@ -3,7 +3,7 @@
 # ============================================================================
 
 from thinring.blocks.ilro_delay import BOTTOM, COLUMNS, INNER, TOP, DelayStage, slot
-from thinring.magic import LayoutError, Rect, Script, Shifted, probe, snap
+from thinring.magic import CONTACTS, LayoutError, Rect, Script, Shifted, centred, probe, snap
 from thinring.primitives.switch import InjectionSwitch
 from thinring.route import TRACK_WIDTH, TwoRows
 
@@ -44,6 +44,12 @@ OUTPUTS = [
     (("mop2", 0.42, 0.15, ("VDD", "Z2", "A2")), ("mon2", 0.42, 0.15, ("VSS", "Z2", "A2"))),
 ]
 
+
+def output_rows():
+    return TwoRows([slot(p, "pfet_01v8", "top") for p, _ in OUTPUTS],
+                   [slot(n, "nfet_01v8", "bottom") for _, n in OUTPUTS], columns=True,
+                   inner=["VSS", "Z1", "Z2", "VDD"], top=["A1", "A2", "VDD"], bottom=["VSS", "A1", "A2"])
+
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
@@ -79,19 +85,15 @@ class Ring:
 
     def __init__(self, stages=None):
         self.stages = stages or {index: loaded_stage() for index in (1, 2, 3, 4)}
-        self.outputs = TwoRows([slot(p, "pfet_01v8", "top") for p, _ in OUTPUTS],
-                               [slot(n, "nfet_01v8", "bottom") for _, n in OUTPUTS], columns=True,
-                               inner=["VSS", "Z1", "Z2", "VDD"], top=["A1", "A2", "VDD"],
-                               bottom=["VSS", "A1", "A2"])
 
     def devices(self):
-        devices = self.outputs.devices()
+        devices = output_rows().devices()
         for stage in self.stages.values():
             devices += stage.devices()
         return devices
 
     # ------------------------------------------------------------------------
-    # Stages
+    # Layout
     # ------------------------------------------------------------------------
 
     def layout(self, footprints=None):
@@ -214,16 +216,12 @@ class Ring:
 
         # output inverters right of the straps, between the rows
         out_x = snap(right_vdd + STRAP_PITCH + 0.5)
-        dry = TwoRows(self.outputs.pmos, self.outputs.nmos, columns=True,
-                      inner=["VSS", "Z1", "Z2", "VDD"], top=["A1", "A2", "VDD"], bottom=["VSS", "A1", "A2"])
-        dry.draw(_Null(), footprints)
-        dry.finish(_Null(), jumpers=["A1", "A2"])
-        out_height = dry.channels["top"].y2
+        out_height = output_rows().draw(_Null(), footprints).channels["top"].y2
         out_y = snap(upper_y - ROW_GAP / 2 - out_height / 2)
+        out = output_rows()
         shifted = Shifted(script, out_x, out_y)
-        self.outputs.draw(shifted, footprints)
-        self.outputs.finish(shifted, jumpers=["A1", "A2"])
-        out = self.outputs
+        out.draw(shifted, footprints)
+        out.finish(shifted, jumpers=["A1", "A2"])
 
         def out_track(channel, net):
             return out.tracks[(channel, net)].moved(out_x, out_y)
@@ -300,7 +298,6 @@ class _Null:
         pass
 
     def contact(self, kind, cx, cy, vertical=True):
-        from thinring.magic import CONTACTS, centred
         size = CONTACTS[kind][1]
         return centred(cx, cy, size, size)
 
