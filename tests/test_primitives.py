@@ -35,7 +35,7 @@ def test_device_just_past_a_limit(w, l, name):
         Device("nfet_01v8", w, l)
 
 
-@pytest.mark.parametrize("w", [None, "1.0", float("nan"), True])
+@pytest.mark.parametrize("w", [None, "1.0", float("nan"), float("inf"), True])
 def test_device_garbled_width(w):
     with pytest.raises(LayoutError, match="^w "):
         Device("pfet_01v8", w, 0.15)
@@ -80,9 +80,9 @@ def test_serpentine_segments(segments):
 
 
 def test_serpentine_limits():
-    assert Serpentine(1, 0.5).segments == 1
+    assert Serpentine(1, 0.51).segments == 1
     with pytest.raises(LayoutError, match="^l "):
-        Serpentine(4, 0.495)
+        Serpentine(4, 0.5)
     with pytest.raises(LayoutError, match="nokit_res"):
         Serpentine(4, 10.0, model="nokit_res")
 

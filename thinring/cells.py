@@ -11,6 +11,7 @@ from thinring.blocks.ilro import Ring
 from thinring.blocks.ilro_delay import DelayStage
 from thinring.primitives.guard_ring import GuardRing
 from thinring.primitives.latch import LatchPair
+from thinring.primitives.resistor import Serpentine
 from thinring.primitives.switch import InjectionSwitch
 from thinring.route import RING_CLEARANCE, TwoRows
 
@@ -73,6 +74,40 @@ def prim_guard(footprints=None):
     return script
 
 
+# Requested values in ohms, as in benches/resistor_tb.sch
+PRIM_RESISTORS = {
+    "R1": (500e3, "res_xhigh_po_1p41"),
+    "R2": (200e3, "res_xhigh_po_0p35"),
+}
+SERPENTINE_GAP = 1.0
+
+
+def prim_resistor_serpentines():
+    return {name: Serpentine.for_value(ohms, model) for name, (ohms, model) in PRIM_RESISTORS.items()}
+
+
+def prim_resistor(footprints=None):
+    serpentines = prim_resistor_serpentines()
+    footprints = footprints or probe([s.device for s in serpentines.values()])
+    script = Script("prim_resistor")
+
+    # side by side, both ends of each at the bottom
+    x = 0.0
+    ends = {}
+    for name, serpentine in serpentines.items():
+        ends[name] = serpentine.draw(script, footprints, x, 0)
+        x = snap(ends[name]["bbox"].x2 + SERPENTINE_GAP)
+    box = ends["R1"]["bbox"].union(ends["R2"]["bbox"])
+    ring = ring_around(script, box, "p")
+    _, landing = ring.tie(script, snap(ends["R1"]["bbox"].x2 + SERPENTINE_GAP / 2), "bottom")
+
+    for name, pins in ends.items():
+        script.label(f"{name}A", "metal1", pins["a"])
+        script.label(f"{name}B", "metal1", pins["b"])
+    script.label("VSS", "metal1", landing)
+    return script
+
+
 # ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
@@ -89,6 +124,7 @@ CELLS = {
     "prim_switch": prim_switch,
     "prim_latch": prim_latch,
     "prim_guard": prim_guard,
+    "prim_resistor": prim_resistor,
     "ilro_delay": ilro_delay,
     "ilro": ilro,
 }

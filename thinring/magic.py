@@ -107,27 +107,42 @@ MOSFETS = {
     "pfet_01v8": {"wmin": 0.42, "lmin": 0.15},
 }
 
+# Every res_xhigh_po width of the kit. The generator draws the body
+# l - 0.16 um long and centred, and Magic extracts a length off the 10 nm
+# grid rounded up, so lengths keep to that grid. The generator's own lmin of
+# 0.50 um draws a body of 0.34 um, which fails P+poly.1a (0.35 um), so the
+# least length here is 0.51 um. It sets no maximum, and lmax is the
+# project's own, so that a mistyped length is refused rather than drawn.
 RESISTORS = {
-    "res_xhigh_po_0p35": {"w": 0.35, "lmin": 0.50},
-    "res_xhigh_po_0p69": {"w": 0.69, "lmin": 0.50},
-    "res_xhigh_po_1p41": {"w": 1.41, "lmin": 0.50},
+    "res_xhigh_po_0p35": {"w": 0.35, "lmin": 0.51, "lmax": 100.0},
+    "res_xhigh_po_0p69": {"w": 0.69, "lmin": 0.51, "lmax": 100.0},
+    "res_xhigh_po_1p41": {"w": 1.41, "lmin": 0.51, "lmax": 100.0},
+    "res_xhigh_po_2p85": {"w": 2.85, "lmin": 0.51, "lmax": 100.0},
+    "res_xhigh_po_5p73": {"w": 5.73, "lmin": 0.51, "lmax": 100.0},
 }
+RESISTOR_GRID = 0.01
 
 
-def check_length(name, value, minimum):
+def check_length(name, value, minimum, maximum=None, grid=GRID):
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise LayoutError(f"{name} must be a number, got {value!r}")
     if value != value or value < minimum:
         raise LayoutError(f"{name} = {value} is below the minimum of {minimum} um")
-    if not on_grid(value):
-        raise LayoutError(f"{name} = {value} is off the {GRID} um grid")
+    if maximum is not None and value > maximum:
+        raise LayoutError(f"{name} = {value} is above the maximum of {maximum} um")
+    if value == float("inf"):
+        raise LayoutError(f"{name} = {value} is not a finite length")
+    if abs(value / grid - round(value / grid)) > 1e-6:
+        raise LayoutError(f"{name} = {value} is off the {grid} um grid")
 
 
-def check_count(name, value, minimum=1):
+def check_count(name, value, minimum=1, maximum=None):
     if not isinstance(value, int) or isinstance(value, bool):
         raise LayoutError(f"{name} must be a whole number, got {value!r}")
     if value < minimum:
         raise LayoutError(f"{name} = {value} is below the minimum of {minimum}")
+    if maximum is not None and value > maximum:
+        raise LayoutError(f"{name} = {value} is above the maximum of {maximum}")
 
 
 @dataclass(frozen=True)
@@ -150,7 +165,7 @@ class Device:
             limits = RESISTORS[self.model]
             if abs(self.w - limits["w"]) > 1e-9:
                 raise LayoutError(f"w = {self.w} must be {limits['w']} um for {self.model}")
-            check_length("l", self.l, limits["lmin"])
+            check_length("l", self.l, limits["lmin"], limits["lmax"], RESISTOR_GRID)
         else:
             known = ", ".join(sorted(MOSFETS) + sorted(RESISTORS))
             raise LayoutError(f"device {self.model!r} is unknown; known devices: {known}")
