@@ -28,7 +28,7 @@ all           total                     81   38.86   total                      
 
 The ring bench spent 10.3 CPU minutes on its ten PVT runs (the nine points and the tt point of ring_margin_low_tt) and 21.2 on its 30 mismatch samples (42.3 s a sample, one to three trim runs and two lock runs each). Its runs cost about 1.7 CPU seconds a simulated microsecond at reltol = 1e-3, against 3.0 at reltol = 1e-4 (doc/ilro.rst, section 13), so the ring's 44 minutes come from the demodulator's lines for the V_CS searches and the lock runs, which the ring's rows stand in for until the demodulator exists. ``signoff run signoff/demod.toml`` on the tree of commit 39b09fe, on all eight cores of this machine and eight simulations at a time, gave 38.01 CPU minutes for the ring and 46.41 for the whole configuration, with the same figures.
 
-The lines of the budget that have no bench yet are the pattern runs on the demodulator (24 CPU minutes), the pump and primitive benches (4) and the reserve (5). guard_ring_removed and v1p_v1n_short are caught by LVS and run no simulation.
+The lines of the budget that have no bench yet are the pattern runs on the demodulator (24 CPU minutes), the pump and primitive benches (4) and the reserve (5). guard_ring_removed and v1p_v1n_short are caught by LVS and run no simulation. The capacitor bench of signoff/primitives.toml came after this run. It makes two AC runs and one transient at tt on prim_capacitor and took 0.29 CPU s in ``signoff run signoff/primitives.toml`` on the uncommitted working tree of the wt-cap worktree, under the line of the pump and primitive benches.
 
 3 Stage ring
 ============

@@ -9,6 +9,7 @@ from pathlib import Path
 from thinring.magic import BUILD, Device, MagicError, LayoutError, Rect, Script, probe, run_magic, snap
 from thinring.blocks.ilro import Ring
 from thinring.blocks.ilro_delay import DelayStage
+from thinring.primitives.capacitor import MimArray
 from thinring.primitives.guard_ring import GuardRing
 from thinring.primitives.latch import LatchPair
 from thinring.primitives.switch import InjectionSwitch
@@ -73,6 +74,29 @@ def prim_guard(footprints=None):
     return script
 
 
+# Requested values of prim_capacitor, also in benches/capacitor_tb.sch
+CAPACITORS = {"C1": 0.2e-12, "C2": 1.0e-12}
+CAPACITOR_GAP = 3.0
+
+
+def capacitor_arrays():
+    return {"C1": MimArray(value=CAPACITORS["C1"]),
+            "C2": MimArray(value=CAPACITORS["C2"], rows=2, columns=2, dummies=True)}
+
+
+def prim_capacitor(footprints=None):
+    arrays = capacitor_arrays()
+    footprints = footprints or probe([d for array in arrays.values() for d in array.devices()])
+    script = Script("prim_capacitor")
+    x = 0.0
+    for name, array in arrays.items():
+        pins = array.draw(script, footprints, x, 0.0)
+        script.label(f"{name}T", "metal3", pins["top"])
+        script.label(f"{name}B", "metal3", pins["bottom"])
+        x = snap(pins["bbox"].x2 + CAPACITOR_GAP)
+    return script
+
+
 # ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
@@ -89,6 +113,7 @@ CELLS = {
     "prim_switch": prim_switch,
     "prim_latch": prim_latch,
     "prim_guard": prim_guard,
+    "prim_capacitor": prim_capacitor,
     "ilro_delay": ilro_delay,
     "ilro": ilro,
 }

@@ -4,6 +4,7 @@
 
 import hashlib
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -113,14 +114,30 @@ RESISTORS = {
     "res_xhigh_po_1p41": {"w": 1.41, "lmin": 0.50},
 }
 
+# Plate limits of sky130::sky130_fd_pr__cap_mim_m3_1_defaults (sky130A.tcl).
+# The generator clamps a plate outside them with only a message on stderr,
+# and it centres the plate on the box, so a side off the 0.01 um grid is
+# drawn 5 nm larger than asked.
+CAPACITORS = {
+    "cap_mim_m3_1": {"min": 2.0, "max": 30.0, "grid": 0.01, "surround": 0.2},
+}
 
-def check_length(name, value, minimum):
+# The top plate is contacted by a metal4 stripe about 1 um wide (ccov), not
+# by a full metal4 plate. Magic's extraction counts metal4 over metal3
+# through the MIM plate, because the tech file orders the cap1 plane after
+# every metal, so a full plate adds about 5 % that the model already holds.
+MIM_STRIPE = 1.0
+
+
+def check_length(name, value, minimum, maximum=None, grid=GRID):
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise LayoutError(f"{name} must be a number, got {value!r}")
     if value != value or value < minimum:
         raise LayoutError(f"{name} = {value} is below the minimum of {minimum} um")
-    if not on_grid(value):
-        raise LayoutError(f"{name} = {value} is off the {GRID} um grid")
+    if maximum is not None and value > maximum:
+        raise LayoutError(f"{name} = {value} is above the maximum of {maximum} um")
+    if abs(value / grid - round(value / grid)) > 1e-6:
+        raise LayoutError(f"{name} = {value} is off the {grid} um grid")
 
 
 def check_count(name, value, minimum=1):
@@ -132,7 +149,7 @@ def check_count(name, value, minimum=1):
 
 @dataclass(frozen=True)
 class Device:
-    """One device from Magic's sky130 generators, nf = 1 for MOSFETs."""
+    """One device from Magic's sky130 generators, nf = 1 for MOSFETs, one MIM unit."""
 
     model: str
     w: float
@@ -151,12 +168,18 @@ class Device:
             if abs(self.w - limits["w"]) > 1e-9:
                 raise LayoutError(f"w = {self.w} must be {limits['w']} um for {self.model}")
             check_length("l", self.l, limits["lmin"])
+        elif self.model in CAPACITORS:
+            limits = CAPACITORS[self.model]
+            check_length("w", self.w, limits["min"], limits["max"], limits["grid"])
+            check_length("l", self.l, limits["min"], limits["max"], limits["grid"])
         else:
-            known = ", ".join(sorted(MOSFETS) + sorted(RESISTORS))
+            known = ", ".join(sorted(MOSFETS) + sorted(RESISTORS) + sorted(CAPACITORS))
             raise LayoutError(f"device {self.model!r} is unknown; known devices: {known}")
 
     @property
     def kind(self):
+        if self.model in CAPACITORS:
+            return "cap"
         return "mos" if self.model in MOSFETS else "res"
 
     def gencell(self, instance="xdev"):
@@ -165,11 +188,21 @@ class Device:
             topc, botc = (1, 0) if self.gate == "top" else (0, 1)
             return (f"magic::gencell {name} {instance} w {self.w:g} l {self.l:g} nf 1 m 1 "
                     f"guard 0 full_metal 1 topc {topc} botc {botc}")
+        if self.kind == "cap":
+            return (f"magic::gencell {name} {instance} w {self.w:g} l {self.l:g} nx 1 ny 1 "
+                    f"ccov {self.coverage}")
         return (f"magic::gencell {name} {instance} w {self.w:g} l {self.l:g} nx 1 m 1 "
                 f"guard 0 full_metal 1")
 
+    @property
+    def coverage(self):
+        """Share of the top plate's width under its contact, in percent."""
+        inner = self.w - 2 * CAPACITORS[self.model]["surround"]
+        return min(100, math.ceil(100 * MIM_STRIPE / inner))
+
     def key(self):
-        return f"{self.model}_w{self.w:g}_l{self.l:g}_{self.gate if self.kind == 'mos' else 'r'}"
+        suffix = {"mos": self.gate, "res": "r", "cap": "c"}[self.kind]
+        return f"{self.model}_w{self.w:g}_l{self.l:g}_{suffix}"
 
 
 @dataclass(frozen=True)
@@ -321,7 +354,7 @@ def is_error(line):
 # Device probe
 # ----------------------------------------------------------------------------
 
-LAYERS = {"diff": (65, 20), "m1": (68, 20)}
+LAYERS = {"diff": (65, 20), "m1": (68, 20), "m3": (70, 20), "m4": (71, 20), "capm": (89, 44)}
 
 
 def probe(devices, workdir=None):
@@ -380,6 +413,8 @@ def read_footprint(device, gds):
 
     box = top.dbbox()
     bbox = Rect(round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3))
+    if device.kind == "cap":
+        return Footprint(bbox, read_plates(device, boxes))
     metal = sorted(boxes("m1"), key=lambda r: (r.cx, r.cy))
     if device.kind == "mos":
         diff = boxes("diff")
@@ -398,3 +433,19 @@ def read_footprint(device, gds):
             raise MagicError(f"{device.key()}: expected two resistor heads on metal1, found {len(ends)}")
         terminals = {"m": ends[0], "p": ends[1]}
     return Footprint(bbox, terminals)
+
+
+def read_plates(device, boxes):
+    """The MIM unit's plate, its metal4 top plate, bottom contact and metal3."""
+    caps, lower = boxes("capm"), boxes("m3")
+    if len(caps) != 1 or len(lower) != 1:
+        raise MagicError(f"{device.key()}: expected one capacitor plate and one metal3 plate, "
+                         f"found {len(caps)} and {len(lower)}")
+    cap = caps[0]
+    upper = boxes("m4")
+    over = [r for r in upper if r.x1 < cap.x2 and r.x2 > cap.x1 and r.y1 < cap.y2 and r.y2 > cap.y1]
+    beside = [r for r in upper if r.x1 >= cap.x2]
+    if len(over) != 1 or len(beside) != 1 or len(upper) != 2:
+        raise MagicError(f"{device.key()}: expected a metal4 top plate and a bottom contact on "
+                         f"its right, found {len(over)} and {len(beside)} of {len(upper)}")
+    return {"cap": cap, "top": over[0], "contact": beside[0], "bottom": lower[0]}
