@@ -35,6 +35,12 @@ def test_device_just_past_a_limit(w, l, name):
         Device("nfet_01v8", w, l)
 
 
+def test_low_threshold_pfet_length_limit():
+    assert Device("pfet_01v8_lvt", 0.42, 0.35).l == 0.35
+    with pytest.raises(LayoutError, match=r"^l = 0.345 is below the minimum of 0.35 um"):
+        Device("pfet_01v8_lvt", 0.42, 0.345)
+
+
 @pytest.mark.parametrize("w", [None, "1.0", float("nan"), float("inf"), True])
 def test_device_garbled_width(w):
     with pytest.raises(LayoutError, match="^w "):

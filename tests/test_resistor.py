@@ -188,6 +188,25 @@ def test_one_segment_only_below_two_of_the_shortest():
     assert Serpentine.for_value(2 * least * 1.001, "res_xhigh_po_1p41").segments == 2
 
 
+def test_a_given_count_is_kept():
+    serpentine = Serpentine.for_value(1.09e6, "res_xhigh_po_0p35", segments=8)
+    assert (serpentine.segments, serpentine.length) == (8, 18.5)
+    assert abs(serpentine.error_pct()) < 0.1
+
+
+def test_a_given_count_just_past_each_limit():
+    assert Serpentine.for_value(1.09e6, "res_xhigh_po_0p35", segments=SEGMENTS_MAX).segments == SEGMENTS_MAX
+    with pytest.raises(LayoutError, match=rf"^segments = {SEGMENTS_MAX + 1} is above the maximum"):
+        Serpentine.for_value(1.09e6, "res_xhigh_po_0p35", segments=SEGMENTS_MAX + 1)
+    with pytest.raises(LayoutError, match=r"^segments must be a whole number"):
+        Serpentine.for_value(1.09e6, "res_xhigh_po_0p35", segments=8.0)
+
+    # 1.09 MOhm needs about 74 um in two segments and about 148 um in one
+    assert Serpentine.for_value(1.09e6, "res_xhigh_po_0p35", segments=2).length < 100
+    with pytest.raises(LayoutError, match=r"needs segments outside 0.51 to 100.0 um when drawn as 1 segments"):
+        Serpentine.for_value(1.09e6, "res_xhigh_po_0p35", segments=1)
+
+
 def test_value_from_the_constructor():
     serpentine = Serpentine(6, 15.0)
     assert serpentine.resistance() == pytest.approx(6 * segment_resistance(0.35, 15.0))

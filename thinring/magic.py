@@ -104,8 +104,9 @@ CONTACTS = {
 # ----------------------------------------------------------------------------
 
 MOSFETS = {
-    "nfet_01v8": {"wmin": 0.42, "lmin": 0.15},
-    "pfet_01v8": {"wmin": 0.42, "lmin": 0.15},
+    "nfet_01v8":     {"wmin": 0.42, "lmin": 0.15},
+    "pfet_01v8":     {"wmin": 0.42, "lmin": 0.15},
+    "pfet_01v8_lvt": {"wmin": 0.42, "lmin": 0.35},
 }
 
 # Every res_xhigh_po width of the kit. The generator draws the body

@@ -87,9 +87,14 @@ class Serpentine:
         return least, greatest
 
     @classmethod
-    def for_value(cls, ohms, model="res_xhigh_po_1p41"):
-        """The squarest serpentine of a requested value, counting the heads."""
+    def for_value(cls, ohms, model="res_xhigh_po_1p41", segments=None):
+        """The squarest serpentine of a requested value, counting the heads.
+
+        A given segment count is kept, and only the length is chosen.
+        """
         check_model(model)
+        if segments is not None:
+            check_count("segments", segments, maximum=SEGMENTS_MAX)
         if not isinstance(ohms, (int, float)) or isinstance(ohms, bool) or not math.isfinite(ohms):
             raise LayoutError(f"ohms must be a finite number, got {ohms!r}")
         if ohms <= 0:
@@ -107,6 +112,8 @@ class Serpentine:
         width = RESISTORS[model]["w"]
         pitch = snap(width + SEGMENT_SPACE)
         counts = [1] if ohms < 2 * least else range(2, SEGMENTS_MAX + 1, 2)
+        if segments is not None:
+            counts = [segments]
         candidates = []
         for segments in counts:
             length = cls.length_for(ohms / segments, model)
@@ -118,6 +125,9 @@ class Serpentine:
 
         # Short segments step coarsely on the length grid, so the squarest
         # block is taken only among those close enough to the value
+        if not candidates:
+            raise LayoutError(f"ohms = {ohms:g} needs segments outside {RESISTORS[model]['lmin']} to "
+                              f"{RESISTORS[model]['lmax']} um when drawn as {segments} segments")
         close = [c for c in candidates if c[0] <= ERROR_GOAL]
         if close:
             _, _, segments, length = min(close, key=lambda c: (c[1], c[2]))
