@@ -331,6 +331,7 @@ model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -180 0 0 {name=C1 model=cap_mim_m3_1 W=3.51 L=3.51 MF=1 spiceprefix=X}
+C {devices/lab_wire.sym} 600 -210 0 1 {name=l9 sig_type=std_logic lab=RC}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -420 0 0 {name=MPT
 W=0.62
 L=5.0
@@ -345,7 +346,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -420 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 -420 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 680 -240 0 0 {name=MNT
 W=0.42
 L=8
@@ -360,7 +361,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -240 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 -240 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 800 -330 0 0 {name=l12 sig_type=std_logic lab=DN}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -420 0 0 {name=MP3
 W=0.42
 L=1
@@ -375,7 +377,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -420 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 -420 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -240 0 0 {name=MN3
 W=0.42
 L=1
@@ -390,8 +392,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -240 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 -330 0 1 {name=l13 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} 920 -240 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 -330 0 1 {name=l15 sig_type=std_logic lab=DL}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -420 0 0 {name=MP4
 W=0.42
 L=0.15
@@ -406,7 +408,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -420 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 -420 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -240 0 0 {name=MN4
 W=0.42
 L=0.15
@@ -421,9 +423,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -240 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1200 -330 0 1 {name=l16 sig_type=std_logic lab=DN2}
-C {devices/lab_pin.sym} 1280 -330 0 0 {name=l17 sig_type=std_logic lab=BD}
+C {devices/lab_pin.sym} 1120 -240 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1200 -330 0 1 {name=l18 sig_type=std_logic lab=DN2}
+C {devices/lab_pin.sym} 1280 -330 0 0 {name=l19 sig_type=std_logic lab=BD}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -420 0 0 {name=MP5
 W=0.42
 L=0.15
@@ -438,7 +440,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 -420 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 -420 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -240 0 0 {name=MN5
 W=0.42
 L=0.15
@@ -453,8 +455,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 -240 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1460 -330 0 1 {name=l20 sig_type=std_logic lab=BB2}
+C {devices/lab_pin.sym} 1380 -240 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1460 -330 0 1 {name=l22 sig_type=std_logic lab=BB2}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -420 0 0 {name=MP6
 W=0.42
 L=0.15
@@ -469,7 +471,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 -420 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 -420 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 -240 0 0 {name=MN6
 W=0.42
 L=0.15
@@ -484,8 +486,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 -240 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1660 -330 0 1 {name=l23 sig_type=std_logic lab=BD2}
+C {devices/lab_pin.sym} 1580 -240 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1660 -330 0 1 {name=l25 sig_type=std_logic lab=BD2}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=MXP1
 W=0.42
 L=0.15
@@ -500,7 +502,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1840 -600 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1840 -600 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=MXP2
 W=0.42
 L=0.15
@@ -515,7 +517,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2040 -600 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2040 -600 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -460 0 0 {name=MXP3
 W=0.42
 L=0.15
@@ -530,7 +532,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1840 -460 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1840 -460 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -460 0 0 {name=MXP4
 W=0.42
 L=0.15
@@ -545,7 +547,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2040 -460 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2040 -460 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -240 0 0 {name=MXN1
 W=0.42
 L=0.15
@@ -560,7 +562,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1840 -240 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 -240 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -120 0 0 {name=MXN2
 W=0.42
 L=0.15
@@ -575,7 +577,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1840 -120 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1840 -120 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -240 0 0 {name=MXN3
 W=0.42
 L=0.15
@@ -590,7 +592,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2040 -240 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2040 -240 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -120 0 0 {name=MXN4
 W=0.42
 L=0.15
@@ -605,16 +607,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2040 -120 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1760 -600 0 0 {name=l32 sig_type=std_logic lab=BD2}
-C {devices/lab_pin.sym} 1960 -600 0 0 {name=l33 sig_type=std_logic lab=DL}
-C {devices/lab_pin.sym} 1760 -460 0 0 {name=l34 sig_type=std_logic lab=BB2}
-C {devices/lab_pin.sym} 1960 -460 0 0 {name=l35 sig_type=std_logic lab=DN2}
-C {devices/lab_pin.sym} 1760 -240 0 0 {name=l36 sig_type=std_logic lab=BD2}
-C {devices/lab_pin.sym} 1760 -120 0 0 {name=l37 sig_type=std_logic lab=DL}
-C {devices/lab_pin.sym} 1960 -240 0 0 {name=l38 sig_type=std_logic lab=BB2}
-C {devices/lab_pin.sym} 1960 -120 0 0 {name=l39 sig_type=std_logic lab=DN2}
-C {devices/lab_pin.sym} 2120 -330 0 1 {name=l40 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 2040 -120 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1760 -600 0 0 {name=l34 sig_type=std_logic lab=BD2}
+C {devices/lab_pin.sym} 1960 -600 0 0 {name=l35 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} 1760 -460 0 0 {name=l36 sig_type=std_logic lab=BB2}
+C {devices/lab_pin.sym} 1960 -460 0 0 {name=l37 sig_type=std_logic lab=DN2}
+C {devices/lab_pin.sym} 1760 -240 0 0 {name=l38 sig_type=std_logic lab=BD2}
+C {devices/lab_pin.sym} 1760 -120 0 0 {name=l39 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} 1960 -240 0 0 {name=l40 sig_type=std_logic lab=BB2}
+C {devices/lab_pin.sym} 1960 -120 0 0 {name=l41 sig_type=std_logic lab=DN2}
+C {devices/lab_pin.sym} 2120 -330 0 1 {name=l42 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 -460 0 0 {name=MBP1
 W=0.42
 L=0.15
@@ -629,8 +631,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2280 -460 0 1 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2200 -460 0 0 {name=l42 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 2280 -460 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2200 -460 0 0 {name=l44 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -460 0 0 {name=MBP2
 W=0.42
 L=0.15
@@ -645,8 +647,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2440 -460 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2360 -460 0 0 {name=l44 sig_type=std_logic lab=BD2}
+C {devices/lab_pin.sym} 2440 -460 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2360 -460 0 0 {name=l46 sig_type=std_logic lab=BD2}
 C {sky130_fd_pr/pfet_01v8.sym} 2560 -460 0 0 {name=MBP3
 W=0.42
 L=0.15
@@ -661,8 +663,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2600 -460 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2520 -460 0 0 {name=l46 sig_type=std_logic lab=INJ_EN}
+C {devices/lab_pin.sym} 2600 -460 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 -460 0 0 {name=l48 sig_type=std_logic lab=INJ_EN}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 -270 0 0 {name=MAP1
 W=0.42
 L=0.15
@@ -677,8 +679,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2280 -270 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2200 -270 0 0 {name=l48 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 2280 -270 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2200 -270 0 0 {name=l50 sig_type=std_logic lab=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 -180 0 0 {name=MAP2
 W=0.42
 L=0.15
@@ -693,8 +695,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2280 -180 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2200 -180 0 0 {name=l50 sig_type=std_logic lab=BD2}
+C {devices/lab_pin.sym} 2280 -180 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2200 -180 0 0 {name=l52 sig_type=std_logic lab=BD2}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 -90 0 0 {name=MAP3
 W=0.42
 L=0.15
@@ -709,8 +711,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2280 -90 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2200 -90 0 0 {name=l52 sig_type=std_logic lab=INJ_EN}
+C {devices/lab_pin.sym} 2280 -90 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2200 -90 0 0 {name=l54 sig_type=std_logic lab=INJ_EN}
 C {sky130_fd_pr/pfet_01v8.sym} 2660 -420 0 0 {name=MOPP
 W=0.84
 L=0.15
@@ -725,7 +727,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2700 -420 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2700 -420 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2660 -240 0 0 {name=MOPN
 W=0.42
 L=0.15
@@ -740,8 +742,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2700 -240 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {devices/opin.sym} 2780 -330 0 0 {name=p55 lab=INJP}
+C {devices/lab_pin.sym} 2700 -240 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/opin.sym} 2780 -330 0 0 {name=p57 lab=INJP}
 C {sky130_fd_pr/pfet_01v8.sym} 2960 -460 0 0 {name=MBN1
 W=0.42
 L=0.15
@@ -756,8 +758,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3000 -460 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2920 -460 0 0 {name=l57 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 3000 -460 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2920 -460 0 0 {name=l59 sig_type=std_logic lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3120 -460 0 0 {name=MBN2
 W=0.42
 L=0.15
@@ -772,8 +774,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3160 -460 0 1 {name=l58 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3080 -460 0 0 {name=l59 sig_type=std_logic lab=BB2}
+C {devices/lab_pin.sym} 3160 -460 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3080 -460 0 0 {name=l61 sig_type=std_logic lab=BB2}
 C {sky130_fd_pr/pfet_01v8.sym} 3280 -460 0 0 {name=MBN3
 W=0.42
 L=0.15
@@ -788,8 +790,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3320 -460 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3240 -460 0 0 {name=l61 sig_type=std_logic lab=INJ_EN}
+C {devices/lab_pin.sym} 3320 -460 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3240 -460 0 0 {name=l63 sig_type=std_logic lab=INJ_EN}
 C {sky130_fd_pr/nfet_01v8.sym} 2960 -270 0 0 {name=MAN1
 W=0.42
 L=0.15
@@ -804,8 +806,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3000 -270 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2920 -270 0 0 {name=l63 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 3000 -270 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2920 -270 0 0 {name=l65 sig_type=std_logic lab=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2960 -180 0 0 {name=MAN2
 W=0.42
 L=0.15
@@ -820,8 +822,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3000 -180 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2920 -180 0 0 {name=l65 sig_type=std_logic lab=BB2}
+C {devices/lab_pin.sym} 3000 -180 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2920 -180 0 0 {name=l67 sig_type=std_logic lab=BB2}
 C {sky130_fd_pr/nfet_01v8.sym} 2960 -90 0 0 {name=MAN3
 W=0.42
 L=0.15
@@ -836,8 +838,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3000 -90 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2920 -90 0 0 {name=l67 sig_type=std_logic lab=INJ_EN}
+C {devices/lab_pin.sym} 3000 -90 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2920 -90 0 0 {name=l69 sig_type=std_logic lab=INJ_EN}
 C {sky130_fd_pr/pfet_01v8.sym} 3380 -420 0 0 {name=MONP
 W=0.84
 L=0.15
@@ -852,7 +854,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3420 -420 0 1 {name=l68 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3420 -420 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3380 -240 0 0 {name=MONN
 W=0.42
 L=0.15
@@ -867,7 +869,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3420 -240 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {devices/opin.sym} 3500 -330 0 0 {name=p70 lab=INJN}
-C {devices/ipin.sym} -40 -60 0 0 {name=p71 lab=INJ_EN}
-C {devices/lab_pin.sym} 0 -60 0 1 {name=l72 sig_type=std_logic lab=INJ_EN}
+C {devices/lab_pin.sym} 3420 -240 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/opin.sym} 3500 -330 0 0 {name=p72 lab=INJN}
+C {devices/ipin.sym} -40 -60 0 0 {name=p73 lab=INJ_EN}
+C {devices/lab_pin.sym} 0 -60 0 1 {name=l74 sig_type=std_logic lab=INJ_EN}
