@@ -161,6 +161,53 @@ def test_crossing_spurs_are_refused():
 def test_stacked_spurs_pass():
     draw_inverter("Y", "Z", ["VSS", "Z", "Y", "VDD"])
 
+
+def shared_level(distance):
+    """Tracks P and Q on one level, their ends a given distance apart."""
+    nmos = Device("nfet_01v8", 1.0, 0.15, "bottom")
+    pmos = Device("pfet_01v8", 1.0, 0.15, "top")
+    rows = TwoRows([Slot("p", pmos, {"s": "VDD", "d": "Y", "g": "A"})],
+                   [Slot("n", nmos, {"s": "VSS", "d": "Y", "g": "A"})],
+                   inner=["VSS", "Y", ("P", "Q"), "VDD"], top=["A"], bottom=["A"])
+    script = Script("t")
+    rows.draw(script, probe([nmos, pmos]))
+    rows.finish(script, jumpers=["A"], extra_landings={("inner", "P"): [0.0], ("inner", "Q"): [0.4 + distance]})
+    return rows
+
+
+def test_shared_level_at_the_spacing():
+    rows = shared_level(0.14)
+    assert rows.track("P").cy == rows.track("Q").cy
+    assert round(rows.track("Q").x1 - rows.track("P").x2, 3) == 0.14
+
+
+@pytest.mark.parametrize("distance", [0.135, 0.0, -0.3])
+def test_shared_level_too_close(distance):
+    with pytest.raises(LayoutError, match="tracks of P and Q share a level"):
+        shared_level(distance)
+
+
+def test_shared_level_in_either_order():
+    with pytest.raises(LayoutError, match="share a level"):
+        shared_level(-0.935)
+    shared_level(-0.94)
+
+
+@pytest.mark.parametrize("inner", [["VSS", "Y", "Y", "VDD"], ["VSS", ("Y", "VDD"), "Y"]])
+def test_channel_lists_a_net_once(inner):
+    with pytest.raises(LayoutError, match="lists Y more than once"):
+        draw_inverter("Y", "Y", inner)
+
+
+@pytest.mark.parametrize("gap, bad", [(0.2, False), (0.195, True), (0.2025, True), ("0.2", True)])
+def test_device_gap(gap, bad):
+    slot = Slot("n", Device("nfet_01v8", 1.0, 0.15, "bottom"), {"s": "VSS", "d": "Y"})
+    if bad:
+        with pytest.raises(LayoutError, match="^gap "):
+            TwoRows([], [slot], inner=["VSS", "Y"], top=[], bottom=[], gap=gap)
+    else:
+        assert TwoRows([], [slot], inner=["VSS", "Y"], top=[], bottom=[], gap=gap).gap == gap
+
 # ----------------------------------------------------------------------------
 # Magic runner
 # ----------------------------------------------------------------------------
@@ -191,6 +238,20 @@ def test_kit_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(MagicError, match="nokit"):
         run_magic("quit -noprompt\n", tmp_path, "nokit")
+
+
+def test_low_threshold_pfet_is_drawn(tmp_path):
+    import klayout.db as kdb
+
+    device = Device("pfet_01v8_lvt", 0.62, 5.0, "top")
+    footprint = probe([device], tmp_path / "probe")[device.key()]
+    assert round(footprint.terminals["active"].height, 3) == 0.62
+    assert round(footprint.terminals["active"].width, 3) == 5.58
+    gds = next((tmp_path / "probe").glob("pfet_01v8_lvt_*.gds"))
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    lvtn = layout.find_layer(125, 44)
+    assert lvtn is not None and not layout.top_cell().bbox_per_layer(lvtn).empty()
 
 
 def test_probe_moves_with_the_box(tmp_path):

@@ -9,6 +9,7 @@ from pathlib import Path
 from thinring.magic import BUILD, Device, MagicError, LayoutError, Rect, Script, probe, run_magic, snap
 from thinring.blocks.ilro import Ring
 from thinring.blocks.ilro_delay import DelayStage
+from thinring.blocks.slicer import Slicer
 from thinring.primitives.capacitor import MimArray
 from thinring.primitives.guard_ring import GuardRing
 from thinring.primitives.latch import LatchPair
@@ -144,6 +145,10 @@ def ilro(footprints=None):
     return Ring().layout(footprints)
 
 
+def slicer(footprints=None):
+    return Slicer().layout(footprints)
+
+
 CELLS = {
     "prim_switch": prim_switch,
     "prim_latch": prim_latch,
@@ -152,6 +157,7 @@ CELLS = {
     "prim_capacitor": prim_capacitor,
     "ilro_delay": ilro_delay,
     "ilro": ilro,
+    "slicer": slicer,
 }
 
 

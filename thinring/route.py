@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from thinring.magic import CONTACTS, LayoutError, Rect, snap
+from thinring.magic import CONTACTS, LayoutError, Rect, check_length, snap
 from thinring.primitives.guard_ring import GuardRing
 
 # Track and spur pitches, chosen for via1 landings of 0.26 um
@@ -13,9 +13,11 @@ TRACK_PITCH = 0.56
 JUMPER_WIDTH = 0.30
 JUMPER_PITCH = 1.00
 DEVICE_GAP = 0.60
+DEVICE_GAP_MIN = 0.20
 RING_CLEARANCE = 0.34
 RING_WIDTH = 0.5
 CHANNEL_MARGIN = 0.45
+TRACK_SPACE = 0.14
 
 
 @dataclass
@@ -28,14 +30,29 @@ class Slot:
     placed: object = None
 
 
+def level_nets(entry):
+    """The nets of one channel level, a name or a tuple of names."""
+    return entry if isinstance(entry, tuple) else (entry,)
+
+
 @dataclass
 class Channel:
-    """Horizontal metal2 tracks between two y bounds."""
+    """Horizontal metal2 tracks between two y bounds.
+
+    An entry of nets is one level, either a net or a tuple of nets whose
+    tracks share the level end to end.
+    """
 
     name: str
     nets: list
     y1: float = 0.0
     tracks: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        names = [net for entry in self.nets for net in level_nets(entry)]
+        repeated = sorted({net for net in names if names.count(net) > 1})
+        if repeated:
+            raise LayoutError(f"the {self.name} channel lists {', '.join(repeated)} more than once")
 
     @property
     def height(self):
@@ -43,8 +60,9 @@ class Channel:
 
     def place(self, y1):
         self.y1 = snap(y1)
-        for index, net in enumerate(self.nets):
-            self.tracks[net] = snap(self.y1 + CHANNEL_MARGIN + index * TRACK_PITCH)
+        for index, entry in enumerate(self.nets):
+            for net in level_nets(entry):
+                self.tracks[net] = snap(self.y1 + CHANNEL_MARGIN + index * TRACK_PITCH)
 
     @property
     def y2(self):
@@ -64,10 +82,12 @@ class TwoRows:
     tracks in different channels.
     """
 
-    def __init__(self, pmos, nmos, inner, top, bottom, supply=("VDD", "VSS"), columns=False):
+    def __init__(self, pmos, nmos, inner, top, bottom, supply=("VDD", "VSS"), columns=False, gap=DEVICE_GAP):
         if columns and len(pmos) != len(nmos):
             raise LayoutError("columns need as many PMOS as NMOS slots (None for an empty place)")
+        check_length("gap", gap, DEVICE_GAP_MIN)
         self.columns = columns
+        self.gap = gap
         self.pmos = [slot for slot in pmos if slot is not None]
         self.nmos = [slot for slot in nmos if slot is not None]
         self.pairs = list(zip(pmos, nmos)) if columns else []
@@ -92,7 +112,7 @@ class TwoRows:
             footprint = footprints[slot.device.key()]
             shift = -footprint.bbox.x1
             slot.placed = script.place(slot.device, footprint, x + shift, y)
-            x = slot.placed.bbox.x2 + DEVICE_GAP
+            x = slot.placed.bbox.x2 + self.gap
         return x
 
     def _place_columns(self, script, footprints, x, ys):
@@ -106,7 +126,7 @@ class TwoRows:
                 footprint = footprints[slot.device.key()]
                 active = footprint.terminals["active"]
                 slot.placed = script.place(slot.device, footprint, snap(centre - active.cx), y)
-            x = snap(x + max(widths) + DEVICE_GAP)
+            x = snap(x + max(widths) + self.gap)
         return x
 
     def _row_height(self, footprints, slots):
@@ -139,11 +159,11 @@ class TwoRows:
 
         x_start = ring_span
         if self.columns:
-            right = self._place_columns(script, footprints, x_start, (pmos_y, nmos_y)) - DEVICE_GAP
+            right = self._place_columns(script, footprints, x_start, (pmos_y, nmos_y)) - self.gap
         else:
             right_p = self._place_row(script, footprints, self.pmos, x_start, pmos_y)
             right_n = self._place_row(script, footprints, self.nmos, x_start, nmos_y)
-            right = max(right_p, right_n) - DEVICE_GAP
+            right = max(right_p, right_n) - self.gap
         left = min(slot.placed.bbox.x1 for slot in self.pmos + self.nmos)
         x_start = min(x_start, left)
 
@@ -270,7 +290,19 @@ class TwoRows:
                 rect = Rect(snap(left), snap(y - TRACK_WIDTH / 2), snap(right), snap(y + TRACK_WIDTH / 2))
                 script.paint("metal2", rect)
                 self.tracks[(channel.name, net)] = rect
+        self._check_levels()
         return self.tracks
+
+    def _check_levels(self):
+        """Refuse tracks of one level that touch or come too close."""
+        for channel in self.channels.values():
+            for entry in channel.nets:
+                rects = sorted(((self.tracks[(channel.name, net)], net) for net in level_nets(entry)),
+                               key=lambda item: item[0].x1)
+                for (left, net), (right, other) in zip(rects, rects[1:]):
+                    if right.x1 - left.x2 < TRACK_SPACE - 1e-9:
+                        raise LayoutError(f"tracks of {net} and {other} share a level in the {channel.name} "
+                                          f"channel and overlap or come closer than {TRACK_SPACE} um")
 
     def track(self, net, channel=None):
         for (name, track_net), rect in self.tracks.items():
