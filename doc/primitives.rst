@@ -9,6 +9,8 @@ Every primitive is a Python class in thinring/primitives. It places devices with
 
 The routing of two-row cells (thinring/route.py) runs source and drain stripes on metal1 into a channel between the PMOS and NMOS rows and gate pads on metal1 into a channel outside each row. The tracks are metal2, and metal3 jumpers join the tracks of one net in different channels. Each row sits in its own tap ring on local interconnect, which the metal1 spurs cross freely. Nets whose tracks do not overlap may share one level of a channel (a tuple in the channel's list), and tracks of one level that come closer than 0.14 um are refused. Devices are placed 0.6 um apart unless a block asks for less, down to 0.2 um.
 
+
+Facing rows (``FacingRows`` in the same file) turn the gate pads of both rows towards one middle channel, which keeps short the wiring of logic in which every column is one gate net. A metal1 link joins the two pads of a column, and a drain link joins a PMOS and an NMOS stripe of one net that border the same gap between columns. Stripes of one net on both sides of a gap are bridged on metal1 beyond their outer ends, and supply stripes end on their own tap ring. Whatever is still apart is joined by metal2 tracks, in the middle channel for gates and drain links and in the outer channels for stripes, and the levels are assigned by the router. The tap rings have no side towards the middle channel, so the links cross no tap. A net that the rows leave in more than one piece and metal1 of two nets closer than 0.14 um are refused.
 2 Primitives
 ============
 

@@ -10,7 +10,7 @@ from thinring.primitives.guard_ring import GuardRing
 from thinring.primitives.latch import LatchPair
 from thinring.primitives.resistor import Serpentine
 from thinring.primitives.switch import InjectionSwitch
-from thinring.route import Slot, TwoRows
+from thinring.route import FacingRows, Slot, TwoRows
 
 # ----------------------------------------------------------------------------
 # Device limits
@@ -207,6 +207,82 @@ def test_device_gap(gap, bad):
             TwoRows([], [slot], inner=["VSS", "Y"], top=[], bottom=[], gap=gap)
     else:
         assert TwoRows([], [slot], inner=["VSS", "Y"], top=[], bottom=[], gap=gap).gap == gap
+
+# ----------------------------------------------------------------------------
+# Facing rows
+# ----------------------------------------------------------------------------
+
+FACING_PMOS = Device("pfet_01v8", 0.42, 0.15, "bottom")
+FACING_NMOS = Device("nfet_01v8", 0.42, 0.15, "top")
+
+
+def facing(columns, ports=(), joined=()):
+    """Facing rows of (pmos nets, nmos nets, gate) columns, placed, routed and drawn."""
+    rows = FacingRows([(Slot(f"p{index}", FACING_PMOS, {"s": p[0], "d": p[1], "g": gate}),
+                        Slot(f"n{index}", FACING_NMOS, {"s": n[0], "d": n[1], "g": gate}))
+                       for index, (p, n, gate) in enumerate(columns)])
+    rows.place(probe([FACING_PMOS, FACING_NMOS]))
+    rows.route(ports, joined)
+    rows.draw(Script("t"))
+    return rows
+
+
+def test_facing_inverter_chain():
+    rows = facing([(("VDD", "Y"), ("VSS", "Y"), "A"), (("VDD", "Z"), ("VSS", "Z"), "Y")])
+    assert sorted(link.net for link in rows.links) == ["Y", "Z"]
+    assert sorted(rows.tracks) == [("middle", "Y")]
+    assert rows.bridges == []
+
+
+def test_facing_bridges_and_an_outer_track():
+    rows = facing([(("VDD", "Y"), ("VSS", "M"), "A"), (("Y", "VDD"), ("M", "VSS"), "B"),
+                   (("VDD", "Y"), ("VSS", "VSS"), "C")])
+    assert sorted(net for net, _, _ in rows.bridges) == ["M", "Y"]
+    assert sorted(rows.tracks) == [("top", "Y")]
+
+
+def test_facing_net_left_in_pieces():
+    with pytest.raises(LayoutError, match="net Y is left in 2 pieces"):
+        facing([(("VDD", "Y"), ("Y", "VSS"), "A")])
+
+
+def test_facing_joined_net_is_left_to_the_caller():
+    columns = [(("VDD", "Y"), ("VSS", "Y"), "A"), (("VDD", "Y"), ("VSS", "Y"), "A")]
+    assert ("middle", "A") in facing(columns).tracks
+    assert ("middle", "A") not in facing(columns, joined=["A"]).tracks
+
+
+@pytest.mark.parametrize("pmos_gate, nmos_gate, message", [
+    ("top", "top", "needs its gate at the bottom"),
+    ("bottom", "bottom", "needs its gate on top"),
+])
+def test_facing_gate_sides(pmos_gate, nmos_gate, message):
+    pmos = Slot("p", Device("pfet_01v8", 0.42, 0.15, pmos_gate), {"s": "VDD", "d": "Y", "g": "A"})
+    nmos = Slot("n", Device("nfet_01v8", 0.42, 0.15, nmos_gate), {"s": "VSS", "d": "Y", "g": "A"})
+    with pytest.raises(LayoutError, match=message):
+        FacingRows([(pmos, nmos)])
+
+
+def test_facing_column_of_two_gate_nets():
+    pmos = Slot("p", FACING_PMOS, {"s": "VDD", "d": "Y", "g": "A"})
+    nmos = Slot("n", FACING_NMOS, {"s": "VSS", "d": "Y", "g": "B"})
+    with pytest.raises(LayoutError, match="share a column but not a gate net"):
+        FacingRows([(pmos, nmos)])
+
+
+@pytest.mark.parametrize("space, bad", [(0.14, False), (0.135, True), (0.0, True), (-0.1, True)])
+def test_facing_metal1_spacing(space, bad):
+    rows = FacingRows([])
+    a, b = ("P", Rect(0.0, 0.0, 0.2, 1.0)), ("Q", Rect(round(0.2 + space, 3), 0.5, round(0.4 + space, 3), 2.0))
+    for shapes in ([a, b], [b, a]):
+        rows.metal1 = shapes
+        if bad:
+            with pytest.raises(LayoutError, match="metal1 of [PQ] and [PQ]"):
+                rows._check_metal1()
+        else:
+            rows._check_metal1()
+    rows.metal1 = [a, ("P", b[1])]
+    rows._check_metal1()
 
 # ----------------------------------------------------------------------------
 # Magic runner

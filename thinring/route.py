@@ -4,8 +4,8 @@
 
 from dataclasses import dataclass, field
 
-from thinring.magic import CONTACTS, LayoutError, Rect, check_length, snap
-from thinring.primitives.guard_ring import GuardRing
+from thinring.magic import CONTACTS, LayoutError, Placed, Rect, centred, check_length, snap
+from thinring.primitives.guard_ring import CONTACT, NWELL_ENCLOSURE, TAPS, GuardRing
 
 # Track and spur pitches, chosen for via1 landings of 0.26 um
 TRACK_WIDTH = 0.26
@@ -309,3 +309,406 @@ class TwoRows:
             if track_net == net and (channel is None or channel == name):
                 return rect
         raise LayoutError(f"net {net} has no track")
+
+
+# ============================================================================
+# Facing rows
+# ============================================================================
+
+# Metal1 of the links, jogs and bridges
+LINK_WIDTH     = 0.26
+METAL1_SPACE   = 0.14
+END_HEIGHT     = 0.2
+SPUR_WIDTH     = 0.23
+TRACK_OVERHANG = 0.2
+MIDDLE_MARGIN  = 0.3
+
+
+@dataclass
+class Link:
+    """Vertical metal1 in a gap between columns, joining stripes of one net in both rows."""
+
+    net: str
+    rect: Rect
+    stripes: list
+
+
+class FacingRows:
+    """PMOS row over NMOS row, the gate pads of each column facing a middle channel.
+
+    Each column is one gate net. A metal1 link joins its two gate pads across
+    the middle channel, and a drain link joins a PMOS and an NMOS stripe of one
+    net that border the same gap. Stripes of one net on both sides of a gap are
+    bridged at their outer ends, supply stripes end on their own ring, and the
+    rest is joined by metal2 tracks: in the middle channel for gates and drain
+    links, in the outer channels for stripes. Levels are assigned here.
+    """
+
+    def __init__(self, columns, supply=("VDD", "VSS"), gap=DEVICE_GAP_MIN):
+        check_length("gap", gap, DEVICE_GAP_MIN)
+        for pmos, nmos in columns:
+            if pmos.device.gate != "bottom":
+                raise LayoutError(f"{pmos.name}: a PMOS of facing rows needs its gate at the bottom")
+            if nmos.device.gate != "top":
+                raise LayoutError(f"{nmos.name}: an NMOS of facing rows needs its gate on top")
+            if pmos.nets["g"] != nmos.nets["g"]:
+                raise LayoutError(f"{pmos.name} and {nmos.name} share a column but not a gate net")
+        self.columns = list(columns)
+        self.supply = supply
+        self.gap = gap
+
+    def devices(self):
+        return [slot.device for column in self.columns for slot in column]
+
+    # ------------------------------------------------------------------------
+    # Placement along the rows
+    # ------------------------------------------------------------------------
+
+    def place(self, footprints):
+        """Columns, drain links and bridges; y is counted from each row's own origin."""
+        self.footprints = footprints
+        x = RING_CLEARANCE + RING_WIDTH
+        self.local = []
+        for pmos, nmos in self.columns:
+            width = max(footprints[slot.device.key()].bbox.width for slot in (pmos, nmos))
+            centre = x + width / 2
+            placed = {}
+            for row, slot in (("p", pmos), ("n", nmos)):
+                footprint = footprints[slot.device.key()]
+                placed[row] = footprint.at(snap(centre - footprint.terminals["active"].cx), 0.0)
+            self.local.append(placed)
+            x = snap(x + width + self.gap)
+        self.gate_x = [snap(placed["p"]["g"].cx) for placed in self.local]
+        self.left = min(p[row].bbox.x1 for p in self.local for row in "pn")
+        self.right_devices = max(p[row].bbox.x2 for p in self.local for row in "pn")
+        self._links()
+        self._bridges()
+        return self
+
+    def net(self, row, column, terminal):
+        pmos, nmos = self.columns[column]
+        return (pmos if row == "p" else nmos).nets[terminal]
+
+    def stripe(self, row, column, terminal):
+        return self.local[column][row][terminal]
+
+    def _bordering(self, gap_index):
+        """Stripes on either side of a gap, as (row, column, terminal, side)."""
+        found = []
+        for row in "pn":
+            if gap_index > 0:
+                found.append((row, gap_index - 1, "d", "left"))
+            if gap_index < len(self.columns):
+                found.append((row, gap_index, "s", "right"))
+        return found
+
+    def _links(self):
+        self.links = []
+        for gap_index in range(len(self.columns) + 1):
+            stripes = self._bordering(gap_index)
+            nets = {row: {self.net(row, c, t) for r, c, t, _ in stripes if r == row} for row in "pn"}
+            shared = sorted((nets["p"] & nets["n"]) - set(self.supply))
+            if not shared:
+                continue
+            net = max(shared, key=lambda n: sum(self.net(r, c, t) == n for r, c, t, _ in stripes))
+            low, high = [], []
+            for side, column in (("left", gap_index - 1), ("right", gap_index)):
+                if not 0 <= column < len(self.columns):
+                    continue
+                pads = [self.local[column][row]["g"] for row in "pn"]
+                others = [self.stripe(r, c, t) for r, c, t, s in stripes
+                          if s == side and self.net(r, c, t) != net]
+                if side == "left":
+                    low += [rect.x2 for rect in pads + others]
+                else:
+                    high += [rect.x1 for rect in pads + others]
+            if low:
+                x1 = snap(max(low) + METAL1_SPACE)
+            else:
+                x1 = snap(min(high) - METAL1_SPACE - LINK_WIDTH)
+            x2 = snap(x1 + LINK_WIDTH)
+            if high and x2 > min(high) - METAL1_SPACE + 1e-9:
+                raise LayoutError(f"the gap before column {gap_index} is too narrow for a link of {net}")
+            members = [(r, c, t) for r, c, t, _ in stripes if self.net(r, c, t) == net]
+            self.links.append(Link(net, Rect(x1, 0.0, x2, 0.0), members))
+
+    def _bridges(self):
+        self.bridges = []
+        linked = {member for link in self.links for member in link.stripes}
+        for gap_index in range(1, len(self.columns)):
+            for row in "pn":
+                left, right = (row, gap_index - 1, "d"), (row, gap_index, "s")
+                net = self.net(*left)
+                if net != self.net(*right) or net in self.supply:
+                    continue
+                if left in linked and right in linked:
+                    continue
+                self.bridges.append((net, left, right))
+
+    # ------------------------------------------------------------------------
+    # Tracks
+    # ------------------------------------------------------------------------
+
+    def route(self, ports=(), joined=()):
+        """Join every net; ports are (channel, net, x) landings of wiring outside the rows.
+
+        Nets in joined are left alone, for the caller to join.
+        """
+        parent = {}
+
+        def find(node):
+            parent.setdefault(node, node)
+            while parent[node] != node:
+                parent[node] = parent[parent[node]]
+                node = parent[node]
+            return node
+
+        def join(a, b):
+            parent[find(a)] = find(b)
+
+        for link in self.links:
+            for member in link.stripes[1:]:
+                join(link.stripes[0], member)
+        for _, left, right in self.bridges:
+            join(left, right)
+
+        stripes = [(row, c, t) for c in range(len(self.columns)) for row in "pn" for t in "sd"]
+        nets = sorted({self.net(*s) for s in stripes} | {self.net("p", c, "g") for c in range(len(self.columns))}
+                      | {net for _, net, _ in ports})
+        self.landings = {}
+
+        def landing(channel, net, x, node):
+            self.landings.setdefault((channel, net), []).append((snap(x), node))
+
+        for net in nets:
+            if net in self.supply or net in joined:
+                continue
+            mid = [(self.gate_x[c], ("g", c)) for c in range(len(self.columns)) if self.net("p", c, "g") == net]
+            mid += [(link.rect.cx, link.stripes[0]) for link in self.links if link.net == net]
+            mid += [(x, ("port", channel, net, x)) for channel, n, x in ports if n == net and channel == "middle"]
+            if len({find(node) for _, node in mid}) > 1:
+                for x, node in mid:
+                    landing("middle", net, x, node)
+                    join(node, mid[0][1])
+            for row, channel in (("p", "top"), ("n", "bottom")):
+                own = [s for s in stripes if s[0] == row and self.net(*s) == net]
+                outside = [(x, ("port", channel, net, x)) for c, n, x in ports if n == net and c == channel]
+                groups = {}
+                for s in own:
+                    groups.setdefault(find(s), []).append(s)
+                if len(groups) + len(outside) < 2:
+                    continue
+                centre = sum(self.stripe(*s).cx for s in own) / max(len(own), 1)
+                chosen = [(self.stripe(*s).cx, s) for s in
+                          (min(g, key=lambda s: abs(self.stripe(*s).cx - centre)) for g in groups.values())]
+                for x, node in chosen + outside:
+                    landing(channel, net, x, node)
+                    join(node, chosen[0][1] if chosen else outside[0][1])
+            pieces = [s for s in stripes if self.net(*s) == net]
+            pieces += [("g", c) for c in range(len(self.columns)) if self.net("p", c, "g") == net]
+            pieces += [("port", c, n, x) for c, n, x in ports if n == net]
+            roots = {find(node) for node in pieces}
+            if len(roots) > 1:
+                raise LayoutError(f"net {net} is left in {len(roots)} pieces by the facing rows")
+
+        # levels, nearest the rows first in the outer channels
+        self.levels = {}
+        for channel in ("bottom", "middle", "top"):
+            spans = []
+            for (name, net), xs in self.landings.items():
+                if name == channel:
+                    values = [x for x, _ in xs]
+                    spans.append((net, snap(min(values) - TRACK_OVERHANG), snap(max(values) + TRACK_OVERHANG),
+                                  len(values)))
+            if channel == "middle":
+                spans.sort(key=lambda s: (s[1], s[0]))
+            else:
+                spans.sort(key=lambda s: (-s[3], s[1], s[0]))
+            levels = []
+            for net, x1, x2, _ in spans:
+                for level in levels:
+                    if all(x1 > b + TRACK_SPACE or a > x2 + TRACK_SPACE for _, a, b in level):
+                        level.append((net, x1, x2))
+                        break
+                else:
+                    levels.append([(net, x1, x2)])
+            self.levels[channel] = levels
+        self._stack()
+        return self
+
+    def _stack(self):
+        """Heights of the channels and rows, from the bottom."""
+        ring_span = RING_CLEARANCE + RING_WIDTH
+
+        def height(count, margin=CHANNEL_MARGIN):
+            return 2 * margin + (count - 1) * TRACK_PITCH if count else 0.0
+
+        nmos = [self.footprints[d.key()].bbox for d in self.devices() if d.gate == "top"]
+        pmos = [self.footprints[d.key()].bbox for d in self.devices() if d.gate == "bottom"]
+        bottom = snap(height(len(self.levels["bottom"])))
+        nmos_floor = snap(bottom + ring_span)
+        self.nmos_y = snap(nmos_floor - min(b.y1 for b in nmos))
+        nmos_top = snap(nmos_floor + max(b.height for b in nmos))
+        middle = nmos_top
+        pmos_floor = snap(middle + height(len(self.levels["middle"]), MIDDLE_MARGIN))
+        self.pmos_y = snap(pmos_floor - min(b.y1 for b in pmos))
+        pmos_top = snap(pmos_floor + max(b.height for b in pmos))
+        top = snap(pmos_top + ring_span)
+        self.height = snap(top + height(len(self.levels["top"])))
+
+        self.track_y = {}
+        for index, level in enumerate(self.levels["bottom"]):
+            for net, _, _ in level:
+                self.track_y[("bottom", net)] = snap(bottom - CHANNEL_MARGIN - index * TRACK_PITCH)
+        for index, level in enumerate(self.levels["middle"]):
+            for net, _, _ in level:
+                self.track_y[("middle", net)] = snap(middle + MIDDLE_MARGIN + index * TRACK_PITCH)
+        for index, level in enumerate(self.levels["top"]):
+            for net, _, _ in level:
+                self.track_y[("top", net)] = snap(top + CHANNEL_MARGIN + index * TRACK_PITCH)
+
+        self.placed = [{row: Placed(p.bbox.moved(0, dy), {k: r.moved(0, dy) for k, r in p.terminals.items()})
+                        for row, p, dy in (("p", placed["p"], self.pmos_y), ("n", placed["n"], self.nmos_y))}
+                       for placed in self.local]
+
+        # the rings stay open towards the middle channel
+        x1 = snap(self.left - RING_CLEARANCE)
+        x2 = snap(self.right_devices + RING_CLEARANCE)
+        self.pring = GuardRing(Rect(x1, pmos_floor, x2, snap(pmos_top + RING_CLEARANCE)), "n", RING_WIDTH)
+        self.nring = GuardRing(Rect(x1, snap(nmos_floor - RING_CLEARANCE), x2, nmos_top), "p", RING_WIDTH)
+        self.right = snap(self.pring.outer.x2)
+        self.middle = (middle, pmos_floor)
+
+    @staticmethod
+    def _open_ring(script, ring, open_side):
+        """A tap ring without its side towards the middle channel."""
+        diffusion, contact = TAPS[ring.tap]
+        bottom, top, left, right = ring.sides()
+        kept = [top if open_side == "bottom" else bottom, left, right]
+        outer, inner = ring.outer, ring.enclosed
+        if ring.tap == "n":
+            low = inner.y1 if open_side == "bottom" else outer.y1
+            high = inner.y2 if open_side == "top" else outer.y2
+            script.paint("nwell", Rect(outer.x1, low, outer.x2, high).grown(NWELL_ENCLOSURE))
+        for side in kept:
+            script.paint(diffusion, side)
+            script.paint("locali", side)
+        inset = (ring.width - CONTACT) / 2
+        for side in kept:
+            if side.width > side.height:
+                strip = Rect(side.x1 + ring.width, snap(side.y1 + inset), side.x2 - ring.width, snap(side.y2 - inset))
+            elif open_side == "bottom":
+                strip = Rect(snap(side.x1 + inset), snap(side.y1 + ring.width / 2), snap(side.x2 - inset), side.y2)
+            else:
+                strip = Rect(snap(side.x1 + inset), side.y1, snap(side.x2 - inset), snap(side.y2 - ring.width / 2))
+            script.paint(contact, strip)
+
+    # ------------------------------------------------------------------------
+    # Drawing
+    # ------------------------------------------------------------------------
+
+    def draw(self, script):
+        """Paint the rows in their own frame; returns the metal2 tracks by (channel, net)."""
+        self.metal1 = []
+        for column, (pmos, nmos) in enumerate(self.columns):
+            for row, slot in (("p", pmos), ("n", nmos)):
+                footprint = self.footprints[slot.device.key()]
+                placed = self.placed[column][row]
+                script.place(slot.device, footprint, placed.bbox.x1 - footprint.bbox.x1, placed.bbox.y1 - footprint.bbox.y1)
+                for terminal in ("s", "d", "g"):
+                    self.metal1.append((slot.nets[terminal], placed[terminal]))
+        self._open_ring(script, self.pring, "bottom")
+        self._open_ring(script, self.nring, "top")
+
+        # gate links
+        for column in range(len(self.columns)):
+            x = self.gate_x[column]
+            low, high = self.placed[column]["n"]["g"], self.placed[column]["p"]["g"]
+            self._metal1(script, self.net("p", column, "g"), Rect(snap(x - LINK_WIDTH / 2), low.y1,
+                                                                 snap(x + LINK_WIDTH / 2), high.y2))
+
+        # drain links with a jog onto each stripe's inner end
+        for link in self.links:
+            ys = []
+            for row, column, terminal in link.stripes:
+                stripe = self.placed[column][row][terminal]
+                y1, y2 = (stripe.y1, snap(stripe.y1 + END_HEIGHT)) if row == "p" else (snap(stripe.y2 - END_HEIGHT), stripe.y2)
+                self._metal1(script, link.net, Rect(min(stripe.x1, link.rect.x1), y1, max(stripe.x2, link.rect.x2), y2))
+                ys += [y1, y2]
+            link.rect = Rect(link.rect.x1, min(ys), link.rect.x2, max(ys))
+            self._metal1(script, link.net, link.rect)
+
+        # bridges beyond the outer ends
+        for net, left, right in self.bridges:
+            a, b = self.placed[left[1]][left[0]][left[2]], self.placed[right[1]][right[0]][right[2]]
+            y1, y2 = (a.y2, snap(a.y2 + END_HEIGHT)) if left[0] == "p" else (snap(a.y1 - END_HEIGHT), a.y1)
+            self._metal1(script, net, Rect(a.x1, y1, b.x2, y2))
+
+        # supply stripes onto their rings, other stripes to their tracks
+        vdd, vss = self.supply
+        for column in range(len(self.columns)):
+            for row, ring, supply in (("p", self.pring, vdd), ("n", self.nring, vss)):
+                for terminal in "sd":
+                    net = self.net(row, column, terminal)
+                    if net == supply:
+                        self._tie(script, net, self.placed[column][row][terminal], ring, row)
+
+        tracks = {}
+        for (channel, net), xs in self.landings.items():
+            y = self.track_y[(channel, net)]
+            for x, node in xs:
+                if channel in ("top", "bottom") and node[0] in ("p", "n"):
+                    self._spur(script, net, self.placed[node[1]][node[0]][node[2]], y, node[0])
+                elif channel == "middle" and node[0] != "port":
+                    self._via1(script, net, x, y)
+            values = [x for x, _ in xs]
+            rect = Rect(snap(min(values) - TRACK_OVERHANG), snap(y - TRACK_WIDTH / 2),
+                        snap(max(values) + TRACK_OVERHANG), snap(y + TRACK_WIDTH / 2))
+            script.paint("metal2", rect)
+            tracks[(channel, net)] = rect
+        self.tracks = tracks
+        self._check_metal1()
+        return tracks
+
+    def _metal1(self, script, net, rect):
+        script.paint("metal1", rect)
+        self.metal1.append((net, rect))
+
+    def _tie(self, script, net, stripe, ring, row):
+        band = ring.sides()[1 if row == "p" else 0]
+        x = snap(stripe.cx)
+        half = SPUR_WIDTH / 2
+        if row == "p":
+            rect = Rect(snap(x - half), stripe.y2, snap(x + half), snap(band.cy + 0.145))
+        else:
+            rect = Rect(snap(x - half), snap(band.cy - 0.145), snap(x + half), stripe.y1)
+        self._metal1(script, net, rect)
+        script.contact("mcon", x, snap(band.cy), vertical=True)
+
+    def _spur(self, script, net, stripe, y, row):
+        x = snap(stripe.cx)
+        half = SPUR_WIDTH / 2
+        if row == "p":
+            rect = Rect(snap(x - half), stripe.y2, snap(x + half), snap(y + 0.16))
+        else:
+            rect = Rect(snap(x - half), snap(y - 0.16), snap(x + half), stripe.y1)
+        self._metal1(script, net, rect)
+        self._via1(script, net, x, y)
+
+    def _via1(self, script, net, x, y):
+        """via1 onto a track, its metal1 enclosure along the spur and its metal2 along the track."""
+        _, size, _, (_, metal1), _, (_, metal2) = CONTACTS["via1"]
+        script.paint("via1", centred(x, y, size, size))
+        self._metal1(script, net, centred(x, y, size, size + 2 * metal1))
+        script.paint("metal2", centred(x, y, size + 2 * metal2, size))
+
+    def _check_metal1(self):
+        """Refuse metal1 of two nets closer than the spacing rule."""
+        shapes = sorted(self.metal1, key=lambda item: item[1].x1)
+        for index, (net, rect) in enumerate(shapes):
+            for other, near in shapes[index + 1:]:
+                if near.x1 > rect.x2 + METAL1_SPACE:
+                    break
+                if net != other and gap(rect, near) < METAL1_SPACE - 1e-9:
+                    raise LayoutError(f"metal1 of {net} and {other} near x = {rect.cx:g}, y = {rect.cy:g} "
+                                      f"comes closer than {METAL1_SPACE} um")
