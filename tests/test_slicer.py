@@ -25,14 +25,14 @@ XMP1 BB B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
 XMN1 BB B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMP2 BD BB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
 XMN2 BD BB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
-XR1 R1_1 BD VSS sky130_fd_pr__res_xhigh_po_0p35 L=16
-XR2 R1_2 R1_1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=16
-XR3 R1_3 R1_2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=16
-XR4 R1_4 R1_3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=16
-XR5 R1_5 R1_4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=16
-XR6 R1_6 R1_5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=16
-XR7 R1_7 R1_6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=16
-XR8 RC R1_7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=16
+XR1 R1_1 BD VSS sky130_fd_pr__res_xhigh_po_0p35 L=17.4
+XR2 R1_2 R1_1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=17.4
+XR3 R1_3 R1_2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=17.4
+XR4 R1_4 R1_3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=17.4
+XR5 R1_5 R1_4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=17.4
+XR6 R1_6 R1_5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=17.4
+XR7 R1_7 R1_6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=17.4
+XR8 RC R1_7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=17.4
 XC1 RC VSS sky130_fd_pr__cap_mim_m3_1 W=2.58 L=2.58 MF=1
 XMPT DN RC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=5.0 W=0.62 nf=1
 XMNT DN RC VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1
@@ -40,26 +40,18 @@ XMP3 DL DN VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1
 XMN3 DL DN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1
 XMP4 DN2 DL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
 XMN4 DN2 DL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
-XMXP1 XC BD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-XMXP2 XC DL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-XMXP3 X BB XC VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-XMXP4 X DN2 XC VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-XMXN1 X BD XA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
-XMXN2 XA DL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
-XMXN3 X BB XB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
-XMXN4 XB DN2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
-XMBP1 GP X VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
+XMBP1 GP DN2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
 XMBP2 GP BD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
 XMBP3 GP INJ_EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-XMAP1 GP X GPA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMAP1 GP DN2 GPA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMAP2 GPA BD GPB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMAP3 GPB INJ_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMOPP INJP GP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 XMOPN INJP GP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
-XMBN1 GN X VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
+XMBN1 GN DL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
 XMBN2 GN BB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
 XMBN3 GN INJ_EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1
-XMAN1 GN X GNA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMAN1 GN DL GNA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMAN2 GNA BB GNB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMAN3 GNB INJ_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 XMONP INJN GN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
@@ -173,7 +165,7 @@ def test_devices_match_the_reference():
 
 def test_reference_counts():
     reference = read(REFERENCE)
-    assert len(reference["mosfets"]) == 34
+    assert len(reference["mosfets"]) == 26
     assert len(reference["resistors"]) == 8
     assert len(reference["mims"]) == 1
 
@@ -210,12 +202,12 @@ def changed(text, old, new):
 
 @pytest.mark.parametrize("old, new", [
     ("XMP3 DL DN VDD VDD", "XMP3 DL DL VDD VDD"),
-    ("XMXN1 X BD XA VSS", "XMXN1 X BB XA VSS"),
+    ("XMAN1 GN DL GNA VSS", "XMAN1 GN DN2 GNA VSS"),
     ("XMAP2 GPA BD GPB VSS", "XMAP2 GPA BD GNB VSS"),
     ("sky130_fd_pr__pfet_01v8_lvt L=5.0 W=0.62", "sky130_fd_pr__pfet_01v8 L=5.0 W=0.62"),
     ("XMOPP INJP GP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84", "XMOPP INJP GP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.85"),
     ("XMNT DN RC VSS VSS sky130_fd_pr__nfet_01v8 L=8", "XMNT DN RC VSS VSS sky130_fd_pr__nfet_01v8 L=7.9"),
-    ("XR8 RC R1_7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=16", "XR8 RC R1_7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=15.9"),
+    ("XR8 RC R1_7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=17.4", "XR8 RC R1_7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=15.9"),
     ("XC1 RC VSS", "XC1 VSS RC"),
     ("XMONN INJN GN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1\n", ""),
 ])
@@ -225,7 +217,7 @@ def test_a_changed_reference_does_not_match(old, new):
 
 
 @pytest.mark.parametrize("text", ["", "XMP1 BB B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42\n",
-                                  REFERENCE.replace("L=16", "L=", 1),
+                                  REFERENCE.replace("L=17.4", "L=", 1),
                                   REFERENCE.replace("XMP1 BB B VDD VDD", "XMP1 BB B VDD", 1)])
 def test_a_garbled_netlist_is_refused(text):
     with pytest.raises(ValueError):
@@ -238,7 +230,7 @@ def test_a_garbled_netlist_is_refused(text):
 
 def test_drawn_values():
     block = Slicer()
-    assert (block.resistor.segments, block.resistor.length, block.resistor.model) == (8, 16.0, "res_xhigh_po_0p35")
+    assert (block.resistor.segments, block.resistor.length, block.resistor.model) == (8, 17.4, "res_xhigh_po_0p35")
     assert (block.capacitor.units, block.capacitor.device.w, block.capacitor.device.l) == (1, 2.58, 2.58)
 
 

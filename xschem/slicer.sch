@@ -8,8 +8,8 @@ K {}
 V {}
 S {}
 E {}
-N -40 -760 3220 -760 {}
-N -40 0 3220 0 {}
+N -40 -760 2820 -760 {}
+N -40 0 2820 0 {}
 N -40 -330 40 -330 {}
 N 100 -420 120 -420 {}
 N 100 -240 120 -240 {}
@@ -92,115 +92,82 @@ N 1040 -420 1040 -330 {}
 N 1040 -330 1040 -240 {}
 N 1040 -240 1060 -240 {}
 N 1100 -330 1200 -330 {}
-N 1480 -600 1500 -600 {}
-N 1680 -600 1700 -600 {}
-N 1480 -460 1500 -460 {}
+N 1520 -460 1540 -460 {}
+N 1520 -490 1520 -760 {}
+N 1520 -430 1520 -400 {}
+N 1480 -460 1460 -460 {}
 N 1680 -460 1700 -460 {}
-N 1480 -630 1480 -760 {}
-N 1480 -570 1480 -530 {}
-N 1480 -530 1480 -490 {}
-N 1480 -430 1480 -330 {}
-N 1480 -330 1480 -270 {}
-N 1680 -630 1680 -760 {}
-N 1680 -570 1680 -530 {}
-N 1680 -530 1680 -490 {}
-N 1680 -430 1680 -330 {}
-N 1680 -330 1680 -270 {}
-N 1480 -530 1680 -530 {}
-N 1480 -330 1680 -330 {}
-N 1680 -330 1780 -330 {}
-N 1480 -240 1500 -240 {}
-N 1480 -120 1500 -120 {}
-N 1680 -240 1700 -240 {}
-N 1680 -120 1700 -120 {}
-N 1480 -210 1480 -150 {}
-N 1480 -90 1480 0 {}
-N 1680 -210 1680 -150 {}
-N 1680 -90 1680 0 {}
-N 1440 -600 1420 -600 {}
-N 1640 -600 1620 -600 {}
-N 1440 -460 1420 -460 {}
+N 1680 -490 1680 -760 {}
+N 1680 -430 1680 -400 {}
 N 1640 -460 1620 -460 {}
-N 1440 -240 1420 -240 {}
-N 1440 -120 1420 -120 {}
-N 1640 -240 1620 -240 {}
-N 1640 -120 1620 -120 {}
-N 1920 -460 1940 -460 {}
-N 1920 -490 1920 -760 {}
-N 1920 -430 1920 -400 {}
-N 1880 -460 1860 -460 {}
-N 2080 -460 2100 -460 {}
-N 2080 -490 2080 -760 {}
-N 2080 -430 2080 -400 {}
-N 2040 -460 2020 -460 {}
+N 1840 -460 1860 -460 {}
+N 1840 -490 1840 -760 {}
+N 1840 -430 1840 -400 {}
+N 1800 -460 1780 -460 {}
+N 1520 -400 1680 -400 {}
+N 1680 -400 1840 -400 {}
+N 1520 -400 1520 -330 {}
+N 1520 -330 1520 -300 {}
+N 1520 -270 1540 -270 {}
+N 1520 -240 1520 -210 {}
+N 1480 -270 1460 -270 {}
+N 1520 -180 1540 -180 {}
+N 1520 -150 1520 -120 {}
+N 1480 -180 1460 -180 {}
+N 1520 -90 1540 -90 {}
+N 1520 -60 1520 0 {}
+N 1480 -90 1460 -90 {}
+N 1520 -330 1860 -330 {}
+N 1860 -330 1880 -330 {}
+N 1940 -420 1960 -420 {}
+N 1940 -240 1960 -240 {}
+N 1940 -450 1940 -760 {}
+N 1940 -210 1940 0 {}
+N 1940 -390 1940 -330 {}
+N 1940 -330 1940 -270 {}
+N 1900 -420 1880 -420 {}
+N 1880 -420 1880 -330 {}
+N 1880 -330 1880 -240 {}
+N 1880 -240 1900 -240 {}
+N 1940 -330 2040 -330 {}
 N 2240 -460 2260 -460 {}
 N 2240 -490 2240 -760 {}
 N 2240 -430 2240 -400 {}
 N 2200 -460 2180 -460 {}
-N 1920 -400 2080 -400 {}
-N 2080 -400 2240 -400 {}
-N 1920 -400 1920 -330 {}
-N 1920 -330 1920 -300 {}
-N 1920 -270 1940 -270 {}
-N 1920 -240 1920 -210 {}
-N 1880 -270 1860 -270 {}
-N 1920 -180 1940 -180 {}
-N 1920 -150 1920 -120 {}
-N 1880 -180 1860 -180 {}
-N 1920 -90 1940 -90 {}
-N 1920 -60 1920 0 {}
-N 1880 -90 1860 -90 {}
-N 1920 -330 2260 -330 {}
-N 2260 -330 2280 -330 {}
-N 2340 -420 2360 -420 {}
-N 2340 -240 2360 -240 {}
-N 2340 -450 2340 -760 {}
-N 2340 -210 2340 0 {}
-N 2340 -390 2340 -330 {}
-N 2340 -330 2340 -270 {}
-N 2300 -420 2280 -420 {}
-N 2280 -420 2280 -330 {}
-N 2280 -330 2280 -240 {}
-N 2280 -240 2300 -240 {}
-N 2340 -330 2440 -330 {}
-N 2640 -460 2660 -460 {}
-N 2640 -490 2640 -760 {}
-N 2640 -430 2640 -400 {}
-N 2600 -460 2580 -460 {}
-N 2800 -460 2820 -460 {}
-N 2800 -490 2800 -760 {}
-N 2800 -430 2800 -400 {}
-N 2760 -460 2740 -460 {}
-N 2960 -460 2980 -460 {}
-N 2960 -490 2960 -760 {}
-N 2960 -430 2960 -400 {}
-N 2920 -460 2900 -460 {}
-N 2640 -400 2800 -400 {}
-N 2800 -400 2960 -400 {}
-N 2640 -400 2640 -330 {}
-N 2640 -330 2640 -300 {}
-N 2640 -270 2660 -270 {}
-N 2640 -240 2640 -210 {}
-N 2600 -270 2580 -270 {}
-N 2640 -180 2660 -180 {}
-N 2640 -150 2640 -120 {}
-N 2600 -180 2580 -180 {}
-N 2640 -90 2660 -90 {}
-N 2640 -60 2640 0 {}
-N 2600 -90 2580 -90 {}
-N 2640 -330 2980 -330 {}
-N 2980 -330 3000 -330 {}
-N 3060 -420 3080 -420 {}
-N 3060 -240 3080 -240 {}
-N 3060 -450 3060 -760 {}
-N 3060 -210 3060 0 {}
-N 3060 -390 3060 -330 {}
-N 3060 -330 3060 -270 {}
-N 3020 -420 3000 -420 {}
-N 3000 -420 3000 -330 {}
-N 3000 -330 3000 -240 {}
-N 3000 -240 3020 -240 {}
-N 3060 -330 3160 -330 {}
+N 2400 -460 2420 -460 {}
+N 2400 -490 2400 -760 {}
+N 2400 -430 2400 -400 {}
+N 2360 -460 2340 -460 {}
+N 2560 -460 2580 -460 {}
+N 2560 -490 2560 -760 {}
+N 2560 -430 2560 -400 {}
+N 2520 -460 2500 -460 {}
+N 2240 -400 2400 -400 {}
+N 2400 -400 2560 -400 {}
+N 2240 -400 2240 -330 {}
+N 2240 -330 2240 -300 {}
+N 2240 -270 2260 -270 {}
+N 2240 -240 2240 -210 {}
+N 2200 -270 2180 -270 {}
+N 2240 -180 2260 -180 {}
+N 2240 -150 2240 -120 {}
+N 2200 -180 2180 -180 {}
+N 2240 -90 2260 -90 {}
+N 2240 -60 2240 0 {}
+N 2200 -90 2180 -90 {}
+N 2240 -330 2580 -330 {}
+N 2580 -330 2600 -330 {}
+N 2660 -420 2680 -420 {}
+N 2660 -240 2680 -240 {}
+N 2660 -450 2660 -760 {}
+N 2660 -210 2660 0 {}
+N 2660 -390 2660 -330 {}
+N 2660 -330 2660 -270 {}
+N 2620 -420 2600 -420 {}
+N 2600 -420 2600 -330 {}
+N 2600 -330 2600 -240 {}
+N 2600 -240 2620 -240 {}
+N 2660 -330 2760 -330 {}
 N -40 -60 0 -60 {}
 C {devices/iopin.sym} -40 -760 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -40 0 0 1 {name=p2 lab=VSS}
@@ -268,42 +235,42 @@ spiceprefix=X
 C {devices/lab_pin.sym} 320 -240 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 400 -520 0 1 {name=l9 sig_type=std_logic lab=BD}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 -660 0 0 {name=R1
-L=16
+L=17.4
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 -600 0 0 {name=R2
-L=16
+L=17.4
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 -540 0 0 {name=R3
-L=16
+L=17.4
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 -480 0 0 {name=R4
-L=16
+L=17.4
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 -420 0 0 {name=R5
-L=16
+L=17.4
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 -360 0 0 {name=R6
-L=16
+L=17.4
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 -300 0 0 {name=R7
-L=16
+L=17.4
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 -240 0 0 {name=R8
-L=16
+L=17.4
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -402,7 +369,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 -240 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 -330 0 1 {name=l19 sig_type=std_logic lab=DN2}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -600 0 0 {name=MXP1
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -460 0 0 {name=MBP1
 W=0.42
 L=0.15
 nf=1
@@ -416,8 +383,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 -600 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -600 0 0 {name=MXP2
+C {devices/lab_pin.sym} 1540 -460 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1460 -460 0 0 {name=l21 sig_type=std_logic lab=DN2}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -460 0 0 {name=MBP2
 W=0.42
 L=0.15
 nf=1
@@ -431,8 +399,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 -600 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -460 0 0 {name=MXP3
+C {devices/lab_pin.sym} 1700 -460 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 -460 0 0 {name=l23 sig_type=std_logic lab=BD}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 -460 0 0 {name=MBP3
 W=0.42
 L=0.15
 nf=1
@@ -446,23 +415,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 -460 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -460 0 0 {name=MXP4
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1700 -460 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -240 0 0 {name=MXN1
+C {devices/lab_pin.sym} 1860 -460 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1780 -460 0 0 {name=l25 sig_type=std_logic lab=INJ_EN}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -270 0 0 {name=MAP1
 W=0.42
 L=0.15
 nf=1
@@ -476,8 +431,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 -240 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -120 0 0 {name=MXN2
+C {devices/lab_pin.sym} 1540 -270 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1460 -270 0 0 {name=l27 sig_type=std_logic lab=DN2}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -180 0 0 {name=MAP2
 W=0.42
 L=0.15
 nf=1
@@ -491,8 +447,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1500 -120 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -240 0 0 {name=MXN3
+C {devices/lab_pin.sym} 1540 -180 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1460 -180 0 0 {name=l29 sig_type=std_logic lab=BD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -90 0 0 {name=MAP3
 W=0.42
 L=0.15
 nf=1
@@ -506,128 +463,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 -240 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -120 0 0 {name=MXN4
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1700 -120 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 -600 0 0 {name=l28 sig_type=std_logic lab=BD}
-C {devices/lab_pin.sym} 1620 -600 0 0 {name=l29 sig_type=std_logic lab=DL}
-C {devices/lab_pin.sym} 1420 -460 0 0 {name=l30 sig_type=std_logic lab=BB}
-C {devices/lab_pin.sym} 1620 -460 0 0 {name=l31 sig_type=std_logic lab=DN2}
-C {devices/lab_pin.sym} 1420 -240 0 0 {name=l32 sig_type=std_logic lab=BD}
-C {devices/lab_pin.sym} 1420 -120 0 0 {name=l33 sig_type=std_logic lab=DL}
-C {devices/lab_pin.sym} 1620 -240 0 0 {name=l34 sig_type=std_logic lab=BB}
-C {devices/lab_pin.sym} 1620 -120 0 0 {name=l35 sig_type=std_logic lab=DN2}
-C {devices/lab_pin.sym} 1780 -330 0 1 {name=l36 sig_type=std_logic lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -460 0 0 {name=MBP1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1940 -460 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1860 -460 0 0 {name=l38 sig_type=std_logic lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2060 -460 0 0 {name=MBP2
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2100 -460 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 -460 0 0 {name=l40 sig_type=std_logic lab=BD}
-C {sky130_fd_pr/pfet_01v8.sym} 2220 -460 0 0 {name=MBP3
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2260 -460 0 1 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2180 -460 0 0 {name=l42 sig_type=std_logic lab=INJ_EN}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -270 0 0 {name=MAP1
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1940 -270 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1860 -270 0 0 {name=l44 sig_type=std_logic lab=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -180 0 0 {name=MAP2
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1940 -180 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1860 -180 0 0 {name=l46 sig_type=std_logic lab=BD}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -90 0 0 {name=MAP3
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1940 -90 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1860 -90 0 0 {name=l48 sig_type=std_logic lab=INJ_EN}
-C {sky130_fd_pr/pfet_01v8.sym} 2320 -420 0 0 {name=MOPP
+C {devices/lab_pin.sym} 1540 -90 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1460 -90 0 0 {name=l31 sig_type=std_logic lab=INJ_EN}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -420 0 0 {name=MOPP
 W=0.84
 L=0.15
 nf=1
@@ -641,8 +479,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2360 -420 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 -240 0 0 {name=MOPN
+C {devices/lab_pin.sym} 1960 -420 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 -240 0 0 {name=MOPN
 W=0.42
 L=0.15
 nf=1
@@ -656,9 +494,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2360 -240 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/opin.sym} 2440 -330 0 0 {name=p51 lab=INJP}
-C {sky130_fd_pr/pfet_01v8.sym} 2620 -460 0 0 {name=MBN1
+C {devices/lab_pin.sym} 1960 -240 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/opin.sym} 2040 -330 0 0 {name=p34 lab=INJP}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 -460 0 0 {name=MBN1
 W=0.42
 L=0.15
 nf=1
@@ -672,9 +510,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2660 -460 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2580 -460 0 0 {name=l53 sig_type=std_logic lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2780 -460 0 0 {name=MBN2
+C {devices/lab_pin.sym} 2260 -460 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2180 -460 0 0 {name=l36 sig_type=std_logic lab=DL}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 -460 0 0 {name=MBN2
 W=0.42
 L=0.15
 nf=1
@@ -688,9 +526,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 -460 0 1 {name=l54 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2740 -460 0 0 {name=l55 sig_type=std_logic lab=BB}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 -460 0 0 {name=MBN3
+C {devices/lab_pin.sym} 2420 -460 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2340 -460 0 0 {name=l38 sig_type=std_logic lab=BB}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 -460 0 0 {name=MBN3
 W=0.42
 L=0.15
 nf=1
@@ -704,9 +542,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2980 -460 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2900 -460 0 0 {name=l57 sig_type=std_logic lab=INJ_EN}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 -270 0 0 {name=MAN1
+C {devices/lab_pin.sym} 2580 -460 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2500 -460 0 0 {name=l40 sig_type=std_logic lab=INJ_EN}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -270 0 0 {name=MAN1
 W=0.42
 L=0.15
 nf=1
@@ -720,9 +558,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2660 -270 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2580 -270 0 0 {name=l59 sig_type=std_logic lab=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 -180 0 0 {name=MAN2
+C {devices/lab_pin.sym} 2260 -270 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2180 -270 0 0 {name=l42 sig_type=std_logic lab=DL}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -180 0 0 {name=MAN2
 W=0.42
 L=0.15
 nf=1
@@ -736,9 +574,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2660 -180 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2580 -180 0 0 {name=l61 sig_type=std_logic lab=BB}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 -90 0 0 {name=MAN3
+C {devices/lab_pin.sym} 2260 -180 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2180 -180 0 0 {name=l44 sig_type=std_logic lab=BB}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -90 0 0 {name=MAN3
 W=0.42
 L=0.15
 nf=1
@@ -752,9 +590,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2660 -90 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2580 -90 0 0 {name=l63 sig_type=std_logic lab=INJ_EN}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 -420 0 0 {name=MONP
+C {devices/lab_pin.sym} 2260 -90 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2180 -90 0 0 {name=l46 sig_type=std_logic lab=INJ_EN}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 -420 0 0 {name=MONP
 W=0.84
 L=0.15
 nf=1
@@ -768,8 +606,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3080 -420 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 -240 0 0 {name=MONN
+C {devices/lab_pin.sym} 2680 -420 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 -240 0 0 {name=MONN
 W=0.42
 L=0.15
 nf=1
@@ -783,7 +621,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3080 -240 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {devices/opin.sym} 3160 -330 0 0 {name=p66 lab=INJN}
-C {devices/ipin.sym} -40 -60 0 0 {name=p67 lab=INJ_EN}
-C {devices/lab_pin.sym} 0 -60 0 1 {name=l68 sig_type=std_logic lab=INJ_EN}
+C {devices/lab_pin.sym} 2680 -240 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {devices/opin.sym} 2760 -330 0 0 {name=p49 lab=INJN}
+C {devices/ipin.sym} -40 -60 0 0 {name=p50 lab=INJ_EN}
+C {devices/lab_pin.sym} 0 -60 0 1 {name=l51 sig_type=std_logic lab=INJ_EN}

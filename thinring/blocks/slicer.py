@@ -1,5 +1,5 @@
 # ============================================================================
-# slicer.py  pulse slicer, R1C1 delay, XOR and injection gates
+# slicer.py  pulse slicer, R1C1 delay and gated injection pulses
 # ============================================================================
 
 from thinring.magic import Device, LayoutError, Rect, Script, Shifted, probe, snap
@@ -31,26 +31,22 @@ LOGIC = [
     # input buffers, B to BB and BB to BD
     (("mp2",  PMOS, 0.42, 0.15, ("BD", "VDD", "BB")),     ("mn2",  NMOS, 0.42, 0.15, ("BD", "VSS", "BB"))),
     (("mp1",  PMOS, 0.42, 0.15, ("BB", "VDD", "B")),      ("mn1",  NMOS, 0.42, 0.15, ("BB", "VSS", "B"))),
-    # XOR of BD and DL as an AOI22, X = not(BD DL + BB DN2)
-    (("mxp4", PMOS, 0.42, 0.15, ("X", "XC", "DN2")),      ("mxn4", NMOS, 0.42, 0.15, ("VSS", "XB", "DN2"))),
-    (("mxp2", PMOS, 0.42, 0.15, ("XC", "VDD", "DL")),     ("mxn2", NMOS, 0.42, 0.15, ("VSS", "XA", "DL"))),
-    (("mxp1", PMOS, 0.42, 0.15, ("VDD", "XC", "BD")),     ("mxn1", NMOS, 0.42, 0.15, ("XA", "X", "BD"))),
-    (("mxp3", PMOS, 0.42, 0.15, ("X", "XC", "BB")),       ("mxn3", NMOS, 0.42, 0.15, ("X", "XB", "BB"))),
-    # NAND3 of X, BD and INJ_EN
+    # INJP = BD and not DL, the XOR of B and its delayed copy gated by B,
+    # as a NAND3 of BD, DN2 and INJ_EN
     (("mbp3", PMOS, 0.42, 0.15, ("VDD", "GP", "INJ_EN")), ("map3", NMOS, 0.42, 0.15, ("VSS", "GPB", "INJ_EN"))),
     (("mbp2", PMOS, 0.42, 0.15, ("GP", "VDD", "BD")),     ("map2", NMOS, 0.42, 0.15, ("GPB", "GPA", "BD"))),
-    (("mbp1", PMOS, 0.42, 0.15, ("VDD", "GP", "X")),      ("map1", NMOS, 0.42, 0.15, ("GPA", "GP", "X"))),
-    # NAND3 of X, BB and INJ_EN
-    (("mbn3", PMOS, 0.42, 0.15, ("VDD", "GN", "INJ_EN")), ("man3", NMOS, 0.42, 0.15, ("VSS", "GNB", "INJ_EN"))),
-    (("mbn2", PMOS, 0.42, 0.15, ("VDD", "GN", "BB")),     ("man2", NMOS, 0.42, 0.15, ("GNB", "GNA", "BB"))),
-    (("mbn1", PMOS, 0.42, 0.15, ("GN", "VDD", "X")),      ("man1", NMOS, 0.42, 0.15, ("GN", "GNA", "X"))),
+    (("mbp1", PMOS, 0.42, 0.15, ("VDD", "GP", "DN2")),    ("map1", NMOS, 0.42, 0.15, ("GPA", "GP", "DN2"))),
+    # INJN = BB and DL, as a NAND3 of DL, BB and INJ_EN
+    (("mbn1", PMOS, 0.42, 0.15, ("VDD", "GN", "DL")),     ("man1", NMOS, 0.42, 0.15, ("GNA", "GN", "DL"))),
+    (("mbn2", PMOS, 0.42, 0.15, ("GN", "VDD", "BB")),     ("man2", NMOS, 0.42, 0.15, ("GNA", "GNB", "BB"))),
+    (("mbn3", PMOS, 0.42, 0.15, ("VDD", "GN", "INJ_EN")), ("man3", NMOS, 0.42, 0.15, ("GNB", "VSS", "INJ_EN"))),
     # output drivers
-    (("mopp", PMOS, 0.84, 0.15, ("INJP", "VDD", "GP")),   ("mopn", NMOS, 0.42, 0.15, ("INJP", "VSS", "GP"))),
-    (("monp", PMOS, 0.84, 0.15, ("INJN", "VDD", "GN")),   ("monn", NMOS, 0.42, 0.15, ("INJN", "VSS", "GN"))),
+    (("mopp", PMOS, 0.84, 0.15, ("VDD", "INJP", "GP")),   ("mopn", NMOS, 0.42, 0.15, ("VSS", "INJP", "GP"))),
+    (("monp", PMOS, 0.84, 0.15, ("VDD", "INJN", "GN")),   ("monn", NMOS, 0.42, 0.15, ("VSS", "INJN", "GN"))),
 ]
 
 # R1 from BD to RC, C1 from R1's RC end to VSS
-R1 = {"ohms": 0.9425e6, "model": "res_xhigh_po_0p35", "segments": 8, "ends": ("BD", "RC")}
+R1 = {"ohms": 1.025e6, "model": "res_xhigh_po_0p35", "segments": 8, "ends": ("BD", "RC")}
 C1 = 15e-15
 
 # ----------------------------------------------------------------------------
@@ -59,7 +55,7 @@ C1 = 15e-15
 
 # R1 stands at the left edge with both heads at the bottom. The logic tier
 # sits right of it, and the delay tier over the logic tier, moved so that the
-# DL and DN2 risers drop straight onto the XOR's gate tracks. C1 stands over
+# DL and DN2 risers drop straight onto the gate tracks of the NAND3s. C1 stands over
 # the delay tier with its top plate's pad over the threshold inverter, and
 # RC runs from R1 on metal4 along the top.
 DEVICE_GAP   = 0.2
@@ -69,7 +65,7 @@ STRAP_MARGIN = 0.6
 PIN_LENGTH   = 0.5
 
 # Cross-tier risers on metal3, beside the gate that each one feeds
-RISERS       = {"DL": "mxp2", "DN2": "mxp4"}
+RISERS       = {"DN2": "mbp1", "DL": "mbn1"}
 RISER_OFFSET = 0.45
 RISER_WIDTH  = 0.34
 RISER_SPACE  = 0.3
@@ -96,7 +92,7 @@ def tier(name):
 
 
 class Slicer:
-    """R1C1 delay of B, threshold inverter, XOR and the gated output drivers."""
+    """R1C1 delay of B, threshold inverter and the gated output drivers."""
 
     def __init__(self, name="slicer"):
         self.name = name
@@ -131,7 +127,7 @@ class Slicer:
         band = r1_ring.sides()[3]
         bd_head, rc_head = ends["b"], ends["a"]
 
-        # risers beside the XOR gates, and the delay tier moved over them
+        # risers beside the NAND3 gates, and the delay tier moved over them
         logic_x = snap(r1_ring.outer.x2 + TIER_GAP)
         names = [pmos.name for pmos, _ in logic.columns]
         riser_x = {net: snap(logic_x + logic.gate_x[names.index(gate)] + RISER_OFFSET)
@@ -171,7 +167,7 @@ class Slicer:
         c1 = self.capacitor.draw(script, footprints, c1_x, snap(top - c1_size.height))
         plate = unit.terminals["cap"].moved(c1["bottom"].x1 - unit.bbox.x1, c1["bottom"].y2 - unit.bbox.y1)
 
-        # DL and DN2 from the delay tier down onto the XOR's gate tracks
+        # DL and DN2 from the delay tier down onto the NAND3s' gate tracks
         painted = []
         for net, x in riser_x.items():
             ys = [tracks[("logic", "middle", net)].cy, tracks[("delay", "middle", net)].cy]
