@@ -29,8 +29,8 @@ The findings and their coverage are listed in the table below.
      - ss, -20 C, 1.875 MHz: R1C1 stretched by 1.30 widens the injection pulse to 150 to 160 ns, and the released node takes 30 to 60 ns more, so margin_low lands between -8 and +29 degrees.
      - high
      - Pulse width from the unsettled RC formula with tau near 220 ns, R1 of res_xhigh_po_1p41, a centred threshold, the release time counted in a 35 degree margin budget, both widths between 50 ns and 25 % duty.
-     - The ring bench prints both pulse widths and the release times at every corner and holds margin_low on the extracted ring (ring_margin_low, doc/ilro.rst, sections 11 and 12). With widths from tau of 105 ns, margin_low is 49.2 to 52.9 degrees wherever the trim reaches 2.0 MHz. At ss -20 C the trim does not reach it (DR18), so the row is open. margin_low at ss -20 C on the extracted demodulator is not run.
-     - open, the ring misses at ss (DR18); the demodulator is not built
+     - The ring bench prints both pulse widths and the release times at every corner and holds margin_low on the extracted ring (ring_margin_low, doc/ilro.rst, sections 11 and 12). With widths from tau of 105 ns, margin_low is 49.2 to 52.9 degrees wherever the trim reaches 2.0 MHz. At ss -20 C the trim does not reach it (DR18), so the row is open. The slicer (doc/slicer.rst) is built with a threshold inverter that trips within 2.2 % of VDD/2 at every corner, and its rows hold both widths at 50 ns or more and at most the width that leaves 35 degrees at each corner, with the release taken from the ring as measured. All are met on the extracted slicer, with 50.92 to 85.39 ns over the corners. margin_low at ss -20 C on the extracted demodulator is not run.
+     - open, the ring misses at ss (DR18); the slicer is met; the demodulator is not built
    * - DR3
      - ss, 1.60 V, -20 C: a degeneration drop large enough for 4 MHz/V at ff 80 C puts V_CS for 2.2 MHz near 0.35 V.
      - high
@@ -71,8 +71,8 @@ The findings and their coverage are listed in the table below.
      - ff, 80 C: C1's swing and the threshold inverter's crowbar current need about 0.9 uA against 0.8 uA for the slicer.
      - medium
      - Slicer and limiter budgets of 1.0 uA each, 4.2 uA in all.
-     - Per-block supply currents printed by the pattern deck at ff 80 C.
-     - not covered, the demodulator is not built
+     - The slicer bench's supply current at 2.0 MHz, C1's charge included, held to 1.0 uA at every corner (slicer_current): 0.574 uA at tt 27 C and 0.917 uA at ff 80 C on the extracted slicer (doc/slicer.rst, section 7). R1 of res_xhigh_po_0p35 and the gate of the threshold inverter as most of the node keep the RC node's charge near 0.3 uA at ff 80 C (DR20). The per-block currents of the pattern deck are not run.
+     - covered for the slicer; the limiter and the pattern deck are not built
    * - DR10
      - Equation (4) gives PD2 = 406.74 degrees at 2.125 MHz, the reference prints 406.8 from theta rounded to 1.8 degrees.
      - low
@@ -115,7 +115,7 @@ The cases and their state are listed in the table below.
 3 Findings on the first signed-off cells and the second review
 ==============================================================
 
-Two findings came from running the project's CI on a clean clone and reading its files after the delay stage was signed off (DR11 and DR12). Five more came from a second review of the changed plan and the next work items, by reading and hand calculation (DR13 to DR17). DR18 came from the first simulation of the extracted ring. Each is listed with the run or part that covers it.
+Two findings came from running the project's CI on a clean clone and reading its files after the delay stage was signed off (DR11 and DR12). Five more came from a second review of the changed plan and the next work items, by reading and hand calculation (DR13 to DR17). DR18 came from the first simulation of the extracted ring, and DR19 and DR20 from the simulation of the slicer. Each is listed with the run or part that covers it.
 
 The findings and their coverage are listed in the table below.
 
@@ -151,8 +151,8 @@ The findings and their coverage are listed in the table below.
      - ss, -20 C, 1.875 MHz: a pulse of 25 % duty passes the slicer's rows, and margin_low ends between 17 and -4 degrees.
      - high
      - The upper width bound taken from the margin budget at every corner and sample, and tau of about 105 ns.
-     - The slicer's width rows and the demodulator's lock rows.
-     - not covered, the slicer is not built
+     - The slicer's width rows: slicer_width_low_tt, _ff, _ss_hot and _ss_cold hold the widest pulse at 1.875 MHz to 74.3, 66.7, 85.2 and 98.1 ns, the widths that leave 35 degrees at each corner with the ring's measured release and 7.7 degrees for B's duty error, and slicer_width_low_mc holds 30 samples to the tt bound. All are met, the widest being 84.13 ns at ss 80 C (doc/slicer.rst, sections 3 and 7). The demodulator's lock rows are not built.
+     - covered for the slicer; the demodulator is not built
    * - DR15
      - The ring's lock bench places INJN exactly half a period after INJP, so a ring with 26 degrees passes, while B at 52 % duty takes about 10 degrees more.
      - medium
@@ -163,17 +163,30 @@ The findings and their coverage are listed in the table below.
      - C1 draws about 0.5 uA from whatever drives R1, so with the limiter's buffer driving it the slicer's current row never sees that charge.
      - medium
      - The slicer buffers B with an inverter pair of its own that drives R1.
-     - The slicer's current row.
-     - not covered, the slicer is not built
+     - The slicer buffers B with its own inverter pair, whose output BD drives R1, and slicer_current holds the slicer's whole supply current, 0.917 uA at most (ff 80 C).
+     - covered
    * - DR17
      - R1 of about 815 kOhm on res_xhigh_po_1p41 with its heads and C1 needs about 1300 um2 against a 1000 um2 line.
      - low
      - A line of 1400 um2 for R1 and C1, 13600 um2 in all.
-     - The slicer's bounding box and the demodulator's area row.
-     - not covered, the slicer is not built
+     - slicer.area_um2 from sign-off of signoff/demod.toml: the whole slicer takes 751.9 um2, R1 (1.03 MOhm of res_xhigh_po_0p35) about 150 um2 of it (doc/slicer.rst, section 6). The demodulator's area row is not built.
+     - covered for the slicer; the demodulator is not built
    * - DR18
      - The stage ring joins its four stages by ideal wires, so each node carries about 16 fF of wiring. The ilro layout carries 33 to 37 fF, which puts V_CS for 2.2 MHz at 0.068 V at ss -20 C and stops the trim at 0.4 V with the ring at 1.35 MHz. The ring draws 3.34 uA at tt 27 C and 9.96 uA at ff 80 C against 1.9 uA, 7.69 uA of the latter in the two output inverters that the starved taps drive.
      - high
      - Not fixed yet. The stage must be sized for the node load of the ring layout, or the layout must carry less wiring per node (loads at the jumpers, shorter runs between stages), and the output inverters need sharper inputs or a current limit of their own.
      - The ring bench on the extracted ilro cell (doc/ilro.rst, sections 10 and 12).
      - open, listed in signoff/pending
+   * - DR19
+     - ss, 1.60 V, -20 C: the threshold of pfet_01v8 is near VDD/2 or above it, so a threshold inverter of pfet_01v8 and nfet_01v8 trips near 0.37 VDD, and one centred by a diode in the NMOS source switches up to 53 ns late with about 1 nA at its trip point. Either moves the INJP and INJN widths apart or by tens of ns over the corners.
+     - high
+     - The threshold inverter's pull-up is a pfet_01v8_lvt (0.62/5.0 um) over an nfet_01v8 (0.42/8 um). It is the one device of the slicer that is not pfet_01v8 or nfet_01v8.
+     - ``python3 benches/slicer_trip.py`` (doc/slicer.rst, section 2.2): trip points of 0.478 to 0.510 VDD and delays of at most 32 ns at every corner. The slicer's rows on the extracted cell, with INJP and INJN within 7.8 ns of each other at every corner.
+     - covered
+   * - DR20
+     - ff, 80 C: R1 of 500 kOhm on res_xhigh_po_1p41 carries about 50 fF of its own capacitance (0.10 fF a kOhm), and with C1 of 0.2 pF the RC node alone draws about 0.7 uA at tt 27 C against the slicer's 1.0 uA. In the kit's continuous models the 1.41 um width has the same corner spread as the 0.35 um one, so it buys nothing.
+     - medium
+     - R1 of 1.03 MOhm of res_xhigh_po_0p35 (0.004 fF a kOhm), the gate of the long threshold inverter as most of the RC node and C1 of 15 fF. A second copy of B and a separate XOR drawn as an AOI22 were removed, because their wiring took about 0.1 uA at ff 80 C, and each NAND3 computes the gated XOR itself.
+     - slicer_current on the extracted slicer: 0.917 uA at ff 80 C (doc/slicer.rst, sections 2.3 and 7).
+     - covered
+

@@ -5,7 +5,7 @@ Layout primitives, SKY130
 1 Design
 ========
 
-Every primitive is a Python class in thinring/primitives. It places devices with Magic's sky130 device generators (``magic::gencell sky130::sky130_fd_pr__*``) and paints the wiring, taps and labels itself. MOSFETs are drawn with one finger each, and a wider device is built from repeated fingers that the primitive straps together. Before a cell is drawn, each distinct device is drawn once by Magic in a probe cell and read back from GDS, so the routing lands on the generator's own metal1 shapes. The probe is cached in build/probe.
+Every primitive is a Python class in thinring/primitives. It places devices with Magic's sky130 device generators (``magic::gencell sky130::sky130_fd_pr__*``) and paints the wiring, taps and labels itself. MOSFETs are drawn with one finger each, and a wider device is built from repeated fingers that the primitive straps together. The device table holds nfet_01v8 and pfet_01v8 (L from 0.15 um) and pfet_01v8_lvt (L from 0.35 um, the generator's own least), which only the slicer's threshold inverter uses. Before a cell is drawn, each distinct device is drawn once by Magic in a probe cell and read back from GDS, so the routing lands on the generator's own metal1 shapes. The probe is cached in build/probe.
 
 The routing of two-row cells (thinring/route.py) runs source and drain stripes on metal1 into a channel between the PMOS and NMOS rows and gate pads on metal1 into a channel outside each row. The tracks are metal2, and metal3 jumpers join the tracks of one net in different channels. Each row sits in its own tap ring on local interconnect, which the metal1 spurs cross freely. Nets whose tracks do not overlap may share one level of a channel (a tuple in the channel's list), and tracks of one level that come closer than 0.14 um are refused. Devices are placed 0.6 um apart unless a block asks for less, down to 0.2 um.
 
@@ -37,7 +37,7 @@ The primitives and their parameters are listed below. A parameter outside its li
      - box on the 5 nm grid, width >= 0.41 um
    * - ``Serpentine``
      - resistor.py
-     - segments, length, model, or ``Serpentine.for_value(ohms, model)``
+     - segments, length, model, or ``Serpentine.for_value(ohms, model, segments=None)``
      - segments 1 to 100, length 0.51 um to 100 um on the 10 nm grid, model res_xhigh_po_0p35, _0p69, _1p41, _2p85 or _5p73, ohms from one segment of 0.51 um to 100 segments of 100 um (section 2.1)
    * - ``MimArray``
      - capacitor.py
@@ -56,7 +56,7 @@ The value is counted with the model that sign-off simulates, sky130_fd_pr__res_x
 
 The first term is the body at 2000 ohm/sq and the second the two heads. The older model in libs.ref/sky130_fd_pr/spice (2000 ohm/sq on the drawn width and one head term rcon) reads up to 23 % low at 0.35 um and up to 4 % low at 1.41 um, so it must not be used to size a resistor for this flow. The value that Magic's generator reports (val, with 188.2 ohm for each head and no width loss) reads 15 % low for the 0.35 um serpentine of prim_resistor and is not used either. ``resistance()`` gives the nominal value of a drawn serpentine.
 
-``Serpentine.for_value(ohms, model)`` tries every even count up to 100 and takes one segment only where two of the shortest would already exceed the value. For each count the segment length is rounded to the 10 nm grid, and the counts whose nominal value lies within 0.1 % of the request are kept. Of these the squarest block is chosen, taken as the count times the pitch wide and the length plus 4.56 um (heads, contacts and implant) tall. Short segments step coarsely on the grid, and below about twenty times the least value no count may come within 0.1 %. The closest count is then chosen, and the nominal error can reach 1 %. ``error_pct()`` gives the nominal error of a serpentine made by ``for_value``.
+``Serpentine.for_value(ohms, model)`` tries every even count up to 100 and takes one segment only where two of the shortest would already exceed the value. For each count the segment length is rounded to the 10 nm grid, and the counts whose nominal value lies within 0.1 % of the request are kept. Of these the squarest block is chosen, taken as the count times the pitch wide and the length plus 4.56 um (heads, contacts and implant) tall. Short segments step coarsely on the grid, and below about twenty times the least value no count may come within 0.1 %. The closest count is then chosen, and the nominal error can reach 1 %. A given segment count is kept, and then only the length is chosen (the slicer's R1 is eight segments, so that its schematic stays readable), with the same limits and an error naming the count where no length within them reaches the value. ``error_pct()`` gives the nominal error of a serpentine made by ``for_value``.
 
 The limits and their sources are listed below. A value, width, model, count or length outside them raises ``LayoutError`` before any Tcl is written.
 
@@ -187,7 +187,7 @@ The fault guard_ring_removed (tests/faults/guard_ring_removed.patch) deletes the
 4 Sign-off figures
 ==================
 
-The figures below were printed by ``signoff run signoff/primitives.toml`` on the layouts built by ``make build``. DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass for all five test cells, and the resistor_value and capacitor_value rows are met at tt.
+The figures below were printed by ``signoff run signoff/primitives.toml`` on the layouts built by ``make build`` at commit 6013b53 (the primitives are unchanged since commit b769a0e). DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass for all five test cells, and the resistor_value and capacitor_value rows are met at tt.
 
 .. list-table::
    :header-rows: 1
