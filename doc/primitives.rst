@@ -235,7 +235,7 @@ The resistor bench of the same run gave the values below on the extracted prim_r
      - 200130
      - 0.065
 
-The nominal value of R2 follows by hand from section 2.1. The body width is wb = 0.35 - 0.056 - 0.0672 x 0.34 = 0.27115 um and the body length 2.29 - 0.0592 = 2.2308 um, so the body is 2000 x 2.2308 / 0.27115 = 16454 ohm. Each head is 188.2 / (0.27115 + 1.41) = 111.95 ohm, so a segment is 16678 ohm and twelve segments are 200138 ohm. The extracted cell measured 200130 ohm, 0.004 % lower, because the heads keep the kit's temperature coefficient from 25 C and the bias adds a small voltage coefficient. The heads make up 1.3 % of R2 and 0.4 % of R1, and the width loss and current-crowding terms raise R2 by 29 % over the drawn-width value.
+The nominal value of R2 is worked out below from the formula of section 2.1. The body width is wb = 0.35 - 0.056 - 0.0672 x 0.34 = 0.27115 um and the body length 2.29 - 0.0592 = 2.2308 um, so the body is 2000 x 2.2308 / 0.27115 = 16454 ohm. Each head is 188.2 / (0.27115 + 1.41) = 111.95 ohm, so a segment is 16678 ohm and twelve segments are 200138 ohm. The extracted cell measured 200130 ohm, 0.004 % lower, because the heads keep the kit's temperature coefficient from 25 C and the bias adds a small voltage coefficient. The heads make up 1.3 % of R2 and 0.4 % of R1, and the width loss and current-crowding terms raise R2 by 29 % over the drawn-width value.
 
 Magic extracts each unit as sky130_fd_pr__cap_mim_m3_1 with w and l of the drawn plate. It found one unit of w = l = 9.84 um between C1T and C1B, four of 11.02 um between C2T and C2B, and the 12 dummies with both terminals on C2B. The capacitor testbench gave the figures below, in 0.29 CPU s.
 

@@ -49,50 +49,50 @@ class LockError(Exception):
 # Waveform files
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path):
+def read_wrdata(path, names_wanted=COLUMNS, error=LockError):
     """Named columns of an ngspice wrdata file written with wr_vecnames."""
     path = Path(path)
     if not path.is_file():
-        raise LockError(f"{path}: no such file")
+        raise error(f"{path}: no such file")
     lines = [(number, line.split())
              for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
              if line.strip()]
     if not lines:
-        raise LockError(f"{path}: empty file")
+        raise error(f"{path}: empty file")
 
     # Header
     (_, names), rows = lines[0], lines[1:]
     names = [name.lower() for name in names]
-    for name in COLUMNS:
+    for name in names_wanted:
         if name not in names:
-            raise LockError(f"{path}: no column {name}")
+            raise error(f"{path}: no column {name}")
         if names.count(name) > 1:
-            raise LockError(f"{path}: column {name} appears {names.count(name)} times")
-    index = {name: names.index(name) for name in COLUMNS}
+            raise error(f"{path}: column {name} appears {names.count(name)} times")
+    index = {name: names.index(name) for name in names_wanted}
 
     # Rows
-    columns = {name: [] for name in COLUMNS}
+    columns = {name: [] for name in names_wanted}
     for number, fields in rows:
         if len(fields) != len(names):
-            raise LockError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
+            raise error(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
         values = []
         for field in fields:
             try:
                 value = float(field)
             except ValueError:
-                raise LockError(f"{path}:{number}: {field!r} is not a number") from None
+                raise error(f"{path}:{number}: {field!r} is not a number") from None
             if not math.isfinite(value):
-                raise LockError(f"{path}:{number}: {field!r} is not finite")
+                raise error(f"{path}:{number}: {field!r} is not finite")
             values.append(value)
         for name, position in index.items():
             columns[name].append(values[position])
 
     times = columns["time"]
     if len(times) < 2:
-        raise LockError(f"{path}: {len(times)} rows of data")
+        raise error(f"{path}: {len(times)} rows of data")
     for row, (before, after) in enumerate(zip(times, times[1:])):
         if after < before:
-            raise LockError(f"{path}:{rows[row + 1][0]}: time runs backwards")
+            raise error(f"{path}:{rows[row + 1][0]}: time runs backwards")
     return columns
 
 

@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from thinring.lock import read_wrdata as read_columns
+
 COLUMNS = ("time", "vdd", "b", "inj_en", "injp", "injn", "idd")
 
 # tone in kHz: name of its summary figure
@@ -41,49 +43,7 @@ class PulseError(Exception):
 
 def read_wrdata(path):
     """Named columns of an ngspice wrdata file written with wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise PulseError(f"{path}: no such file")
-    lines = [(number, line.split())
-             for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
-             if line.strip()]
-    if not lines:
-        raise PulseError(f"{path}: empty file")
-
-    # Header
-    (_, names), rows = lines[0], lines[1:]
-    names = [name.lower() for name in names]
-    for name in COLUMNS:
-        if name not in names:
-            raise PulseError(f"{path}: no column {name}")
-        if names.count(name) > 1:
-            raise PulseError(f"{path}: column {name} appears {names.count(name)} times")
-    index = {name: names.index(name) for name in COLUMNS}
-
-    # Rows
-    columns = {name: [] for name in COLUMNS}
-    for number, fields in rows:
-        if len(fields) != len(names):
-            raise PulseError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
-        values = []
-        for field in fields:
-            try:
-                value = float(field)
-            except ValueError:
-                raise PulseError(f"{path}:{number}: {field!r} is not a number") from None
-            if not math.isfinite(value):
-                raise PulseError(f"{path}:{number}: {field!r} is not finite")
-            values.append(value)
-        for name, position in index.items():
-            columns[name].append(values[position])
-
-    times = columns["time"]
-    if len(times) < 2:
-        raise PulseError(f"{path}: {len(times)} rows of data")
-    for row, (before, after) in enumerate(zip(times, times[1:])):
-        if after < before:
-            raise PulseError(f"{path}:{rows[row + 1][0]}: time runs backwards")
-    return columns
+    return read_columns(path, COLUMNS, PulseError)
 
 
 # ----------------------------------------------------------------------------
