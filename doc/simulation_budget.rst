@@ -10,25 +10,26 @@ One clean run of the three sign-off configurations, faults included, must spend 
 2 Measured run
 ==============
 
-The figures below come from ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at commit 3855a9f, with an empty HOME and CI=true. taskset holds the run to two cores, so signoff runs two simulations at a time, as it does on the smallest machine that the project can be given. The whole of .ci/run took 1249 s. The table gives the CPU minutes of each bench against the line of the budget that it falls under.
+The figures below come from ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at commit b659e85, with an empty HOME and CI=true. taskset holds the run to two cores, so signoff runs two simulations at a time, as it does on the smallest machine that the project can be given. The whole of .ci/run took 1512 s. The table gives the CPU minutes of each bench against the line of the budget that it falls under.
 
 ============= ========================= ==== ======= ====================================== ==========
 configuration bench                     runs CPU min budget line                            line, min
 ============= ========================= ==== ======= ====================================== ==========
-primitives    no simulation             0    0.00    pump and primitives                    4
+primitives    resistor, capacitor       2    0.01    pump and primitives                    4
 pump          no simulation             0    0.00    pump and primitives                    4
-demod         stage_ring                39   5.28    sub-cell benches (stage, ring, slicer, 8
+demod         stage_ring                39   4.90    sub-cell benches (stage, ring, slicer, 8
                                                      limiter)
-demod         ring                      40   31.47   V_CS searches and lock with trim, 9    44
+demod         slicer                    39   5.59    sub-cell benches                       8
+demod         ring                      40   33.79   V_CS searches and lock with trim, 9    44
                                                      PVT points and 30 samples, until the
                                                      demodulator's rows replace them
-demod         faults on ring, 2 runs    2    2.11    simulated faults                       5
-all           total                     81   38.86   total                                  90
+demod         faults on ring, 2 runs    2    2.65    simulated faults                       5
+all           total                     122  46.93   total                                  90
 ============= ========================= ==== ======= ====================================== ==========
 
-The ring bench spent 10.3 CPU minutes on its ten PVT runs (the nine points and the tt point of ring_margin_low_tt) and 21.2 on its 30 mismatch samples (42.3 s a sample, one to three trim runs and two lock runs each). Its runs cost about 1.7 CPU seconds a simulated microsecond at reltol = 1e-3, against 3.0 at reltol = 1e-4 (doc/ilro.rst, section 13), so the ring's 44 minutes come from the demodulator's lines for the V_CS searches and the lock runs, which the ring's rows stand in for until the demodulator exists. ``signoff run signoff/demod.toml`` on the tree of commit 39b09fe, on all eight cores of this machine and eight simulations at a time, gave 38.01 CPU minutes for the ring and 46.41 for the whole configuration, with the same figures.
+The stage ring and the slicer together take 10.5 CPU minutes against the 8 of the sub-cell line, which the limiter still has to share, while the whole run stays at 46.9 of the 90. The slicer spent 2.17 CPU minutes on its nine PVT points (about 14 s a point for nine transients of seven periods) and 3.42 on its 30 mismatch samples, each of which makes only the four runs at the outer tones and duties (doc/slicer.rst, section 4). The resistor and capacitor benches take 0.3 CPU s each. The ring bench spent 10.2 CPU minutes on its ten PVT runs and 23.6 on its 30 mismatch samples. Its runs cost about 1.7 CPU seconds a simulated microsecond at reltol = 1e-3, against 3.0 at reltol = 1e-4 (doc/ilro.rst, section 13), so the ring's 44 minutes come from the demodulator's lines for the V_CS searches and the lock runs, which the ring's rows stand in for until the demodulator exists.
 
-The lines of the budget that have no bench yet are the pattern runs on the demodulator (24 CPU minutes), the pump and primitive benches (4) and the reserve (5). guard_ring_removed and v1p_v1n_short are caught by LVS and run no simulation. The capacitor bench of signoff/primitives.toml came after this run. It makes two AC runs and one transient at tt on prim_capacitor and took 0.29 CPU s in ``signoff run signoff/primitives.toml`` on the uncommitted working tree of the wt-cap worktree, under the line of the pump and primitive benches.
+The lines of the budget that have no bench yet are the pattern runs on the demodulator (24 CPU minutes), the pump benches (4, shared with the primitives) and the reserve (5). guard_ring_removed and v1p_v1n_short are caught by LVS and run no simulation.
 
 3 Stage ring
 ============
