@@ -7,10 +7,10 @@ Layout primitives, SKY130
 
 Every primitive is a Python class in thinring/primitives. It places devices with Magic's sky130 device generators (``magic::gencell sky130::sky130_fd_pr__*``) and paints the wiring, taps and labels itself. MOSFETs are drawn with one finger each, and a wider device is built from repeated fingers that the primitive straps together. The device table holds nfet_01v8 and pfet_01v8 (L from 0.15 um) and pfet_01v8_lvt (L from 0.35 um, the generator's own least), which only the slicer's threshold inverter uses. Before a cell is drawn, each distinct device is drawn once by Magic in a probe cell and read back from GDS, so the routing lands on the generator's own metal1 shapes. The probe is cached in build/probe.
 
-The routing of two-row cells (thinring/route.py) runs source and drain stripes on metal1 into a channel between the PMOS and NMOS rows and gate pads on metal1 into a channel outside each row. The tracks are metal2, and metal3 jumpers join the tracks of one net in different channels. Each row sits in its own tap ring on local interconnect, which the metal1 spurs cross freely. Nets whose tracks do not overlap may share one level of a channel (a tuple in the channel's list), and tracks of one level that come closer than 0.14 um are refused. Devices are placed 0.6 um apart unless a block asks for less, down to 0.2 um.
+The routing of two-row cells (thinring/route.py) runs source and drain stripes on metal1 into a channel between the PMOS and NMOS rows and gate pads on metal1 into a channel outside each row. The tracks are metal2, and metal3 jumpers join the tracks of one net in different channels. Each row sits in its own tap ring on local interconnect, which the metal1 spurs cross freely. Devices are placed 0.6 um apart, and a channel that lists a net twice is refused.
 
 
-Facing rows (``FacingRows`` in the same file) turn the gate pads of both rows towards one middle channel, which keeps short the wiring of logic in which every column is one gate net. A metal1 link joins the two pads of a column, and a drain link joins a PMOS and an NMOS stripe of one net that border the same gap between columns. Stripes of one net on both sides of a gap are bridged on metal1 beyond their outer ends, and supply stripes end on their own tap ring. Whatever is still apart is joined by metal2 tracks, in the middle channel for gates and drain links and in the outer channels for stripes, and the levels are assigned by the router. The tap rings have no side towards the middle channel, so the links cross no tap. A net that the rows leave in more than one piece and metal1 of two nets closer than 0.14 um are refused.
+Facing rows (``FacingRows`` in the same file) turn the gate pads of both rows towards one middle channel, which keeps short the wiring of logic in which every column is one gate net. A metal1 link joins the two pads of a column, and a drain link joins a PMOS and an NMOS stripe of one net that border the same gap between columns. Stripes of one net on both sides of a gap are bridged on metal1 beyond their outer ends, and supply stripes end on their own tap ring. Whatever is still apart is joined by metal2 tracks, in the middle channel for gates and drain links and in the outer channels for stripes, and the levels are assigned by the router. The tap rings have no side towards the middle channel, so the links cross no tap. Columns stand 0.2 um apart unless a block asks for more. A net that the rows leave in more than one piece and metal1 of two nets closer than 0.14 um are refused.
 2 Primitives
 ============
 

@@ -24,7 +24,7 @@ R1 is therefore 1.03 MOhm of res_xhigh_po_0p35, ``Serpentine.for_value(1.025e6, 
 2.2 Threshold inverter
 ----------------------
 
-A threshold that moves by 5 % of VDD moves each width by about 10 ns at tau of 100 ns, and in opposite senses for INJP and INJN. The trip point must sit at VDD/2 at every corner. pfet_01v8 cannot do this, because its threshold is near 0.8 V to 1 V over the corners, at or above VDD/2 at 1.6 V, so a pull-up of pfet_01v8 is in weak inversion at the trip point. ``python3 benches/slicer_trip.py`` sweeps three forms at every corner and temperature and drives each with a ramp over the supply in 250 ns, about the slope of the RC node. Its figures are below (trip point as a share of VDD, peak current of the stage at its trip point, and the delay from the ramp's crossing of VDD/2 to that of DN, for a rising and a falling ramp).
+A threshold that moves by 5 % of VDD moves each width by about 10 ns at tau of 100 ns, and in opposite senses for INJP and INJN. The trip point must sit at VDD/2 at every corner. pfet_01v8 cannot do this, because its threshold is near 0.8 V to 1 V over the corners, at or above VDD/2 at 1.6 V, so a pull-up of pfet_01v8 is in weak inversion at the trip point. ``python3 benches/slicer_trip.py`` (run at commit 6013b53) sweeps three forms at every corner and temperature and drives each with a ramp over the supply in 250 ns, about the slope of the RC node. Its figures are below (trip point as a share of VDD, peak current of the stage at its trip point, and the delay from the ramp's crossing of VDD/2 to that of DN, for a rising and a falling ramp).
 
 ============ ============= ================ =============== ===============
 form         trip of VDD   peak current uA  delay, rising   delay, falling

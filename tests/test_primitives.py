@@ -162,51 +162,10 @@ def test_stacked_spurs_pass():
     draw_inverter("Y", "Z", ["VSS", "Z", "Y", "VDD"])
 
 
-def shared_level(distance):
-    """Tracks P and Q on one level, their ends a given distance apart."""
-    nmos = Device("nfet_01v8", 1.0, 0.15, "bottom")
-    pmos = Device("pfet_01v8", 1.0, 0.15, "top")
-    rows = TwoRows([Slot("p", pmos, {"s": "VDD", "d": "Y", "g": "A"})],
-                   [Slot("n", nmos, {"s": "VSS", "d": "Y", "g": "A"})],
-                   inner=["VSS", "Y", ("P", "Q"), "VDD"], top=["A"], bottom=["A"])
-    script = Script("t")
-    rows.draw(script, probe([nmos, pmos]))
-    rows.finish(script, jumpers=["A"], extra_landings={("inner", "P"): [0.0], ("inner", "Q"): [0.4 + distance]})
-    return rows
-
-
-def test_shared_level_at_the_spacing():
-    rows = shared_level(0.14)
-    assert rows.track("P").cy == rows.track("Q").cy
-    assert round(rows.track("Q").x1 - rows.track("P").x2, 3) == 0.14
-
-
-@pytest.mark.parametrize("distance", [0.135, 0.0, -0.3])
-def test_shared_level_too_close(distance):
-    with pytest.raises(LayoutError, match="tracks of P and Q share a level"):
-        shared_level(distance)
-
-
-def test_shared_level_in_either_order():
-    with pytest.raises(LayoutError, match="share a level"):
-        shared_level(-0.935)
-    shared_level(-0.94)
-
-
-@pytest.mark.parametrize("inner", [["VSS", "Y", "Y", "VDD"], ["VSS", ("Y", "VDD"), "Y"]])
-def test_channel_lists_a_net_once(inner):
+def test_channel_lists_a_net_once():
     with pytest.raises(LayoutError, match="lists Y more than once"):
-        draw_inverter("Y", "Y", inner)
+        draw_inverter("Y", "Y", ["VSS", "Y", "Y", "VDD"])
 
-
-@pytest.mark.parametrize("gap, bad", [(0.2, False), (0.195, True), (0.2025, True), ("0.2", True)])
-def test_device_gap(gap, bad):
-    slot = Slot("n", Device("nfet_01v8", 1.0, 0.15, "bottom"), {"s": "VSS", "d": "Y"})
-    if bad:
-        with pytest.raises(LayoutError, match="^gap "):
-            TwoRows([], [slot], inner=["VSS", "Y"], top=[], bottom=[], gap=gap)
-    else:
-        assert TwoRows([], [slot], inner=["VSS", "Y"], top=[], bottom=[], gap=gap).gap == gap
 
 # ----------------------------------------------------------------------------
 # Facing rows
@@ -225,6 +184,17 @@ def facing(columns, ports=(), joined=()):
     rows.route(ports, joined)
     rows.draw(Script("t"))
     return rows
+
+
+@pytest.mark.parametrize("gap, bad", [(0.2, False), (0.195, True), (0.2025, True), ("0.2", True)])
+def test_facing_device_gap(gap, bad):
+    column = (Slot("p", FACING_PMOS, {"s": "VDD", "d": "Y", "g": "A"}),
+              Slot("n", FACING_NMOS, {"s": "VSS", "d": "Y", "g": "A"}))
+    if bad:
+        with pytest.raises(LayoutError, match="^gap "):
+            FacingRows([column], gap=gap)
+    else:
+        assert FacingRows([column], gap=gap).gap == gap
 
 
 def test_facing_inverter_chain():

@@ -30,18 +30,9 @@ class Slot:
     placed: object = None
 
 
-def level_nets(entry):
-    """The nets of one channel level, a name or a tuple of names."""
-    return entry if isinstance(entry, tuple) else (entry,)
-
-
 @dataclass
 class Channel:
-    """Horizontal metal2 tracks between two y bounds.
-
-    An entry of nets is one level, either a net or a tuple of nets whose
-    tracks share the level end to end.
-    """
+    """Horizontal metal2 tracks between two y bounds."""
 
     name: str
     nets: list
@@ -49,7 +40,7 @@ class Channel:
     tracks: dict = field(default_factory=dict)
 
     def __post_init__(self):
-        names = [net for entry in self.nets for net in level_nets(entry)]
+        names = list(self.nets)
         repeated = sorted({net for net in names if names.count(net) > 1})
         if repeated:
             raise LayoutError(f"the {self.name} channel lists {', '.join(repeated)} more than once")
@@ -60,9 +51,8 @@ class Channel:
 
     def place(self, y1):
         self.y1 = snap(y1)
-        for index, entry in enumerate(self.nets):
-            for net in level_nets(entry):
-                self.tracks[net] = snap(self.y1 + CHANNEL_MARGIN + index * TRACK_PITCH)
+        for index, net in enumerate(self.nets):
+            self.tracks[net] = snap(self.y1 + CHANNEL_MARGIN + index * TRACK_PITCH)
 
     @property
     def y2(self):
@@ -82,12 +72,10 @@ class TwoRows:
     tracks in different channels.
     """
 
-    def __init__(self, pmos, nmos, inner, top, bottom, supply=("VDD", "VSS"), columns=False, gap=DEVICE_GAP):
+    def __init__(self, pmos, nmos, inner, top, bottom, supply=("VDD", "VSS"), columns=False):
         if columns and len(pmos) != len(nmos):
             raise LayoutError("columns need as many PMOS as NMOS slots (None for an empty place)")
-        check_length("gap", gap, DEVICE_GAP_MIN)
         self.columns = columns
-        self.gap = gap
         self.pmos = [slot for slot in pmos if slot is not None]
         self.nmos = [slot for slot in nmos if slot is not None]
         self.pairs = list(zip(pmos, nmos)) if columns else []
@@ -112,7 +100,7 @@ class TwoRows:
             footprint = footprints[slot.device.key()]
             shift = -footprint.bbox.x1
             slot.placed = script.place(slot.device, footprint, x + shift, y)
-            x = slot.placed.bbox.x2 + self.gap
+            x = slot.placed.bbox.x2 + DEVICE_GAP
         return x
 
     def _place_columns(self, script, footprints, x, ys):
@@ -126,7 +114,7 @@ class TwoRows:
                 footprint = footprints[slot.device.key()]
                 active = footprint.terminals["active"]
                 slot.placed = script.place(slot.device, footprint, snap(centre - active.cx), y)
-            x = snap(x + max(widths) + self.gap)
+            x = snap(x + max(widths) + DEVICE_GAP)
         return x
 
     def _row_height(self, footprints, slots):
@@ -159,11 +147,11 @@ class TwoRows:
 
         x_start = ring_span
         if self.columns:
-            right = self._place_columns(script, footprints, x_start, (pmos_y, nmos_y)) - self.gap
+            right = self._place_columns(script, footprints, x_start, (pmos_y, nmos_y)) - DEVICE_GAP
         else:
             right_p = self._place_row(script, footprints, self.pmos, x_start, pmos_y)
             right_n = self._place_row(script, footprints, self.nmos, x_start, nmos_y)
-            right = max(right_p, right_n) - self.gap
+            right = max(right_p, right_n) - DEVICE_GAP
         left = min(slot.placed.bbox.x1 for slot in self.pmos + self.nmos)
         x_start = min(x_start, left)
 
@@ -290,19 +278,7 @@ class TwoRows:
                 rect = Rect(snap(left), snap(y - TRACK_WIDTH / 2), snap(right), snap(y + TRACK_WIDTH / 2))
                 script.paint("metal2", rect)
                 self.tracks[(channel.name, net)] = rect
-        self._check_levels()
         return self.tracks
-
-    def _check_levels(self):
-        """Refuse tracks of one level that touch or come too close."""
-        for channel in self.channels.values():
-            for entry in channel.nets:
-                rects = sorted(((self.tracks[(channel.name, net)], net) for net in level_nets(entry)),
-                               key=lambda item: item[0].x1)
-                for (left, net), (right, other) in zip(rects, rects[1:]):
-                    if right.x1 - left.x2 < TRACK_SPACE - 1e-9:
-                        raise LayoutError(f"tracks of {net} and {other} share a level in the {channel.name} "
-                                          f"channel and overlap or come closer than {TRACK_SPACE} um")
 
     def track(self, net, channel=None):
         for (name, track_net), rect in self.tracks.items():
