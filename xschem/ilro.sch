@@ -187,7 +187,7 @@ C {devices/iopin.sym} 0 520 0 1 {name=p48 lab=VSS}
 C {devices/lab_pin.sym} 60 520 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2320 340 0 0 {name=MOP2
 W=0.42
-L=0.15
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -201,7 +201,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2320 520 0 0 {name=MON2
 W=0.42
-L=0.15
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 2370 520 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {devices/opin.sym} 2460 430 0 0 {name=p54 lab=OSC}
 C {sky130_fd_pr/pfet_01v8.sym} 2320 670 0 0 {name=MOP1
 W=0.42
-L=0.15
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -234,7 +234,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2320 850 0 0 {name=MON1
 W=0.42
-L=0.15
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -40,8 +40,8 @@ def loaded_stage(switch_p=SWITCH, switch_n=SWITCH):
 
 # Output inverters: YN of stage 2 gives V2NBUF, YN of stage 3 gives OSC
 OUTPUTS = [
-    (("mop1", 0.42, 0.15, ("VDD", "Z1", "A1")), ("mon1", 0.42, 0.15, ("VSS", "Z1", "A1"))),
-    (("mop2", 0.42, 0.15, ("VDD", "Z2", "A2")), ("mon2", 0.42, 0.15, ("VSS", "Z2", "A2"))),
+    (("mop1", 0.42, 2.0, ("VDD", "Z1", "A1")), ("mon1", 0.42, 2.0, ("VSS", "Z1", "A1"))),
+    (("mop2", 0.42, 2.0, ("VDD", "Z2", "A2")), ("mon2", 0.42, 2.0, ("VSS", "Z2", "A2"))),
 ]
 
 
