@@ -190,3 +190,51 @@ The findings and their coverage are listed in the table below.
      - slicer_current on the extracted slicer: 0.917 uA at ff 80 C (doc/slicer.rst, sections 2.3 and 7).
      - covered
 
+
+4 Findings on the extracted ring
+================================
+
+DR21 to DR23 came from a probe on the extracted ring of commit e109833 and a clean-clone run of .ci/run with the operating system's own python3. DR24 and DR25 came from a review of the plan's budget and of the ring's wiring window. Each is listed with the run or part that covers it.
+
+The findings and their coverage are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR21
+     - ss, -20 C, V_CS = 0.4 V: each ring node carries 33 to 37 fF of wiring, so the trim reaches only 1.35 MHz.
+     - high
+     - Each ring node drawn to about 16 fF, with P over N in columns and every load at its node.
+     - ``python3 -m thinring.wiring`` prints every node's wiring from the extracted netlist, and the rows ring_wiring_max and ring_wiring_min hold it between 14 and 18 fF. The present layout gives 32.8 to 36.4 fF (doc/ilro.rst, section 15).
+     - open, the layout is not redrawn; listed in signoff/pending
+   * - DR22
+     - ff, 80 C: output inverters of minimum length draw 7.7 of the ring's 9.96 uA.
+     - high
+     - Every gate that reads a ring node or a tap limits its own crowbar current.
+     - The output inverters are drawn at L = 2 um. The ring draws 2.70 uA at ff 80 C and 2.30 uA at tt 27 C (signoff sim at commit a856505), still above 1.9 uA because of the node load of DR21.
+     - open, listed in signoff/pending
+   * - DR23
+     - A clean clone run with the operating system's own python3 stops at its first pip call with "externally-managed-environment".
+     - medium
+     - .ci/run installs into a virtual environment under build/ and puts it first on PATH.
+     - The install part of .ci/run was run with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, and a whole clean-clone run of .ci/run with that PATH is named in the closing note of the change.
+     - covered
+   * - DR24
+     - The CPU table charged the demodulator 2 CPU s per simulated microsecond, against about 2.2 measured on the ring and slicer.
+     - high
+     - The table re-costed at 2.2, with the rate measured on the first demodulator lock run.
+     - The demodulator is not built.
+     - not covered, the demodulator is not built
+   * - DR25
+     - ff, 80 C, V_CS = 1.4 V: a ring drawn to 12 fF a node runs at 1.98 MHz, so the wiring has a floor as well as a ceiling.
+     - high
+     - A window of 14 to 18 fF a node, and rows that keep 5 % of frequency headroom at both ends of the pump range.
+     - ring_wiring_min holds the floor. The headroom rows are not in the configuration yet.
+     - open

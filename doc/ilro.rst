@@ -211,7 +211,7 @@ The cell ilro is the four-stage ring of the demodulator. Stage 1 takes stage 4 s
 - an injection switch, nfet_01v8 of W = 1 um and L = 0.15 um, from the node to VSS;
 - a tap inverter of W = 0.42 um and L = 0.15 um, whose pull-up runs through a limiter, a pfet_01v8 unit of W = 1 um and L = 2 um on VBP that the two taps of a stage share.
 
-The switch on V1P has its gate on INJN and the one on V1N on INJP. The six others are dummies with their gates on VSS. The tap of V2N drives V2NBUF and the tap of V3N drives OSC, each through an output inverter of W = 0.42 um and L = 0.15 um. The limiter keeps the crowbar current of a tap on the slow ring edges (90 ns from 20 % to 80 % at tt 27 C) under the 100 nA of one unit.
+The switch on V1P has its gate on INJN and the one on V1N on INJP. The six others are dummies with their gates on VSS. The tap of V2N drives V2NBUF and the tap of V3N drives OSC, each through an output inverter of W = 0.42 um and L = 2 um. The limiter keeps the crowbar current of a tap on the slow ring edges (90 ns from 20 % to 80 % at tt 27 C) under the 100 nA of one unit. The output inverters read the tap outputs, whose rising edges are as slow, and their long channel holds their own crowbar current down (section 12).
 
 The ports are listed below in the order of the .subckt line.
 
@@ -319,6 +319,10 @@ v1p_v1n_short               metal4 bar joining the V1P and V1N runs    lvs
 L = 20 um is the longest nfet_01v8 that the kit's models cover, and W = 0.42 um the narrowest, so these switches are the weakest that can be drawn. They still pull their node down, because a switch of that size sinks a few microamps against the 0.3 uA of a starved pull-up, so the fault as first described (a V1P switch that can no longer pull V1P down) cannot be drawn with the kit's devices. The faults are caught for other reasons than a lost pull-down. With the one-sided fault the trim still reached 2.0 MHz (0.03 %), but each INJN edge coupled through the 8.4 um2 gate onto V1P, which sat 0.28 to 0.46 V below ground between the pulses, and after three cycles of the low tone the ring stood still with V1P and V1N low and V3N high. No V2N edge came within half a period, so margin_low read -180 degrees. With the two-sided fault the longer switch columns widen every stage and lengthen the runs between them, the trim stopped at 0.4 V with the ring at 1.67 MHz (16.6 %), and at 1.875 MHz the ring locked with the wrong sense (phase +114.3 degrees). The hand estimate of the review (the ring locks on INJP alone and margin_low moves by about 11 degrees) was not confirmed, and no minimum-size switch was run.
 
 15 Open items
-=============
+============
 
-The ring misses its range, trim and margin rows at ss, and its current row at every corner. These rows are listed in signoff/pending with their figures. Both misses come from the node load. The stage must either drive about twice the load it was sized for, which doubles the ring current again, or the ring must carry less wiring per node, by loads placed at the jumpers and shorter runs between the stages. The output inverters need sharper inputs or a current limit of their own. The rows on the demodulator (vcs_for_2p2mhz, vcs_for_1p8mhz and the margins) stay open until the demodulator exists.
+The output inverters were first drawn at L = 0.15 um, and the figures of section 12 were taken with them. At L = 2 um the ring's supply current falls from 9.96 uA to 2.70 uA at ff 80 C and from 3.34 uA to 2.30 uA at tt 27 C, with the trim, the range and the margins unchanged (``signoff sim signoff/demod.toml ring`` at commit a856505, at ff 80 C, tt 27 C and ss -20 C). The row is still missed, because the four stages draw about 1.9 uA with the node load of the present layout.
+
+The wiring of each ring node is printed by ``python3 -m thinring.wiring`` from the extracted netlist, and the bench ring_wiring holds it between 14 and 18 fF in the rows ring_wiring_max and ring_wiring_min. The present layout gives 32.8 fF (v3p) to 36.4 fF (v4n), and the script's sum of every extracted capacitor, 475.67 fF, equals sign-off's ilro.wiring_fF. The layout is not redrawn yet.
+
+The ring misses its range, trim and margin rows at ss, and its current row at every corner. These rows are listed in signoff/pending with their figures. Both misses come from the node load. The ring is to be redrawn with the complementary devices of each stage in columns, P over N, every load at the node it loads and runs of at most one stage pitch, to about 16 fF a node, and the cut is taken from the loads and the runs rather than from the delay stage. The rows on the demodulator (vcs_for_2p2mhz, vcs_for_1p8mhz and the margins) stay open until the demodulator exists.
