@@ -39,7 +39,7 @@ def benches(source):
     """The benches that a configuration names."""
     if not source.is_file():
         raise TableError(f"{source}: no such configuration")
-    return [bench["name"] for bench in tomllib.loads(source.read_text()).get("bench", [])]
+    return [(bench["name"], "command" in bench) for bench in tomllib.loads(source.read_text()).get("bench", [])]
 
 
 def collect(build, configs, sources=ROOT / "signoff"):
@@ -51,8 +51,10 @@ def collect(build, configs, sources=ROOT / "signoff"):
             raise TableError(f"{folder}: no sign-off report; run signoff run signoff/{config}.toml first")
 
         # A bench of the configuration that left no run was never simulated
-        for name in benches(sources / f"{config}.toml"):
-            if not any((folder / "spec" / name).glob("*/run.sp")):
+        # A command bench runs no ngspice deck, only its command
+        for name, command in benches(sources / f"{config}.toml"):
+            left = "*/command.log" if command else "*/run.sp"
+            if not any((folder / "spec" / name).glob(left)):
                 raise TableError(f"{folder}: bench {name} left no run")
 
         # Every ngspice deck that signoff wrote, faults' copies included

@@ -54,6 +54,19 @@ def test_bench_without_a_run_fails(tmp_path):
         cpu_table.collect(tmp_path, ["demod"], configuration(tmp_path, "demod", "ring", "trim"))
 
 
+def test_command_bench_needs_its_log(tmp_path):
+    make_run(tmp_path, "demod", "ring", "tt", "cpu_s = 1.0\n")
+    sources = configuration(tmp_path, "demod", "ring")
+    with open(sources / "demod.toml", "a") as handle:
+        handle.write('[[bench]]\nname = "wiring"\ncommand = "true"\n')
+    with pytest.raises(cpu_table.TableError, match="bench wiring left no run"):
+        cpu_table.collect(tmp_path, ["demod"], sources)
+    folder = tmp_path / "demod" / "spec" / "wiring" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("wiring_max_ff = 16\n")
+    assert cpu_table.collect(tmp_path, ["demod"], sources) == {("demod", "spec/ring"): (1.0, 1)}
+
+
 def test_missing_configuration_fails(tmp_path):
     make_run(tmp_path, "demod", "ring", "tt", "cpu_s = 1.0\n")
     with pytest.raises(cpu_table.TableError, match="no such configuration"):
