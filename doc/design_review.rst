@@ -212,7 +212,7 @@ The findings and their coverage are listed in the table below.
      - ss, -20 C, V_CS = 0.4 V: each ring node carries 33 to 37 fF of wiring, so the trim reaches only 1.35 MHz.
      - high
      - Each ring node drawn to about 16 fF, with P over N in columns and every load at its node.
-     - ``python3 -m thinring.wiring`` prints every node's wiring from the extracted netlist, and the rows ring_wiring_max and ring_wiring_min hold it between 14 and 18 fF. The present layout gives 32.8 to 36.4 fF (doc/ilro.rst, section 15).
+     - ``python3 -m thinring.wiring`` prints every node's wiring from the extracted netlist, and the rows ring_wiring_max and ring_wiring_min hold it between 14 and 18 fF. The present layout gives 32.8 to 36.4 fF in the clean-clone run of .ci/run at commit 674fc12 (doc/ilro.rst, section 15).
      - open, the layout is not redrawn; listed in signoff/pending
    * - DR22
      - ff, 80 C: output inverters of minimum length draw 7.7 of the ring's 9.96 uA.
@@ -224,7 +224,7 @@ The findings and their coverage are listed in the table below.
      - A clean clone run with the operating system's own python3 stops at its first pip call with "externally-managed-environment".
      - medium
      - .ci/run installs into a virtual environment under build/ and puts it first on PATH.
-     - The install part of .ci/run was run with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, and a whole clean-clone run of .ci/run with that PATH is named in the closing note of the change.
+     - A whole run of .ci/run on a clean clone of main at commit 674fc12, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, exited 0 in 281 s.
      - covered
    * - DR24
      - The CPU table charged the demodulator 2 CPU s per simulated microsecond, against about 2.2 measured on the ring and slicer.

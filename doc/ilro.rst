@@ -323,6 +323,6 @@ L = 20 um is the longest nfet_01v8 that the kit's models cover, and W = 0.42 um 
 
 The output inverters were first drawn at L = 0.15 um, and the figures of section 12 were taken with them. At L = 2 um the ring's supply current falls from 9.96 uA to 2.70 uA at ff 80 C and from 3.34 uA to 2.30 uA at tt 27 C, with the trim, the range and the margins unchanged (``signoff sim signoff/demod.toml ring`` at commit a856505, at ff 80 C, tt 27 C and ss -20 C). The row is still missed, because the four stages draw about 1.9 uA with the node load of the present layout.
 
-The wiring of each ring node is printed by ``python3 -m thinring.wiring`` from the extracted netlist, and the bench ring_wiring holds it between 14 and 18 fF in the rows ring_wiring_max and ring_wiring_min. The present layout gives 32.8 fF (v3p) to 36.4 fF (v4n), and the script's sum of every extracted capacitor, 475.67 fF, equals sign-off's ilro.wiring_fF. The layout is not redrawn yet.
+The wiring of each ring node is printed by ``python3 -m thinring.wiring`` from the extracted netlist, and the bench ring_wiring holds it between 14 and 18 fF in the rows ring_wiring_max and ring_wiring_min. In the clean-clone run of .ci/run at commit 674fc12 the present layout gave 32.8 fF (v3p) to 36.4 fF (v4n), and the script's sum of every extracted capacitor, 475.67 fF, equals sign-off's ilro.wiring_fF of the same extraction. The layout is not redrawn yet.
 
 The ring misses its range, trim and margin rows at ss, and its current row at every corner. These rows are listed in signoff/pending with their figures. Both misses come from the node load. The ring is to be redrawn with the complementary devices of each stage in columns, P over N, every load at the node it loads and runs of at most one stage pitch, to about 16 fF a node, and the cut is taken from the loads and the runs rather than from the delay stage. The rows on the demodulator (vcs_for_2p2mhz, vcs_for_1p8mhz and the margins) stay open until the demodulator exists.
