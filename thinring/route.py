@@ -314,7 +314,9 @@ class FacingRows:
 
     Each column is one gate net. A metal1 link joins its two gate pads across
     the middle channel, and a drain link joins a PMOS and an NMOS stripe of one
-    net that border the same gap. Stripes of one net on both sides of a gap are
+    net that border the same gap. A column may hold a single device (None in
+    the other row); its gate pad and a stripe of it that no drain link takes
+    reach down or up to their middle track on a half link. Stripes of one net on both sides of a gap are
     bridged at their outer ends, supply stripes end on their own ring, and the
     rest is joined by metal2 tracks: in the middle channel for gates and drain
     links, in the outer channels for stripes. Levels are assigned here.
@@ -323,18 +325,20 @@ class FacingRows:
     def __init__(self, columns, supply=("VDD", "VSS"), gap=DEVICE_GAP_MIN):
         check_length("gap", gap, DEVICE_GAP_MIN)
         for pmos, nmos in columns:
-            if pmos.device.gate != "bottom":
+            if pmos is None and nmos is None:
+                raise LayoutError("a column of facing rows needs at least one device")
+            if pmos is not None and pmos.device.gate != "bottom":
                 raise LayoutError(f"{pmos.name}: a PMOS of facing rows needs its gate at the bottom")
-            if nmos.device.gate != "top":
+            if nmos is not None and nmos.device.gate != "top":
                 raise LayoutError(f"{nmos.name}: an NMOS of facing rows needs its gate on top")
-            if pmos.nets["g"] != nmos.nets["g"]:
+            if pmos is not None and nmos is not None and pmos.nets["g"] != nmos.nets["g"]:
                 raise LayoutError(f"{pmos.name} and {nmos.name} share a column but not a gate net")
         self.columns = list(columns)
         self.supply = supply
         self.gap = gap
 
     def devices(self):
-        return [slot.device for column in self.columns for slot in column]
+        return [slot.device for column in self.columns for slot in column if slot is not None]
 
     # ------------------------------------------------------------------------
     # Placement along the rows
@@ -346,24 +350,33 @@ class FacingRows:
         x = RING_CLEARANCE + RING_WIDTH
         self.local = []
         for pmos, nmos in self.columns:
-            width = max(footprints[slot.device.key()].bbox.width for slot in (pmos, nmos))
+            width = max(footprints[slot.device.key()].bbox.width for slot in (pmos, nmos) if slot is not None)
             centre = x + width / 2
             placed = {}
             for row, slot in (("p", pmos), ("n", nmos)):
+                if slot is None:
+                    continue
                 footprint = footprints[slot.device.key()]
                 placed[row] = footprint.at(snap(centre - footprint.terminals["active"].cx), 0.0)
             self.local.append(placed)
             x = snap(x + width + self.gap)
-        self.gate_x = [snap(placed["p"]["g"].cx) for placed in self.local]
-        self.left = min(p[row].bbox.x1 for p in self.local for row in "pn")
-        self.right_devices = max(p[row].bbox.x2 for p in self.local for row in "pn")
+        self.gate_x = [snap((placed.get("p") or placed["n"])["g"].cx) for placed in self.local]
+        self.left = min(p[row].bbox.x1 for p in self.local for row in p)
+        self.right_devices = max(p[row].bbox.x2 for p in self.local for row in p)
         self._links()
         self._bridges()
         return self
 
     def net(self, row, column, terminal):
-        pmos, nmos = self.columns[column]
-        return (pmos if row == "p" else nmos).nets[terminal]
+        """Net on a terminal, None for the empty row of a single-device column."""
+        slot = self.columns[column][0 if row == "p" else 1]
+        return None if slot is None else slot.nets[terminal]
+
+    def gate(self, column):
+        return next(slot.nets["g"] for slot in self.columns[column] if slot is not None)
+
+    def has(self, row, column):
+        return self.columns[column][0 if row == "p" else 1] is not None
 
     def stripe(self, row, column, terminal):
         return self.local[column][row][terminal]
@@ -372,28 +385,40 @@ class FacingRows:
         """Stripes on either side of a gap, as (row, column, terminal, side)."""
         found = []
         for row in "pn":
-            if gap_index > 0:
+            if gap_index > 0 and self.has(row, gap_index - 1):
                 found.append((row, gap_index - 1, "d", "left"))
-            if gap_index < len(self.columns):
+            if gap_index < len(self.columns) and self.has(row, gap_index):
                 found.append((row, gap_index, "s", "right"))
         return found
 
     def _links(self):
         self.links = []
-        for gap_index in range(len(self.columns) + 1):
-            stripes = self._bordering(gap_index)
+        gaps = [self._bordering(gap_index) for gap_index in range(len(self.columns) + 1)]
+        middle = {self.gate(c) for c in range(len(self.columns))}
+        for stripes in gaps:
+            nets = {row: {self.net(row, c, t) for r, c, t, _ in stripes if r == row} for row in "pn"}
+            middle |= (nets["p"] & nets["n"]) - set(self.supply)
+        for gap_index, stripes in enumerate(gaps):
             nets = {row: {self.net(row, c, t) for r, c, t, _ in stripes if r == row} for row in "pn"}
             shared = sorted((nets["p"] & nets["n"]) - set(self.supply))
-            if not shared:
-                continue
-            net = max(shared, key=lambda n: sum(self.net(r, c, t) == n for r, c, t, _ in stripes))
+            rows = "pn"
+            if shared:
+                net = max(shared, key=lambda n: sum(self.net(r, c, t) == n for r, c, t, _ in stripes))
+            else:
+                # half link from a single device's stripe to its middle track
+                single = [(r, c, t) for r, c, t, _ in stripes if not all(self.columns[c])
+                          and self.net(r, c, t) in middle - set(self.supply)]
+                if not single:
+                    continue
+                net = self.net(*single[0])
+                rows = single[0][0]
             low, high = [], []
             for side, column in (("left", gap_index - 1), ("right", gap_index)):
                 if not 0 <= column < len(self.columns):
                     continue
-                pads = [self.local[column][row]["g"] for row in "pn"]
+                pads = [self.local[column][row]["g"] for row in self.local[column]]
                 others = [self.stripe(r, c, t) for r, c, t, s in stripes
-                          if s == side and self.net(r, c, t) != net]
+                          if s == side and r in rows and self.net(r, c, t) != net]
                 if side == "left":
                     low += [rect.x2 for rect in pads + others]
                 else:
@@ -405,7 +430,7 @@ class FacingRows:
             x2 = snap(x1 + LINK_WIDTH)
             if high and x2 > min(high) - METAL1_SPACE + 1e-9:
                 raise LayoutError(f"the gap before column {gap_index} is too narrow for a link of {net}")
-            members = [(r, c, t) for r, c, t, _ in stripes if self.net(r, c, t) == net]
+            members = [(r, c, t) for r, c, t, _ in stripes if r in rows and self.net(r, c, t) == net]
             self.links.append(Link(net, Rect(x1, 0.0, x2, 0.0), members))
 
     def _bridges(self):
@@ -415,7 +440,7 @@ class FacingRows:
             for row in "pn":
                 left, right = (row, gap_index - 1, "d"), (row, gap_index, "s")
                 net = self.net(*left)
-                if net != self.net(*right) or net in self.supply:
+                if net is None or net != self.net(*right) or net in self.supply:
                     continue
                 if left in linked and right in linked:
                     continue
@@ -448,8 +473,8 @@ class FacingRows:
         for _, left, right in self.bridges:
             join(left, right)
 
-        stripes = [(row, c, t) for c in range(len(self.columns)) for row in "pn" for t in "sd"]
-        nets = sorted({self.net(*s) for s in stripes} | {self.net("p", c, "g") for c in range(len(self.columns))}
+        stripes = [(row, c, t) for c in range(len(self.columns)) for row in "pn" for t in "sd" if self.has(row, c)]
+        nets = sorted({self.net(*s) for s in stripes} | {self.gate(c) for c in range(len(self.columns))}
                       | {net for _, net, _ in ports})
         self.landings = {}
 
@@ -459,7 +484,7 @@ class FacingRows:
         for net in nets:
             if net in self.supply or net in joined:
                 continue
-            mid = [(self.gate_x[c], ("g", c)) for c in range(len(self.columns)) if self.net("p", c, "g") == net]
+            mid = [(self.gate_x[c], ("g", c)) for c in range(len(self.columns)) if self.gate(c) == net]
             mid += [(link.rect.cx, link.stripes[0]) for link in self.links if link.net == net]
             mid += [(x, ("port", channel, net, x)) for channel, n, x in ports if n == net and channel == "middle"]
             if len({find(node) for _, node in mid}) > 1:
@@ -481,7 +506,7 @@ class FacingRows:
                     landing(channel, net, x, node)
                     join(node, chosen[0][1] if chosen else outside[0][1])
             pieces = [s for s in stripes if self.net(*s) == net]
-            pieces += [("g", c) for c in range(len(self.columns)) if self.net("p", c, "g") == net]
+            pieces += [("g", c) for c in range(len(self.columns)) if self.gate(c) == net]
             pieces += [("port", c, n, x) for c, n, x in ports if n == net]
             roots = {find(node) for node in pieces}
             if len(roots) > 1:
@@ -544,7 +569,8 @@ class FacingRows:
                 self.track_y[("top", net)] = snap(top + CHANNEL_MARGIN + index * TRACK_PITCH)
 
         self.placed = [{row: Placed(p.bbox.moved(0, dy), {k: r.moved(0, dy) for k, r in p.terminals.items()})
-                        for row, p, dy in (("p", placed["p"], self.pmos_y), ("n", placed["n"], self.nmos_y))}
+                        for row, dy in (("p", self.pmos_y), ("n", self.nmos_y)) if row in placed
+                        for p in (placed[row],)}
                        for placed in self.local]
 
         # the rings stay open towards the middle channel
@@ -588,6 +614,8 @@ class FacingRows:
         self.metal1 = []
         for column, (pmos, nmos) in enumerate(self.columns):
             for row, slot in (("p", pmos), ("n", nmos)):
+                if slot is None:
+                    continue
                 footprint = self.footprints[slot.device.key()]
                 placed = self.placed[column][row]
                 script.place(slot.device, footprint, placed.bbox.x1 - footprint.bbox.x1, placed.bbox.y1 - footprint.bbox.y1)
@@ -598,10 +626,17 @@ class FacingRows:
 
         # gate links
         for column in range(len(self.columns)):
-            x = self.gate_x[column]
-            low, high = self.placed[column]["n"]["g"], self.placed[column]["p"]["g"]
-            self._metal1(script, self.net("p", column, "g"), Rect(snap(x - LINK_WIDTH / 2), low.y1,
-                                                                 snap(x + LINK_WIDTH / 2), high.y2))
+            x, net = self.gate_x[column], self.gate(column)
+            pads = self.placed[column]
+            if "p" in pads and "n" in pads:
+                low, high = pads["n"]["g"].y1, pads["p"]["g"].y2
+            elif ("middle", net) not in self.track_y:
+                continue
+            elif "p" in pads:
+                low, high = self.track_y[("middle", net)], pads["p"]["g"].y2
+            else:
+                low, high = pads["n"]["g"].y1, self.track_y[("middle", net)]
+            self._metal1(script, net, Rect(snap(x - LINK_WIDTH / 2), low, snap(x + LINK_WIDTH / 2), high))
 
         # drain links with a jog onto each stripe's inner end
         for link in self.links:
@@ -611,6 +646,8 @@ class FacingRows:
                 y1, y2 = (stripe.y1, snap(stripe.y1 + END_HEIGHT)) if row == "p" else (snap(stripe.y2 - END_HEIGHT), stripe.y2)
                 self._metal1(script, link.net, Rect(min(stripe.x1, link.rect.x1), y1, max(stripe.x2, link.rect.x2), y2))
                 ys += [y1, y2]
+            if len({row for row, _, _ in link.stripes}) == 1 and ("middle", link.net) in self.track_y:
+                ys.append(self.track_y[("middle", link.net)])
             link.rect = Rect(link.rect.x1, min(ys), link.rect.x2, max(ys))
             self._metal1(script, link.net, link.rect)
 
