@@ -416,6 +416,11 @@ while stage lt stages
       let current_a = mean(flow * (t1 - t0) * inner) * length(inner) / (last - first)
       let late = time ge first
       let swing = (vecmax(wave * late) - vecmin(wave * late + (1 - late) * 9)) / mean(v(vdd))
+    else
+      * A stopped ring still draws current, so it is averaged over the
+      * whole run, never read as 0
+      let flow = -(i(vdd)[0,count-2] + i(vdd)[1,count-1]) / 2
+      let current_a = mean(flow * (t1 - t0)) * length(flow) / (time[count-1] - time[0])
     end
 
     * Crossings are compared between the first at 20 % and the last at

@@ -191,13 +191,26 @@ def rising(f0, offset, level, length):
     return times
 
 
+def row_limits():
+    """The max of every row in sign-off, by name."""
+    config = tomllib.loads((ROOT / "signoff" / "demod.toml").read_text())
+    return {spec["name"]: spec.get("max") for spec in config["spec"]}
+
+
 @pytest.fixture(scope="session")
 def error_row():
     """Limit of the 2.2 MHz and 1.8 MHz error rows in sign-off."""
-    config = tomllib.loads((ROOT / "signoff" / "demod.toml").read_text())
-    limits = {spec["name"]: spec.get("max") for spec in config["spec"]}
+    limits = row_limits()
     assert limits["stage_error_2p2mhz"] == limits["stage_error_1p8mhz"]
     return limits["stage_error_2p2mhz"]
+
+
+@pytest.fixture(scope="session")
+def current_row():
+    """Limit of the stage current row in sign-off."""
+    limit = row_limits()["stage_current"]
+    assert limit is not None
+    return limit
 
 
 # ----------------------------------------------------------------------------
@@ -376,6 +389,33 @@ def test_pair_limit_runs_out(tmp_path, netlist, constants):
     assert not any(brackets(pair) for pair in pairs)
     assert run.figures["gain_bracketed"] == 0
     assert run.figures["gain_mhz_per_v"] == pytest.approx(0.2, rel=0.03)
+
+
+# ----------------------------------------------------------------------------
+# Supply current
+# ----------------------------------------------------------------------------
+
+
+def test_running_ring_current(tmp_path, netlist):
+    # Four stand-ins of 0.25 uA each
+    figures = bench(tmp_path, netlist, {"i_supply": 0.25e-6}).figures
+    assert figures["vcs_2mhz_v"] == pytest.approx(0.80, abs=0.005)
+    assert figures["ring_current_ua"] == pytest.approx(1.0, rel=0.005)
+
+
+@pytest.mark.parametrize("total_ua", [1.0, 2.0])
+def test_stopped_ring_current(tmp_path, netlist, error_row, current_row, total_ua):
+    run = bench(tmp_path, netlist, {"v_stall": -1, "i_supply": total_ua / 4 * 1e-6})
+    assert run.steps and not any(f0 for _, _, f0 in run.steps)
+
+    # The current drawn is read, never 0, and the row judges it on either side
+    figures = run.figures
+    assert figures["ring_current_ua"] == pytest.approx(total_ua, rel=0.005)
+    assert (figures["ring_current_ua"] > current_row) == (total_ua > current_row)
+
+    # The error rows fail whatever the current reads
+    for name in ERRORS:
+        assert figures[name] > error_row
 
 
 # ----------------------------------------------------------------------------
