@@ -101,7 +101,7 @@ wiring on INP, INN                 5 to 6 fF
 
 The testbench benches/stage_ring_tb.sch places four extracted stages in a ring, the last crossed into the first, with V_CS from an ideal source and VBP from a pfet_01v8 diode fed by 100 nA on a supply of its own. ``make`` netlists it into build/benches/stage_ring_tb.spice, the deck that signoff/demod.toml runs. Each run is a transient of three periods of the frequency expected for that run, at a 2 ns maximum step, and f0 is taken from the first to the last rising crossing of s2n at VDD/2. From the initial condition the first rising edge of s2n comes about half a period in, and f0 read from the first three edges lies at most 0.11 % above the settled figure (section 8), so no settling window is needed. A run with fewer than three crossings reads as 0 Hz, so a stalled ring steers the search instead of voiding the run.
 
-A seed run of 2.5 periods is made first at a predicted V_CS for 2.0 MHz, 0.896 V + 1.4 (VDD - 1.8 V) + 2.8 mV/K (T - 27 C), taken from the extracted stages. Its f0 is read from its first two rising edges, which lies within 0.25 % of the settled figure, about 1 mV of V_CS (section 8), and it only places the first pair, so it enters no search. A pair of runs 20 mV either side of the point that the seed and a seed gain of 4.3 MHz/V put at 2.0 MHz follows. The gain is the difference quotient of the pair, and its two runs are checked for unclean edges, which are crossings of s2n at VDD/2 that are not matched at 20 % and 80 % of VDD. A pair that does not bracket 2.0 MHz is run again around the point that all runs so far give, three pairs at most. Searches for 2.0, 2.2 and 1.8 MHz then follow from all runs so far, by regula falsi (Illinois) inside a bracket, otherwise by inverse quadratic interpolation through three runs at least 10 mV apart, a secant through two or the seed gain, each step at most 0.3 V and V_CS held within 20 mV of the rails. A search stops at 0.2 % of its target, after six runs, or where its next point has been run already, and prints the V_CS reached with its frequency error, so an unreached target fails the error row instead of passing at a clamp. The supply current of the four stages and the swing of s2n are taken from the run that the 2.0 MHz search reports, the current averaged over whole periods between its first and last rising edge.
+A seed run of 2.5 periods is made first at a predicted V_CS for 2.0 MHz, 0.896 V + 1.4 (VDD - 1.8 V) + 2.8 mV/K (T - 27 C), taken from the extracted stages. Its f0 is read from its first two rising edges, which lies within 0.25 % of the settled figure, about 1 mV of V_CS (section 8), and it only places the first pair, so it enters no search. A pair of runs 20 mV either side of the point that the seed and a seed gain of 4.3 MHz/V put at 2.0 MHz follows. The gain is the difference quotient of the pair, and its two runs are checked for unclean edges, which are crossings of s2n at VDD/2 that are not matched at 20 % and 80 % of VDD. A pair that does not bracket 2.0 MHz is run again around the point that all runs so far give, three pairs at most. Searches for 2.0, 2.2 and 1.8 MHz then follow from all runs so far, by regula falsi (Illinois) inside a bracket, otherwise by inverse quadratic interpolation through three runs at least 10 mV apart, a secant through two or the seed gain, each step at most 0.3 V and V_CS held within 20 mV of the rails. A search stops at 0.2 % of its target, after six runs, or where its next point has been run already, and prints the V_CS reached with its frequency error, so an unreached target fails the error row instead of passing at a clamp. The supply current of the four stages and the swing of s2n are taken from the run that the 2.0 MHz search reports, the current averaged over whole periods between its first and last rising edge. A run with fewer than three rising edges has its current averaged over the whole run instead, as the ring bench does over its counting window, so a stopped ring reads the current it draws and not 0. The change leaves every figure of the bench at tt 27 C as it was (1.0633 uA from ``signoff sim signoff/demod.toml stage_ring --corner tt --at temp=27 --samples 0`` at commits 322f90a and 128ef1f). Averaging every run over its whole length would read 1.0596 uA (0.35 % lower) in the same command, on a deck edited by hand for that one run, because the start of the run and its last part period are counted too.
 
 A mismatch sample holds only the gain and unclean-edge rows, so it stops after the pair and makes three runs. The deck reads the supply and the kit's mismatch switch (MC_MM_SWITCH) through .csparam lines, the latter to tell the two cases apart. Every run prints its CPU time as cpu_s, from benches/cpu_time.sh, because the rusage command of the installed ngspice reports elapsed time only.
 
@@ -168,7 +168,7 @@ and inverter PMOS at W = 0.42 um (final)       0.46 V       1.34 V       93 %   
 8 Checks of the measurement
 ===========================
 
-tests/test_stage_ring.py runs the netlisted testbench on behavioural stand-in stages (tests/cases/stage_standin.spice) whose frequency follows a known law of V_CS. A linear law of 4 MHz minus 2.5 MHz/V gives V_CS = 0.72, 0.80 and 0.88 V for 2.2, 2.0 and 1.8 MHz and a gain of 2.5 MHz/V, as the hand calculation does. A rising law gives a negative gain. A fastest frequency 0.6 % below 2.2 MHz gives an error of 0.6 %, and 0.4 % below gives 0.4 %. A ring that stops above 0.85 V, or everywhere, gives errors that fail, and a dip of each high half to 30 % of VDD, or a swing of 70 % of VDD, is counted as unclean edges. An edge cut by the start or the end of a run is not counted.
+tests/test_stage_ring.py runs the netlisted testbench on behavioural stand-in stages (tests/cases/stage_standin.spice) whose frequency follows a known law of V_CS. A linear law of 4 MHz minus 2.5 MHz/V gives V_CS = 0.72, 0.80 and 0.88 V for 2.2, 2.0 and 1.8 MHz and a gain of 2.5 MHz/V, as the hand calculation does. A rising law gives a negative gain. A fastest frequency 0.6 % below 2.2 MHz gives an error of 0.6 %, and 0.4 % below gives 0.4 %. A ring that stops above 0.85 V, or everywhere, gives errors that fail. Stand-ins that each draw a fixed current from VDD give the ring current of all four within 0.5 %, running at 2.0 MHz or stopped, and a stopped ring drawing 2 uA fails the current row. A dip of each high half to 30 % of VDD, or a swing of 70 % of VDD, is counted as unclean edges. An edge cut by the start or the end of a run is not counted.
 
 The figures below come from ``bash benches/stage_ring_step.sh``, run after ``signoff run signoff/demod.toml`` at commit 8ea6d0e on the deck and the ngspice start-up file that signoff wrote for tt 27 C, at the V_CS found for 2.0 MHz (0.8966 V). They are listed in the table below.
 
