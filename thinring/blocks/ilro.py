@@ -2,69 +2,78 @@
 # ilro.py  four-stage injection-locked ring with node loads
 # ============================================================================
 
-from thinring.blocks.ilro_delay import BOTTOM, COLUMNS, INNER, TOP, DelayStage, slot
-from thinring.magic import CONTACTS, LayoutError, Rect, Script, Shifted, centred, probe, snap
+from thinring.magic import CONTACTS, Device, LayoutError, Rect, Script, Shifted, centred, probe, snap
+from thinring.primitives.resistor import Serpentine
 from thinring.primitives.switch import InjectionSwitch
-from thinring.route import TRACK_WIDTH, TwoRows
+from thinring.route import RING_CLEARANCE, RING_WIDTH, FacingRows, Slot
+
+PMOS = "pfet_01v8"
+NMOS = "nfet_01v8"
 
 # ----------------------------------------------------------------------------
-# Devices, as in xschem/ilro_load.sch and xschem/ilro_out.sch
+# Devices, as in xschem/ilro_delay.sch, xschem/ilro_load.sch and xschem/ilro.sch
 # ----------------------------------------------------------------------------
 
 SWITCH = InjectionSwitch(w=1.0, l=0.15)
 
+# Degeneration resistor from VDD to vdeg
+RESISTOR = {"segments": 6, "length": 15.0}
 
-def load_columns(switch_p=SWITCH, switch_n=SWITCH):
-    """Tap inverters and switches on both outputs of a stage, nets (s, d, g).
 
-    The taps share one limiter mirrored from VBP, so their crowbar current
-    on the slow ring edges stays under the 100 nA of one unit.
+def stage_columns(switch_p=SWITCH, switch_n=SWITCH, output=False):
+    """One loaded stage, P over N, each entry (name, w, l, (left, right, gate)).
+
+    The bias sources stand at the outer end. Each inverter's output stripe
+    faces the latch device on the same node, so one drain link carries the
+    node across the middle channel, and the switches and taps follow on the
+    side of the next stage. The taps share one limiter mirrored from VBP.
     """
-    return [
-        (("mlim", 1.0, 2.0, ("VDD", "vtap", "VBP")), None),
-        (("mtpp", 0.42, 0.15, ("vtap", "YP", "OUTP")), ("mtnp", 0.42, 0.15, ("VSS", "YP", "OUTP"))),
-        (("mtpn", 0.42, 0.15, ("vtap", "YN", "OUTN")), ("mtnn", 0.42, 0.15, ("VSS", "YN", "OUTN"))),
-        (None, ("mswp", switch_p.device.w, switch_p.device.l, ("VSS", "OUTP", "GP"))),
-        (None, ("mswn", switch_n.device.w, switch_n.device.l, ("VSS", "OUTN", "GN"))),
+    p, n = switch_p.device, switch_n.device
+    columns = [
+        (("msrc",  3.0,  0.45, ("vdeg", "vsrc", "VCS")), None),
+        (("mfix1", 1.0,  2.0,  ("vsrc", "VDD", "VBP")),  None),
+        (("mlim",  1.0,  2.0,  ("VDD", "vtap", "VBP")),  None),
+        (("mfix2", 1.0,  2.0,  ("VDD", "vsrc", "VBP")),  None),
+        (None, ("mswn", n.w, n.l, ("OUTN", "VSS", "GN"))),
+        (("mpn",  0.42, 0.5,  ("vsrc", "OUTN", "INP")),  ("mnn",  0.42, 0.15, ("VSS", "OUTN", "INP"))),
+        (("mlpn", 0.42, 1.0,  ("OUTN", "vsrc", "OUTP")), ("mlnn", 0.42, 0.15, ("OUTN", "VSS", "OUTP"))),
+        (("mlpp", 0.42, 1.0,  ("vsrc", "OUTP", "OUTN")), ("mlnp", 0.42, 0.15, ("VSS", "OUTP", "OUTN"))),
+        (("mpp",  0.42, 0.5,  ("OUTP", "vsrc", "INN")),  ("mnp",  0.42, 0.15, ("OUTP", "VSS", "INN"))),
+        (None, ("mswp", p.w, p.l, ("VSS", "OUTP", "GP"))),
+        (("mtpp", 0.42, 0.15, ("vtap", "YP", "OUTP")),   ("mtnp", 0.42, 0.15, ("VSS", "YP", "OUTP"))),
+        (("mtpn", 0.42, 0.15, ("vtap", "YN", "OUTN")),   ("mtnn", 0.42, 0.15, ("VSS", "YN", "OUTN"))),
     ]
+    if output:
+        columns.append((("mop", 0.42, 2.0, ("VDD", "Z", "YN")), ("mon", 0.42, 2.0, ("VSS", "Z", "YN"))))
+    return columns
 
 
-LOADED_INNER  = INNER + ["vtap", "YP", "YN"]
-LOADED_BOTTOM = BOTTOM + ["GP", "GN"]
+def _slot(entry, model, gate, mirrored):
+    if entry is None:
+        return None
+    name, w, l, (left, right, gate_net) = entry
+    if mirrored:
+        left, right = right, left
+    return Slot(name, Device(model, w, l, gate), {"s": left, "d": right, "g": gate_net})
 
-
-def loaded_stage(switch_p=SWITCH, switch_n=SWITCH):
-    return DelayStage(columns=COLUMNS + load_columns(switch_p, switch_n),
-                      inner=LOADED_INNER, top=TOP, bottom=LOADED_BOTTOM, name="ilro_stage")
-
-
-# Output inverters: YN of stage 2 gives V2NBUF, YN of stage 3 gives OSC
-OUTPUTS = [
-    (("mop1", 0.42, 2.0, ("VDD", "Z1", "A1")), ("mon1", 0.42, 2.0, ("VSS", "Z1", "A1"))),
-    (("mop2", 0.42, 2.0, ("VDD", "Z2", "A2")), ("mon2", 0.42, 2.0, ("VSS", "Z2", "A2"))),
-]
-
-
-def output_rows():
-    return TwoRows([slot(p, "pfet_01v8", "top") for p, _ in OUTPUTS],
-                   [slot(n, "nfet_01v8", "bottom") for _, n in OUTPUTS], columns=True,
-                   inner=["VSS", "Z1", "Z2", "VDD"], top=["A1", "A2", "VDD"], bottom=["VSS", "A1", "A2"])
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# Stages 1 and 2 form the upper row, 4 and 3 the lower one, so every ring
-# node has a run of about one stage pitch, the crossing into stage 1 too
-STAGE_GAP = 2.0
-ROW_GAP   = 1.5
-LEVEL_PITCH = 0.7
-LEVEL_CLEARANCE = 0.5
-STRAP_PITCH = 1.0
-LINK_OFFSET = 1.0
+COLUMN_GAP    = 0.4
+RESISTOR_GAP  = 1.0
+RESISTOR_DROP = -4.0
+SEGMENT_SPACE = 0.27
+ROW_GAP       = 2.0
+HALF_GAP      = 2.0
+STRAP_PITCH   = 1.0
+STRAP_WIDTH   = 0.34
+RUN_WIDTH     = 0.3
+LEVEL_PITCH   = 0.7
+EDGE_MARGIN   = 1.0
 
-# Stage inputs and outputs by ring node; stage 1 takes stage 4 straight,
-# every other stage takes the one before it crossed
+# Ring nodes: source stage and port, sink stage and port
 NODES = {
     "V1P": (1, "OUTP", 2, "INN"), "V1N": (1, "OUTN", 2, "INP"),
     "V2P": (2, "OUTP", 3, "INN"), "V2N": (2, "OUTN", 3, "INP"),
@@ -72,22 +81,81 @@ NODES = {
     "V4P": (4, "OUTP", 1, "INP"), "V4N": (4, "OUTN", 1, "INN"),
 }
 
-ROWS = {1: "upper", 2: "upper", 3: "lower", 4: "lower"}
+# Stages 1 and 2 form the upper row and 4 and 3 the lower one. Stages 2 and
+# 3 are mirrored, so the four cores meet at the middle of the block
+PLACES = {1: ("upper", False), 2: ("upper", True), 3: ("lower", True), 4: ("lower", False)}
 
-# Bridged across a row at the same track; the left straps join the rows
-SHARED = [("inner", "VDD"), ("top", "VDD"), ("inner", "VSS"), ("bottom", "VSS"),
-          ("top", "VCS"), ("top", "VBP")]
-LEFT_STRAPS = ["VDD", "VSS", "VCS", "VBP"]
+# Where each run leaves or enters a stage, between the two named columns.
+# A vertical run between rows keeps one x in both stages; a run within a
+# row drops to a metal4 level over the N row.
+VERTICAL = {"V2P": ("mlpp", "mpp"), "V2N": ("mpn", "mlpn"),
+            "V4P": ("mpn", "mlpn"), "V4N": ("mlpp", "mpp")}
+ACROSS = {"V1P": (("mswp", "mtpp"), ("mpp", "mswp")), "V1N": (("mtpp", "mtpn"), ("mswn", "mpn")),
+          "V3P": (("mswp", "mtpp"), ("mpp", "mswp")), "V3N": (("mtpp", "mtpn"), ("mswn", "mpn"))}
+
+# Injection pulses leave stage 1 upwards, beside the switch gates
+INJECTION = {"GN": ("INJP", ("mfix2", "mswn")), "GP": ("INJN", ("mpp", "mswp"))}
+
+# Outer straps from the edge inwards
+STRAPS = ["VSS", "VDD", "VBP", "VCS"]
+
+
+class RingStage:
+    """One loaded delay stage on facing rows; its serpentine stands at the block's edge."""
+
+    def __init__(self, switch_p=SWITCH, switch_n=SWITCH, output=False, mirrored=False):
+        columns = stage_columns(switch_p, switch_n, output)
+        if mirrored:
+            columns = columns[::-1]
+        self.rows = FacingRows([(_slot(p, PMOS, "bottom", mirrored), _slot(n, NMOS, "top", mirrored))
+                                for p, n in columns], gap=COLUMN_GAP)
+        self.names = [(p or n)[0] for p, n in columns]
+        self.resistor = Serpentine(RESISTOR["segments"], RESISTOR["length"])
+        self.mirrored = mirrored
+        self.output = output
+
+    def devices(self):
+        return self.rows.devices() + self.resistor.devices()
+
+    def gate(self, name):
+        return self.rows.gate_x[self.names.index(name)]
+
+    def between(self, a, b):
+        return snap((self.gate(a) + self.gate(b)) / 2)
+
+    def outward(self, name, distance):
+        """x beyond a column on the side towards the other half of the block."""
+        return snap(self.gate(name) + (-distance if self.mirrored else distance))
+
+    def place(self, footprints):
+        self.footprints = footprints
+        self.rows.place(footprints)
+        self.x1 = 0.0
+        self.x2 = snap(self.rows.right_devices + RING_CLEARANCE + RING_WIDTH)
+        return self
+
+    def route(self, ports):
+        self.rows.route(ports=ports)
+        self.height = self.rows.height
+        return self
+
+    def draw(self, script):
+        self.tracks = self.rows.draw(script)
+        return self.tracks
+
+    def track(self, net, channel="middle"):
+        return self.tracks[(channel, net)]
 
 
 class Ring:
-    """Four loaded stages folded in two rows, and the output inverters."""
+    """Four loaded stages in two rows with their cores at the middle."""
 
     def __init__(self, stages=None):
-        self.stages = stages or {index: loaded_stage() for index in (1, 2, 3, 4)}
+        self.stages = stages or {index: RingStage(output=index in (2, 3), mirrored=PLACES[index][1])
+                                 for index in (1, 2, 3, 4)}
 
     def devices(self):
-        devices = output_rows().devices()
+        devices = []
         for stage in self.stages.values():
             devices += stage.devices()
         return devices
@@ -99,169 +167,175 @@ class Ring:
     def layout(self, footprints=None):
         footprints = footprints or probe(self.devices())
         script = Script("ilro")
+        stages = self.stages
+        for stage in stages.values():
+            stage.place(footprints)
 
-        # dry run for sizes, then the real placement
-        sizes = {index: _frame(stage.draw(_Null(), footprints)) for index, stage in self.stages.items()}
-        lower_height = max(sizes[3][3], sizes[4][3])
-        upper_y = snap(lower_height + ROW_GAP)
-        origin = {
-            1: (0.0, upper_y), 2: (snap(sizes[1][2] + STAGE_GAP), upper_y),
-            4: (0.0, 0.0), 3: (snap(sizes[4][2] + STAGE_GAP), 0.0),
+        # horizontal frame: left stages end at x = 0, right ones start at HALF_GAP
+        origin_x = {}
+        for index, stage in stages.items():
+            origin_x[index] = snap(HALF_GAP - stage.x1) if PLACES[index][1] else snap(-stage.x2)
+
+        # serpentines beyond each half, the lower row's stage next to the rows
+        resistor = stages[1].resistor
+        segment = footprints[resistor.device.key()]
+        pitch = snap(resistor.device.w + SEGMENT_SPACE)
+        width = snap((RESISTOR["segments"] - 1) * pitch + segment.bbox.width)
+        left_edge = min(origin_x[i] + stages[i].x1 for i in (1, 4))
+        right_edge = max(origin_x[i] + stages[i].x2 for i in (2, 3))
+        serpentines = {
+            4: snap(left_edge - RESISTOR_GAP - width), 1: snap(left_edge - 2 * RESISTOR_GAP - 2 * width),
+            3: snap(right_edge + RESISTOR_GAP), 2: snap(right_edge + 2 * RESISTOR_GAP + width),
         }
-        rows = {}
-        for index, stage in self.stages.items():
-            x, y = origin[index]
-            rows[index] = stage.draw(Shifted(script, x, y), footprints)
-        self._check_rows(rows)
+        resistor_y = snap(RESISTOR_DROP - segment.bbox.y1)
+        heads = {}
+        for index, x in serpentines.items():
+            first = snap(x - segment.bbox.x1 + segment.terminals["m"].cx)
+            last = snap(first + (RESISTOR["segments"] - 1) * pitch)
+            inner, outer = (first, last) if PLACES[index][1] else (last, first)
+            heads[index] = {"vdeg": inner, "VDD": outer}
+        head = segment.terminals["m"]
+        head_low = snap(resistor_y + head.y1 + 0.3)
+        head_high = snap(resistor_y + head.y2 - 0.3)
+        outer_left = serpentines[1] - RESISTOR_GAP
+        outer_right = serpentines[2] + width + RESISTOR_GAP
+        straps_left = {net: snap(outer_left - STRAP_PITCH * k) for k, net in enumerate(STRAPS)}
+        straps_right = {net: snap(outer_right + STRAP_PITCH * k) for k, net in enumerate(STRAPS)}
 
-        def track(index, channel, net):
-            x, y = origin[index]
-            return rows[index].tracks[(channel, net)].moved(x, y)
+        def local(index, x):
+            return snap(x - origin_x[index])
 
-        def jumper(index, net):
-            return snap(origin[index][0] + rows[index].jumpers[net])
-
-        # metal4 levels clear of every track, in each row's own frame
-        levels = {}
-        for row, members in (("upper", (1, 2)), ("lower", (4, 3))):
-            index = members[0]
-            y0 = origin[index][1]
-            tracks = [y0 + y for channel in rows[index].channels.values() for y in channel.tracks.values()]
-            low = y0 + rows[index].nring.outer.y1
-            high = y0 + min(rows[index].channels["top"].y2, rows[index].pring.outer.y2)
-            candidates, y = [], snap(low + LEVEL_PITCH)
-            while y < high:
-                if all(abs(y - other) >= LEVEL_CLEARANCE for other in tracks):
-                    candidates.append(y)
-                    y = snap(y + LEVEL_PITCH)
-                else:
-                    y = snap(y + 0.05)
-            levels[row] = candidates
-
-        # ring nodes; the two long runs of a row take its outermost levels,
-        # so the partner nodes lie the height of the stubs apart
-        order = {"upper": ["V1P", "V2P", "V2N", "V4P", "V4N", "V1N"],
-                 "lower": ["V3P", "V2P", "V2N", "V4P", "V4N", "V3N"]}
-        for row, nets in order.items():
-            if len(levels[row]) < len(nets):
-                raise LayoutError(f"the {row} row has only {len(levels[row])} metal4 levels")
-
-        def level(row, net):
-            nets = order[row]
-            index = nets.index(net)
-            picks = levels[row]
-            return picks[-1] if index == len(nets) - 1 else picks[index]
-
-        links, runs = {}, {}
+        # ports of every stage in its own frame
+        ports = {index: [] for index in stages}
         for net, (source, out_port, sink, in_port) in NODES.items():
-            start, end = jumper(source, out_port), jumper(sink, in_port)
-            if ROWS[source] == ROWS[sink]:
-                y = level(ROWS[source], net)
-                runs[net] = self._metal4(script, [start, end], y)
-                continue
+            if net in VERTICAL:
+                a, b = VERTICAL[net]
+                ports[source].append(("middle", out_port, stages[source].between(a, b)))
+                ports[sink].append(("middle", in_port, stages[sink].between(a, b)))
+            else:
+                (a, b), (c, d) = ACROSS[net]
+                ports[source].append(("middle", out_port, stages[source].between(a, b)))
+                ports[sink].append(("middle", in_port, stages[sink].between(c, d)))
+        for index, stage in stages.items():
+            straps = straps_right if PLACES[index][1] else straps_left
+            for net in ("VCS", "VBP"):
+                ports[index].append(("middle", net, local(index, straps[net])))
+            ports[index].append(("top", "vdeg", local(index, heads[index]["vdeg"])))
+            if index == 1:
+                for net, (_, (a, b)) in INJECTION.items():
+                    ports[index].append(("middle", net, stage.between(a, b)))
+            else:
+                for net in ("GP", "GN"):
+                    ports[index].append(("middle", net, local(index, straps["VSS"])))
+            if stage.output:
+                ports[index].append(("middle", "Z", stage.outward("mop", 0.8)))
+            stage.route(ports[index])
 
-            # a metal3 column left of the sink's jumpers carries the node across
-            column = snap(min(jumper(source, "INP"), jumper(sink, "INP"))
-                          - LINK_OFFSET * (1 + 2 * len([n for n in links if n[:2] == net[:2]])))
-            links[net] = column
-            y_source, y_sink = level(ROWS[source], net), level(ROWS[sink], net)
-            runs[net] = self._metal4(script, [start, column], y_source)
-            self._metal4(script, [column, end], y_sink)
-            script.paint("metal3", Rect(snap(column - 0.15), min(y_source, y_sink) - 0.19,
-                                        snap(column + 0.15), max(y_source, y_sink) + 0.19))
-        for net, wire in runs.items():
-            script.label(net, "metal4", wire, port=False)
-        for net, column in links.items():
-            for index, frame in rows.items():
-                for other in frame.jumpers.values():
-                    if abs(origin[index][0] + other - column) < 0.8:
-                        raise LayoutError(f"the link of {net} at x = {column:g} comes near a jumper")
+        # vertical frame
+        lower = max(stages[i].height for i in (3, 4))
+        upper_y = snap(lower + ROW_GAP)
+        origin_y = {1: upper_y, 2: upper_y, 3: 0.0, 4: 0.0}
+        for index, stage in stages.items():
+            stage.draw(Shifted(script, origin_x[index], origin_y[index]))
+        top_edge = snap(max(upper_y + max(stages[i].height for i in (1, 2)),
+                            resistor_y + segment.bbox.y2))
+        bottom_edge = snap(min(0.0, resistor_y + segment.bbox.y1) - EDGE_MARGIN)
 
-        # shared tracks across each row, out to the left straps
-        left = {net: snap(-STRAP_PITCH * (1 + position)) for position, net in enumerate(LEFT_STRAPS)}
-        right_vss = snap(max(origin[i][0] + sizes[i][2] for i in (2, 3)) + STRAP_PITCH)
-        right_vdd = snap(right_vss + STRAP_PITCH)
-        strap_ys = {net: [] for net in LEFT_STRAPS + ["VSS_RIGHT", "VDD_RIGHT"]}
-        for left_index, right_index in ((1, 2), (4, 3)):
-            for channel, net in SHARED:
-                a, b = track(left_index, channel, net), track(right_index, channel, net)
-                if abs(a.cy - b.cy) > 1e-6:
-                    raise LayoutError(f"{net} in the {channel} channel lies at different heights in one row")
-                x2 = b.x2
-                if net == "VSS":
-                    x2 = right_vss
+        def track(index, net, channel="middle"):
+            return stages[index].track(net, channel).moved(origin_x[index], origin_y[index])
+
+        def x_of(index, x):
+            return snap(origin_x[index] + x)
+
+        # serpentines, vdeg up to each stage's top channel on metal3
+        for index, x in serpentines.items():
+            resistor.draw(script, footprints, x, resistor_y)
+            hx, y = heads[index]["vdeg"], track(index, "vdeg", "top").cy
+            script.contact("via1", hx, head_high, vertical=True)
+            script.contact("via2", hx, snap(head_high + 0.5), vertical=True)
+            script.paint("metal2", Rect(snap(hx - 0.2), snap(head_high - 0.2), snap(hx + 0.2), snap(head_high + 0.7)))
+            script.contact("via2", hx, y, vertical=False)
+            script.paint("metal3", Rect(snap(hx - 0.17), snap(head_high + 0.3), snap(hx + 0.17), snap(y + 0.2)))
+
+        # runs between the rows on metal3
+        for net, (a, b) in VERTICAL.items():
+            source, out_port, sink, in_port = NODES[net]
+            low, high = sorted([source, sink], key=lambda i: origin_y[i])
+            low_port = out_port if low == source else in_port
+            high_port = in_port if low == source else out_port
+            x_low = x_of(low, stages[low].between(a, b))
+            x_high = x_of(high, stages[high].between(a, b))
+            y_low, y_high = track(low, low_port).cy, track(high, high_port).cy
+            wire = self._riser(script, x_low, y_low, x_high, y_high, snap(lower + ROW_GAP / 2))
+            script.label(net, "metal3", wire, port=False)
+
+        # runs within a row on metal4 over the N row
+        for row, nets in (("upper", ("V1P", "V1N")), ("lower", ("V3P", "V3N"))):
+            first = 1 if row == "upper" else 3
+            frame = stages[first].rows
+            levels = [snap(origin_y[first] + frame.middle[0] - 0.5 - LEVEL_PITCH * k) for k in range(2)]
+            for level, net in zip(levels, nets):
+                source, out_port, sink, in_port = NODES[net]
+                (a, b), (c, d) = ACROSS[net]
+                x_source = x_of(source, stages[source].between(a, b))
+                x_sink = x_of(sink, stages[sink].between(c, d))
+                for x, y in ((x_source, track(source, out_port).cy), (x_sink, track(sink, in_port).cy)):
+                    script.contact("via2", x, y, vertical=False)
+                    script.paint("metal3", Rect(snap(x - 0.17), snap(level - 0.2), snap(x + 0.17), snap(y + 0.2)))
+                    script.contact("via3", x, level, vertical=True)
+                wire = Rect(snap(min(x_source, x_sink) - 0.2), snap(level - RUN_WIDTH / 2),
+                            snap(max(x_source, x_sink) + 0.2), snap(level + RUN_WIDTH / 2))
+                script.paint("metal4", wire)
+                script.label(net, "metal4", wire, port=False)
+
+        # outer straps on metal3 and their buses on metal4
+        buses = {"VSS": bottom_edge, "VDD": snap(top_edge + EDGE_MARGIN),
+                 "VBP": snap(top_edge + EDGE_MARGIN + LEVEL_PITCH),
+                 "VCS": snap(top_edge + EDGE_MARGIN + 2 * LEVEL_PITCH)}
+        pins = {}
+        for net in STRAPS:
+            ends = []
+            for straps, members in ((straps_left, (1, 4)), (straps_right, (2, 3))):
+                x = straps[net]
+                ys = [buses[net]]
+                for index in members:
+                    taps = {"VCS": ["VCS"], "VBP": ["VBP"], "VSS": ["GP", "GN"], "VDD": []}[net]
+                    for gate in taps:
+                        if index == 1 and gate in ("GP", "GN"):
+                            continue
+                        y = track(index, gate).cy
+                        script.contact("via2", x, y, vertical=False)
+                        ys.append(y)
+                ys += self._supply_ties(script, stages, members, origin_x, origin_y, net, x)
                 if net == "VDD":
-                    x2 = right_vdd
-                self._track(script, left[net], x2, a.cy)
-                strap_ys[net].append(a.cy)
-                if net in ("VSS", "VDD"):
-                    strap_ys[net + "_RIGHT"].append(a.cy)
+                    for index in members:
+                        hx = heads[index]["VDD"]
+                        script.contact("via1", hx, head_low, vertical=True)
+                        script.paint("metal2", Rect(snap(min(hx, x) - 0.2), snap(head_low - 0.14),
+                                                    snap(max(hx, x) + 0.2), snap(head_low + 0.14)))
+                        script.contact("via2", x, head_low, vertical=False)
+                        ys.append(head_low)
+                strap = Rect(snap(x - STRAP_WIDTH / 2), snap(min(ys) - 0.2), snap(x + STRAP_WIDTH / 2),
+                             snap(max(ys) + 0.2))
+                script.paint("metal3", strap)
+                script.contact("via3", x, buses[net], vertical=True)
+                ends.append(x)
+                if straps is straps_left:
+                    pins[net] = strap
+            bus = Rect(snap(min(ends) - 0.2), snap(buses[net] - RUN_WIDTH / 2), snap(max(ends) + 0.2),
+                       snap(buses[net] + RUN_WIDTH / 2))
+            script.paint("metal4", bus)
 
-        # switch gates: stage 1 takes the injection pulses, the others VSS
-        ports = {}
-        for index in (2, 3):
-            for net in ("GP", "GN"):
-                rect = track(index, "bottom", net)
-                self._track(script, rect.x1, right_vss, rect.cy)
-                strap_ys["VSS_RIGHT"].append(rect.cy)
-        for net in ("GP", "GN"):
-            rect = track(4, "bottom", net)
-            self._track(script, left["VSS"], rect.x2, rect.cy)
-            strap_ys["VSS"].append(rect.cy)
-        injection = snap(left[LEFT_STRAPS[-1]] - STRAP_PITCH)
-        for net, port in (("GN", "INJP"), ("GP", "INJN")):
-            rect = track(1, "bottom", net)
-            stub = self._track(script, injection - 0.5, rect.x2, rect.cy)
-            ports[port] = Rect(snap(injection - 0.5), stub.y1, snap(injection + 0.5), stub.y2)
+        # injection pulses and outputs leave on metal3
+        top_pins = snap(buses["VCS"] + EDGE_MARGIN)
+        for net, (port, (a, b)) in INJECTION.items():
+            pins[port] = self._exit(script, x_of(1, stages[1].between(a, b)), track(1, net).cy, top_pins)
+        pins["V2NBUF"] = self._exit(script, x_of(2, stages[2].outward("mop", 0.8)), track(2, "Z").cy, top_pins)
+        pins["OSC"] = self._exit(script, x_of(3, stages[3].outward("mop", 0.8)), track(3, "Z").cy,
+                                 snap(bottom_edge - EDGE_MARGIN))
 
-        # output inverters right of the straps, between the rows
-        out_x = snap(right_vdd + STRAP_PITCH + 0.5)
-        out_height = output_rows().draw(_Null(), footprints).channels["top"].y2
-        out_y = snap(upper_y - ROW_GAP / 2 - out_height / 2)
-        out = output_rows()
-        shifted = Shifted(script, out_x, out_y)
-        out.draw(shifted, footprints)
-        out.finish(shifted, jumpers=["A1", "A2"])
-
-        def out_track(channel, net):
-            return out.tracks[(channel, net)].moved(out_x, out_y)
-
-        for channel, net in (("inner", "VSS"), ("bottom", "VSS")):
-            rect = out_track(channel, net)
-            self._track(script, right_vss, rect.x2, rect.cy)
-            strap_ys["VSS_RIGHT"].append(rect.cy)
-        for channel, net in (("inner", "VDD"), ("top", "VDD")):
-            rect = out_track(channel, net)
-            self._track(script, right_vdd, rect.x2, rect.cy)
-            strap_ys["VDD_RIGHT"].append(rect.cy)
-
-        # tap outputs up and down the jumpers of the inverter inputs
-        for index, net in ((2, "A1"), (3, "A2")):
-            tap = track(index, "inner", "YN")
-            x = snap(out_x + out.jumpers[net])
-            self._track(script, tap.x1, x + 0.2, tap.cy)
-            script.contact("via2", x, tap.cy, vertical=False)
-            ends = [out_track(channel, net).cy for channel in ("top", "bottom")]
-            script.paint("metal3", Rect(snap(x - 0.17), snap(min(ends + [tap.cy]) - 0.2),
-                                        snap(x + 0.17), snap(max(ends + [tap.cy]) + 0.2)))
-
-        # straps
-        for net, x in list(left.items()) + [("VSS_RIGHT", right_vss), ("VDD_RIGHT", right_vdd)]:
-            ys = sorted(set(strap_ys[net]))
-            for y in ys:
-                script.contact("via2", x, y, vertical=False)
-            strap = Rect(snap(x - 0.17), snap(ys[0] - 0.2), snap(x + 0.17), snap(ys[-1] + 0.2))
-            script.paint("metal3", strap)
-            if net in LEFT_STRAPS:
-                ports[net] = strap
-
-        for port, layer, rect in (
-            ("INJP", "metal2", ports["INJP"]), ("INJN", "metal2", ports["INJN"]),
-            ("VCS", "metal3", ports["VCS"]), ("VBP", "metal3", ports["VBP"]),
-            ("OSC", "metal2", out_track("inner", "Z2")), ("V2NBUF", "metal2", out_track("inner", "Z1")),
-            ("VDD", "metal3", ports["VDD"]), ("VSS", "metal3", ports["VSS"]),
-        ):
-            script.label(port, layer, rect)
+        for port in ("INJP", "INJN", "VCS", "VBP", "OSC", "V2NBUF", "VDD", "VSS"):
+            script.label(port, "metal3", pins[port])
         return script
 
     # ------------------------------------------------------------------------
@@ -269,45 +343,45 @@ class Ring:
     # ------------------------------------------------------------------------
 
     @staticmethod
-    def _metal4(script, xs, y):
-        """A metal4 wire at y, with a via3 at every x on a metal3 column."""
-        for x in xs:
-            script.contact("via3", x, y, vertical=True)
-        wire = Rect(snap(min(xs) - 0.165), snap(y - 0.15), snap(max(xs) + 0.165), snap(y + 0.15))
-        script.paint("metal4", wire)
-        return wire
+    def _riser(script, x_low, y_low, x_high, y_high, y_jog):
+        """metal3 from a lower track to an upper one, with a metal4 jog where the columns differ."""
+        script.contact("via2", x_low, y_low, vertical=False)
+        script.contact("via2", x_high, y_high, vertical=False)
+        if abs(x_low - x_high) < 1e-6:
+            wire = Rect(snap(x_low - 0.17), snap(y_low - 0.2), snap(x_low + 0.17), snap(y_high + 0.2))
+            script.paint("metal3", wire)
+            return wire
+        script.paint("metal3", Rect(snap(x_low - 0.17), snap(y_low - 0.2), snap(x_low + 0.17), snap(y_jog + 0.2)))
+        script.paint("metal3", Rect(snap(x_high - 0.17), snap(y_jog - 0.2), snap(x_high + 0.17), snap(y_high + 0.2)))
+        for x in (x_low, x_high):
+            script.contact("via3", x, y_jog, vertical=True)
+        script.paint("metal4", Rect(snap(min(x_low, x_high) - 0.2), snap(y_jog - RUN_WIDTH / 2),
+                                    snap(max(x_low, x_high) + 0.2), snap(y_jog + RUN_WIDTH / 2)))
+        return Rect(snap(x_low - 0.17), snap(y_low - 0.2), snap(x_low + 0.17), snap(y_jog + 0.2))
 
     @staticmethod
-    def _track(script, x1, x2, y):
-        rect = Rect(snap(min(x1, x2) - 0.2), snap(y - TRACK_WIDTH / 2), snap(max(x1, x2) + 0.2),
-                    snap(y + TRACK_WIDTH / 2))
-        script.paint("metal2", rect)
-        return rect
+    def _exit(script, x, y, edge):
+        script.contact("via2", x, y, vertical=False)
+        wire = Rect(snap(x - 0.17), snap(min(y, edge) - 0.2), snap(x + 0.17), snap(max(y, edge) + 0.2))
+        script.paint("metal3", wire)
+        return Rect(wire.x1, snap(edge - 0.2), wire.x2, snap(edge + 0.2))
 
-    def _check_rows(self, rows):
-        for a, b in ((1, 2), (4, 3)):
-            for name in ("top", "inner", "bottom"):
-                if rows[a].channels[name].tracks != rows[b].channels[name].tracks:
-                    raise LayoutError(f"stages {a} and {b} differ in their {name} channel")
-
-
-class _Null:
-    """A script that draws nothing, for sizing a block before placing it."""
-
-    def paint(self, layer, rect):
-        pass
-
-    def contact(self, kind, cx, cy, vertical=True):
-        size = CONTACTS[kind][1]
-        return centred(cx, cy, size, size)
-
-    def place(self, device, footprint, x, y):
-        return footprint.at(snap(x), snap(y))
-
-    def label(self, name, layer, rect, port=True):
-        pass
-
-
-def _frame(rows):
-    """x1, y1, x2, y2 of a stage, its channels and serpentine included."""
-    return (min(rows.bbox.x1, 0.0), 0.0, max(rows.bbox.x2, rows.width), max(rows.bbox.y2, rows.channels["top"].y2))
+    @staticmethod
+    def _supply_ties(script, stages, members, origin_x, origin_y, net, x):
+        """Ring corners onto a supply strap through metal2 stubs."""
+        if net not in ("VDD", "VSS"):
+            return []
+        ys = []
+        for index in members:
+            stage, dx, dy = stages[index], origin_x[index], origin_y[index]
+            ring = stage.rows.pring if net == "VDD" else stage.rows.nring
+            band = ring.sides()[1] if net == "VDD" else ring.sides()[0]
+            corner = snap(dx + (band.x2 - 0.4 if stage.mirrored else band.x1 + 0.4))
+            y = snap(dy + band.cy)
+            script.contact("mcon", corner, y, vertical=False)
+            script.contact("via1", corner, y, vertical=False)
+            script.paint("metal2", Rect(snap(min(corner, x) - 0.2), snap(y - 0.14), snap(max(corner, x) + 0.2),
+                                        snap(y + 0.14)))
+            script.contact("via2", x, y, vertical=False)
+            ys.append(y)
+        return ys
