@@ -65,7 +65,11 @@ COLUMN_GAP    = 0.4
 RESISTOR_GAP  = 1.0
 RESISTOR_DROP = -4.0
 SEGMENT_SPACE = 0.27
-ROW_GAP       = 2.0
+PLATE_HEIGHT  = 4.0
+PLATE_MARGIN  = 0.6
+PLATE_SPACE   = 0.6
+SHEET_OVERHANG = 1.5
+ROW_GAP       = PLATE_HEIGHT + 2 * PLATE_MARGIN
 HALF_GAP      = 2.0
 STRAP_PITCH   = 1.0
 STRAP_WIDTH   = 0.34
@@ -92,6 +96,13 @@ VERTICAL = {"V2P": ("mlpp", "mpp"), "V2N": ("mpn", "mlpn"),
             "V4P": ("mpn", "mlpn"), "V4N": ("mlpp", "mpp")}
 ACROSS = {"V1P": (("mswp", "mtpp"), ("mpp", "mswp")), "V1N": (("mtpp", "mtpn"), ("mswn", "mpn")),
           "V3P": (("mswp", "mtpp"), ("mpp", "mswp")), "V3N": (("mtpp", "mtpn"), ("mswn", "mpn"))}
+
+# Node loads: a metal2 plate over a metal1 sheet on a supply, widths in um.
+# The ring's centring needs about 16 fF on every node and the wiring alone
+# gives 8 to 10 fF, so each plate makes up the rest. V2 and V4 load in the
+# band between the rows, V1 above the upper row and V3 below the lower one.
+PLATES = {"V1P": 7.1, "V1N": 5.4, "V2P": 10.5, "V2N": 10.2,
+          "V3P": 7.6, "V3N": 6.8, "V4P": 10.4, "V4N": 9.2}
 
 # Injection pulses leave stage 1 upwards, beside the switch gates
 INJECTION = {"GN": ("INJP", ("mfix2", "mswn")), "GP": ("INJN", ("mpp", "mswp"))}
@@ -237,9 +248,10 @@ class Ring:
         origin_y = {1: upper_y, 2: upper_y, 3: 0.0, 4: 0.0}
         for index, stage in stages.items():
             stage.draw(Shifted(script, origin_x[index], origin_y[index]))
-        top_edge = snap(max(upper_y + max(stages[i].height for i in (1, 2)),
-                            resistor_y + segment.bbox.y2))
-        bottom_edge = snap(min(0.0, resistor_y + segment.bbox.y1) - EDGE_MARGIN)
+        top_edge = snap(max(upper_y + max(stages[i].height for i in (1, 2))
+                            + 3 * PLATE_MARGIN + LEVEL_PITCH + PLATE_HEIGHT, resistor_y + segment.bbox.y2))
+        bottom_edge = snap(min(-3 * PLATE_MARGIN - LEVEL_PITCH - PLATE_HEIGHT, resistor_y + segment.bbox.y1)
+                           - EDGE_MARGIN)
 
         def track(index, net, channel="middle"):
             return stages[index].track(net, channel).moved(origin_x[index], origin_y[index])
@@ -269,25 +281,87 @@ class Ring:
             wire = self._riser(script, x_low, y_low, x_high, y_high, snap(lower + ROW_GAP / 2))
             script.label(net, "metal3", wire, port=False)
 
-        # runs within a row on metal4 over the N row
-        for row, nets in (("upper", ("V1P", "V1N")), ("lower", ("V3P", "V3N"))):
-            first = 1 if row == "upper" else 3
-            frame = stages[first].rows
-            levels = [snap(origin_y[first] + frame.middle[0] - 0.5 - LEVEL_PITCH * k) for k in range(2)]
-            for level, net in zip(levels, nets):
-                source, out_port, sink, in_port = NODES[net]
-                (a, b), (c, d) = ACROSS[net]
-                x_source = x_of(source, stages[source].between(a, b))
-                x_sink = x_of(sink, stages[sink].between(c, d))
-                for x, y in ((x_source, track(source, out_port).cy), (x_sink, track(sink, in_port).cy)):
-                    script.contact("via2", x, y, vertical=False)
-                    script.paint("metal3", Rect(snap(x - 0.17), snap(level - 0.2), snap(x + 0.17), snap(y + 0.2)))
-                    script.contact("via3", x, level, vertical=True)
-                wire = Rect(snap(min(x_source, x_sink) - 0.2), snap(level - RUN_WIDTH / 2),
-                            snap(max(x_source, x_sink) + 0.2), snap(level + RUN_WIDTH / 2))
-                script.paint("metal4", wire)
-                script.label(net, "metal4", wire, port=False)
+        # runs within a row on metal4, V1 above the upper row and V3 below the lower one
+        upper_top = snap(upper_y + max(stages[i].height for i in (1, 2)))
+        bands = {"V1": (snap(upper_top + PLATE_MARGIN), 1), "V3": (snap(-PLATE_MARGIN), -1)}
+        levels, run_x = {}, {}
+        for prefix, (start, sense) in bands.items():
+            for k, suffix in enumerate("PN"):
+                levels[prefix + suffix] = snap(start + sense * k * LEVEL_PITCH)
+        for net in ("V1P", "V1N", "V3P", "V3N"):
+            source, out_port, sink, in_port = NODES[net]
+            (a, b), (c, d) = ACROSS[net]
+            run_x[net] = [x_of(source, stages[source].between(a, b)), x_of(sink, stages[sink].between(c, d))]
+            for x, y in zip(run_x[net], (track(source, out_port).cy, track(sink, in_port).cy)):
+                script.contact("via2", x, y, vertical=False)
+                script.paint("metal3", Rect(snap(x - 0.17), snap(min(y, levels[net]) - 0.2), snap(x + 0.17),
+                                            snap(max(y, levels[net]) + 0.2)))
+                script.contact("via3", x, levels[net], vertical=True)
 
+        # node loads
+        exits = {"V2NBUF": x_of(2, stages[2].outward("mop", 0.8)), "OSC": x_of(3, stages[3].outward("mop", 0.8))}
+        risers = {net: x_of(NODES[net][0], stages[NODES[net][0]].between(*VERTICAL[net])) for net in VERTICAL}
+        spans = {}
+        spans["V1P"] = (snap(exits["V2NBUF"] + PLATE_SPACE), None)
+        spans["V1N"] = (snap(exits["V2NBUF"] + 2 * PLATE_SPACE + PLATES["V1P"]), None)
+        spans["V3P"] = (None, snap(exits["OSC"] - PLATE_SPACE))
+        spans["V3N"] = (None, snap(exits["OSC"] - 2 * PLATE_SPACE - PLATES["V3P"]))
+        spans["V4P"] = (None, snap(risers["V4P"] + PLATE_SPACE))
+        spans["V4N"] = (snap(risers["V4N"] - PLATE_SPACE), None)
+        spans["V2P"] = (None, snap(risers["V2P"] + PLATE_SPACE))
+        spans["V2N"] = (snap(risers["V2N"] - PLATE_SPACE), None)
+        plate_y = {"V1": snap(upper_top + PLATE_MARGIN + LEVEL_PITCH + PLATE_MARGIN),
+                   "V3": snap(-PLATE_MARGIN - LEVEL_PITCH - PLATE_MARGIN - PLATE_HEIGHT),
+                   "V2": snap(lower + PLATE_MARGIN), "V4": snap(lower + PLATE_MARGIN)}
+        plates = {}
+        for net, (x1, x2) in spans.items():
+            x1 = x1 if x1 is not None else snap(x2 - PLATES[net])
+            x2 = x2 if x2 is not None else snap(x1 + PLATES[net])
+            y1 = plate_y[net[:2]]
+            plates[net] = Rect(x1, y1, x2, snap(y1 + PLATE_HEIGHT))
+        names = sorted(plates)
+        for index, net in enumerate(names):
+            for other in names[index + 1:]:
+                a, b = plates[net], plates[other]
+                if a.x1 < b.x2 + PLATE_SPACE - 1e-6 and b.x1 < a.x2 + PLATE_SPACE - 1e-6 and \
+                        a.y1 < b.y2 and b.y1 < a.y2:
+                    raise LayoutError(f"the loads of {net} and {other} overlap")
+        for net, plate in plates.items():
+            script.paint("metal2", plate)
+            if net in risers:
+                script.contact("via2", risers[net], snap(plate.cy), vertical=False)
+                continue
+            x, y = snap(plate.cx), snap(plate.cy)
+            own = [v for v in run_x[net] if plate.x1 + 0.5 < v < plate.x2 - 0.5]
+            if own:
+                x = own[0]
+            for other, xs in run_x.items():
+                if other != net and other[:2] == net[:2] and any(abs(x - v) < 1.0 for v in xs):
+                    raise LayoutError(f"the load of {net} comes near a stub of {other}")
+            run_x[net].append(x)
+            script.contact("via2", x, y, vertical=False)
+            script.contact("via3", x, levels[net], vertical=True)
+            script.paint("metal3", Rect(snap(x - 0.17), snap(min(y, levels[net]) - 0.2), snap(x + 0.17),
+                                        snap(max(y, levels[net]) + 0.2)))
+        for net in ("V1P", "V1N", "V3P", "V3N"):
+            xs = run_x[net]
+            wire = Rect(snap(min(xs) - 0.2), snap(levels[net] - RUN_WIDTH / 2), snap(max(xs) + 0.2),
+                        snap(levels[net] + RUN_WIDTH / 2))
+            script.paint("metal4", wire)
+            script.label(net, "metal4", wire, port=False)
+
+        # sheets under the loads
+        sheets = {}
+        for band, members in (("upper", ("V1P", "V1N")), ("row", ("V2P", "V2N", "V4P", "V4N")),
+                              ("lower", ("V3P", "V3N"))):
+            x1 = snap(min(plates[n].x1 for n in members) - SHEET_OVERHANG)
+            x2 = snap(max(plates[n].x2 for n in members) + SHEET_OVERHANG)
+            y1 = snap(min(plates[n].y1 for n in members) - 0.3)
+            y2 = snap(max(plates[n].y2 for n in members) + 0.3)
+            if band == "row":
+                y1, y2 = snap(lower + 0.3), snap(upper_y + 0.4)
+            sheets[band] = Rect(x1, y1, x2, y2)
+            script.paint("metal1", sheets[band])
         # outer straps on metal3 and their buses on metal4
         buses = {"VSS": bottom_edge, "VDD": snap(top_edge + EDGE_MARGIN),
                  "VBP": snap(top_edge + EDGE_MARGIN + LEVEL_PITCH),
@@ -325,6 +399,21 @@ class Ring:
             bus = Rect(snap(min(ends) - 0.2), snap(buses[net] - RUN_WIDTH / 2), snap(max(ends) + 0.2),
                        snap(buses[net] + RUN_WIDTH / 2))
             script.paint("metal4", bus)
+
+        # sheets onto their supplies; the row band's sheet meets the upper
+        # N rings' ties, the others go up or down to their buses
+        for band, net, x, sense in (("upper", "VDD", snap(sheets["upper"].x2 - 0.6), 1),
+                                    ("lower", "VSS", snap(sheets["lower"].x1 + 0.6), -1)):
+            sheet = sheets[band]
+            y = snap(sheet.cy)
+            script.contact("via1", x, y, vertical=True)
+            script.contact("via2", x, snap(y + sense * 0.6), vertical=True)
+            script.paint("metal2", Rect(snap(x - 0.2), snap(min(y, y + sense * 0.6) - 0.25), snap(x + 0.2),
+                                        snap(max(y, y + sense * 0.6) + 0.25)))
+            bus = buses[net]
+            script.paint("metal3", Rect(snap(x - 0.17), snap(min(y + sense * 0.6, bus) - 0.2), snap(x + 0.17),
+                                        snap(max(y + sense * 0.6, bus) + 0.2)))
+            script.contact("via3", x, bus, vertical=True)
 
         # injection pulses and outputs leave on metal3
         top_pins = snap(buses["VCS"] + EDGE_MARGIN)
