@@ -450,10 +450,12 @@ class FacingRows:
     # Tracks
     # ------------------------------------------------------------------------
 
-    def route(self, ports=(), joined=()):
+    def route(self, ports=(), joined=(), middle=()):
         """Join every net; ports are (channel, net, x) landings of wiring outside the rows.
 
-        Nets in joined are left alone, for the caller to join.
+        Nets in joined are left alone, for the caller to join. Middle lists
+        the nets of the lowest middle levels in turn, one list a level, so a
+        caller can keep two nets apart; the other nets fill in after them.
         """
         parent = {}
 
@@ -526,6 +528,17 @@ class FacingRows:
             else:
                 spans.sort(key=lambda s: (-s[3], s[1], s[0]))
             levels = []
+            if channel == "middle":
+                fixed = {net: index for index, nets in enumerate(middle) for net in nets}
+                levels = [[] for _ in middle]
+                for net, x1, x2, _ in spans:
+                    if net not in fixed:
+                        continue
+                    level = levels[fixed[net]]
+                    if not all(x1 > b + TRACK_SPACE or a > x2 + TRACK_SPACE for _, a, b in level):
+                        raise LayoutError(f"{net} does not fit on middle level {fixed[net]}")
+                    level.append((net, x1, x2))
+                spans = [span for span in spans if span[0] not in fixed]
             for net, x1, x2, _ in spans:
                 for level in levels:
                     if all(x1 > b + TRACK_SPACE or a > x2 + TRACK_SPACE for _, a, b in level):

@@ -75,6 +75,7 @@ STRAP_PITCH   = 1.0
 STRAP_WIDTH   = 0.34
 RUN_WIDTH     = 0.3
 LEVEL_PITCH   = 0.7
+RUN_PITCH     = 2.0
 EDGE_MARGIN   = 1.0
 
 # Ring nodes: source stage and port, sink stage and port
@@ -101,8 +102,13 @@ ACROSS = {"V1P": (("mswp", "mtpp"), ("mpp", "mswp")), "V1N": (("mtpp", "mtpn"), 
 # The ring's centring needs about 16 fF on every node and the wiring alone
 # gives 8 to 10 fF, so each plate makes up the rest. V2 and V4 load in the
 # band between the rows, V1 above the upper row and V3 below the lower one.
-PLATES = {"V1P": 7.1, "V1N": 5.4, "V2P": 10.5, "V2N": 10.2,
-          "V3P": 7.6, "V3N": 6.8, "V4P": 10.4, "V4N": 9.2}
+PLATES = {"V1P": 5.2, "V1N": 3.3, "V2P": 9.4, "V2N": 7.5,
+          "V3P": 6.5, "V3N": 3.9, "V4P": 8.0, "V4N": 6.4}
+
+# Middle levels from the N row up. The two outputs lie two levels apart with
+# GP between them, which is VSS in every stage but the first, to hold down
+# their coupling; it counts twice against the ring's speed.
+MIDDLE = [["OUTP", "VCS"], ["GP"], ["OUTN", "VBP"], ["GN", "INP", "INN", "YN", "Z"]]
 
 # Injection pulses leave stage 1 upwards, beside the switch gates
 INJECTION = {"GN": ("INJP", ("mfix2", "mswn")), "GP": ("INJN", ("mpp", "mswp"))}
@@ -146,7 +152,7 @@ class RingStage:
         return self
 
     def route(self, ports):
-        self.rows.route(ports=ports)
+        self.rows.route(ports=ports, middle=MIDDLE)
         self.height = self.rows.height
         return self
 
@@ -249,8 +255,8 @@ class Ring:
         for index, stage in stages.items():
             stage.draw(Shifted(script, origin_x[index], origin_y[index]))
         top_edge = snap(max(upper_y + max(stages[i].height for i in (1, 2))
-                            + 3 * PLATE_MARGIN + LEVEL_PITCH + PLATE_HEIGHT, resistor_y + segment.bbox.y2))
-        bottom_edge = snap(min(-3 * PLATE_MARGIN - LEVEL_PITCH - PLATE_HEIGHT, resistor_y + segment.bbox.y1)
+                            + 3 * PLATE_MARGIN + RUN_PITCH + PLATE_HEIGHT, resistor_y + segment.bbox.y2))
+        bottom_edge = snap(min(-3 * PLATE_MARGIN - RUN_PITCH - PLATE_HEIGHT, resistor_y + segment.bbox.y1)
                            - EDGE_MARGIN)
 
         def track(index, net, channel="middle"):
@@ -287,7 +293,7 @@ class Ring:
         levels, run_x = {}, {}
         for prefix, (start, sense) in bands.items():
             for k, suffix in enumerate("PN"):
-                levels[prefix + suffix] = snap(start + sense * k * LEVEL_PITCH)
+                levels[prefix + suffix] = snap(start + sense * k * RUN_PITCH)
         for net in ("V1P", "V1N", "V3P", "V3N"):
             source, out_port, sink, in_port = NODES[net]
             (a, b), (c, d) = ACROSS[net]
@@ -310,8 +316,8 @@ class Ring:
         spans["V4N"] = (snap(risers["V4N"] - PLATE_SPACE), None)
         spans["V2P"] = (None, snap(risers["V2P"] + PLATE_SPACE))
         spans["V2N"] = (snap(risers["V2N"] - PLATE_SPACE), None)
-        plate_y = {"V1": snap(upper_top + PLATE_MARGIN + LEVEL_PITCH + PLATE_MARGIN),
-                   "V3": snap(-PLATE_MARGIN - LEVEL_PITCH - PLATE_MARGIN - PLATE_HEIGHT),
+        plate_y = {"V1": snap(upper_top + PLATE_MARGIN + RUN_PITCH + PLATE_MARGIN),
+                   "V3": snap(-PLATE_MARGIN - RUN_PITCH - PLATE_MARGIN - PLATE_HEIGHT),
                    "V2": snap(lower + PLATE_MARGIN), "V4": snap(lower + PLATE_MARGIN)}
         plates = {}
         for net, (x1, x2) in spans.items():
@@ -331,13 +337,16 @@ class Ring:
             if net in risers:
                 script.contact("via2", risers[net], snap(plate.cy), vertical=False)
                 continue
-            x, y = snap(plate.cx), snap(plate.cy)
+            # the plate's via on its own stub, else the free place nearest its middle
+            y = snap(plate.cy)
+            stubs = [v for other, xs in run_x.items() if other != net and other[:2] == net[:2] for v in xs]
             own = [v for v in run_x[net] if plate.x1 + 0.5 < v < plate.x2 - 0.5]
-            if own:
-                x = own[0]
-            for other, xs in run_x.items():
-                if other != net and other[:2] == net[:2] and any(abs(x - v) < 1.0 for v in xs):
-                    raise LayoutError(f"the load of {net} comes near a stub of {other}")
+            places = [snap(plate.x1 + 0.5 + 0.05 * k) for k in range(int((plate.width - 1.0) / 0.05) + 1)]
+            free = [v for v in own + sorted(places, key=lambda v: abs(v - plate.cx))
+                    if all(abs(v - stub) >= 1.0 for stub in stubs)]
+            if not free:
+                raise LayoutError(f"the load of {net} has no place clear of the other stubs")
+            x = free[0]
             run_x[net].append(x)
             script.contact("via2", x, y, vertical=False)
             script.contact("via3", x, levels[net], vertical=True)
