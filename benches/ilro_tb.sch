@@ -78,7 +78,7 @@ C {devices/lab_wire.sym} 820 -40 0 0 {name=l7 sig_type=std_logic lab=osc}
 C {devices/capa.sym} 860 -10 0 0 {name=Cosc m=1 value=5f}
 C {devices/gnd.sym} 860 50 0 0 {name=l9 lab=GND}
 C {devices/code.sym} 0 460 0 0 {name=control only_toplevel=false value=".param vcs_init=0.9 inj_on=0 f_inj=1.875e6 inj_delay=1u inj_width=65n injn_late=0
-.param max_step=2n lock_cycles=12
+.param max_step=2n lock_cycles=12 edge_max_step=0.2n
 .ic v(xring.v1p)=\{vdd\} v(xring.v1n)=0 v(xring.v2p)=0 v(xring.v2n)=\{vdd\} v(xring.v3p)=\{vdd\} v(xring.v3n)=0 v(xring.v4p)=0 v(xring.v4n)=\{vdd\} v(vcs)=\{vcs_init\}
 
 * A 1 TOhm shunt on every node lets the operating point of some mismatch
@@ -91,6 +91,7 @@ C {devices/code.sym} 0 460 0 0 {name=control only_toplevel=false value=".param v
 .csparam supply = \{vdd\}
 .csparam mismatch_sample = \{MC_MM_SWITCH\}
 .csparam step_max = \{max_step\}
+.csparam edge_step = \{edge_max_step\}
 .csparam cycles = \{lock_cycles\}
 .csparam late = \{injn_late\}
 
@@ -111,23 +112,34 @@ let step_most  = 0.3
 let rail_gap   = 0.02
 let trim_low   = 0.4
 let trim_high  = 1.4
+let edge_low   = 0.1
+let edge_high  = 0.9
 
-let targets    = vector(3)
+* Entries 3 and 4 are the pump range ends, where the ring runs once each
+* instead of searching
+let targets    = vector(5)
 let targets[0] = 2.0e6
 let targets[1] = 2.2e6
 let targets[2] = 1.8e6
-let found      = vector(3)
-let found_f    = vector(3)
-let found_row  = vector(3)
+let pinned     = vector(5)
+let pinned[3]  = trim_low
+let pinned[4]  = trim_high
+let found      = vector(5)
+let found_f    = vector(5)
+let found_row  = vector(5)
 let table_v    = vector(40) * 0
 let table_f    = vector(40) * 0
 let table_r    = vector(40) * 0
 let table_e    = vector(40) * 0
 let table_i    = vector(40) * 0
+let rise_ns    = vector(2)
+let fall_ns    = vector(2)
+let rise_found = vector(2) * 0
+let fall_found = vector(2) * 0
 
 let vdd_volts = supply
 let celsius = $temp
-let searches = 3 - 2 * mismatch_sample
+let searches = 5 - 4 * mismatch_sample
 let rows = 0
 let search = 0
 let step = 0
@@ -163,7 +175,7 @@ let current_a = 0
 let predicted = 0.593 + 1.4 * (vdd_volts - 1.8) + 2.8e-3 * (celsius - 27)
 
 * ----------------------------------------------------------------------------
-* Free-running searches: the trim, then 2.2 and 1.8 MHz
+* Free-running searches: the trim, then 2.2 and 1.8 MHz, then the range ends
 * ----------------------------------------------------------------------------
 
 while search lt searches
@@ -266,6 +278,20 @@ while search lt searches
     let open = open * (abs(table_f[best] - target) gt tolerance * target)
   end
 
+  * A range end is taken from the search step that ran there, if any
+  if search ge 3
+    let guess = pinned[search]
+    let best = -1
+    let row = 0
+    while row lt rows
+      if abs(table_v[row] - guess) lt 1e-4
+        let best = row
+      end
+      let row = row + 1
+    end
+    let open = best lt 0
+  end
+
   if open gt 0
     let vtry = guess
     alterparam vcs_init = $&vtry
@@ -365,6 +391,94 @@ if mismatch_sample lt 1
   echo \\"err_2p2mhz_pct = $&err_2p2mhz_pct\\"
   echo \\"vcs_1p8mhz_v = $&vcs_1p8mhz_v\\"
   echo \\"err_1p8mhz_pct = $&err_1p8mhz_pct\\"
+
+  * A range end with fewer than 3 edges prints no f0, so its row fails for
+  * want of a figure instead of passing a stopped ring at 0 Hz
+  let end_row = found_row[3]
+  let f0_0p4v_mhz = found_f[3] / 1e6
+  if table_e[end_row] ge 3
+    echo \\"f0_0p4v_mhz = $&f0_0p4v_mhz\\"
+  end
+  let end_row = found_row[4]
+  let f0_1p4v_mhz = found_f[4] / 1e6
+  if table_e[end_row] ge 3
+    echo \\"f0_1p4v_mhz = $&f0_1p4v_mhz\\"
+  end
+end
+
+* ----------------------------------------------------------------------------
+* Output edges at the trim point
+* ----------------------------------------------------------------------------
+
+* The 2 ns bench step would leave one or two points on an output rise, so
+* the edges come from a run of their own at a fine step, to a little over
+* one period past the settling time, which holds one edge of each kind.
+* An edge that is not found prints nothing.
+let edge_runs = 0
+if mismatch_sample lt 1
+  if trim_f0_hz gt 0
+    let edge_runs = 1
+    shell sh $ROOT/benches/cpu_time.sh mark cpu_edges.txt
+    let vtry = trim_vcs_v
+    let edge_stop = settle + 1.2 / trim_f0_hz
+    alterparam vcs_init = $&vtry
+    reset
+    tran $&edge_step $&edge_stop 0 $&edge_step
+    let count = length(time)
+    let t0 = time[0,count-2]
+    let t1 = time[1,count-1]
+    let level_low = edge_low * vdd_volts
+    let level_high = edge_high * vdd_volts
+
+    let output = 0
+    while output lt 2
+      if output eq 0
+        let wave = v(osc)
+      else
+        let wave = v(v2nbuf)
+      end
+      let before = wave[0,count-2]
+      let after = wave[1,count-1]
+      let at_low = t0 + (level_low - before) / (after - before + 1e-15) * (t1 - t0)
+      let at_high = t0 + (level_high - before) / (after - before + 1e-15) * (t1 - t0)
+
+      * Rise, from the first 90 % crossing after settling back to the last 10 % one
+      let up_high = (before lt level_high) * (after ge level_high) * (t0 ge settle)
+      let rise_end = vecmin(at_high * up_high + (1 - up_high))
+      let up_low = (before lt level_low) * (after ge level_low) * (t1 le rise_end)
+      let rise_start = vecmax(at_low * up_low)
+      let rise_ns[output] = (rise_end - rise_start) * 1e9
+      let rise_found[output] = (vecmax(up_high) gt 0) * (vecmax(up_low) gt 0)
+
+      * Fall, from the first 10 % crossing after settling back to the last 90 % one
+      let down_low = (before gt level_low) * (after le level_low) * (t0 ge settle)
+      let fall_end = vecmin(at_low * down_low + (1 - down_low))
+      let down_high = (before gt level_high) * (after le level_high) * (t1 le fall_end)
+      let fall_start = vecmax(at_high * down_high)
+      let fall_ns[output] = (fall_end - fall_start) * 1e9
+      let fall_found[output] = (vecmax(down_low) gt 0) * (vecmax(down_high) gt 0)
+      let output = output + 1
+    end
+    destroy $curplot
+
+    let osc_rise_ns = rise_ns[0]
+    let osc_fall_ns = fall_ns[0]
+    let v2nbuf_rise_ns = rise_ns[1]
+    let v2nbuf_fall_ns = fall_ns[1]
+    if rise_found[0] gt 0
+      echo \\"osc_rise_ns = $&osc_rise_ns\\"
+    end
+    if fall_found[0] gt 0
+      echo \\"osc_fall_ns = $&osc_fall_ns\\"
+    end
+    if rise_found[1] gt 0
+      echo \\"v2nbuf_rise_ns = $&v2nbuf_rise_ns\\"
+    end
+    if fall_found[1] gt 0
+      echo \\"v2nbuf_fall_ns = $&v2nbuf_fall_ns\\"
+    end
+    shell sh $ROOT/benches/cpu_time.sh edge_cpu_s cpu_edges.txt
+  end
 end
 
 * ----------------------------------------------------------------------------
@@ -418,7 +532,7 @@ while tone lt 2
   destroy $curplot
   let tone = tone + 1
 end
-let transient_runs = rows + 2
+let transient_runs = rows + 2 + edge_runs
 echo \\"transient_runs = $&transient_runs\\"
 shell sh $ROOT/benches/cpu_time.sh
 .endc

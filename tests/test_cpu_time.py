@@ -102,6 +102,37 @@ def test_figure_line_stays_whole(tmp_path, line_buffered):
     assert re.search(r"^cpu_s = [0-9.]+$", result.stdout, re.M)
 
 
+def marked(mark, write=True):
+    """A deck that marks, works and prints part_cpu_s since the mark, then cpu_s."""
+    lines = ["* cpu_time.sh over part of a run", "v1 in 0 pulse(0 1 0 10n 10n 1u 2u)", "r1 in out 1k",
+             "c1 out 0 1n", ".control", "tran 1n 20u"]
+    if write:
+        lines.append(f"shell sh {CPU_TIME} mark {mark}")
+    lines += ["tran 1n 200u", "let count = 0", "while count lt 10000", "  let count = count + 1", "end",
+              f"shell sh {CPU_TIME} part_cpu_s {mark}", f"shell sh {CPU_TIME}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_part_of_the_run(tmp_path):
+    result = ngspice(tmp_path, marked("part.txt"), line_buffered=True)
+    assert result.returncode == 0, result.stderr[-2000:]
+    part = re.findall(r"^part_cpu_s = ([0-9.]+)$", result.stdout, re.M)
+    whole = re.findall(r"^cpu_s = ([0-9.]+)$", result.stdout, re.M)
+    assert len(part) == 1 and len(whole) == 1, result.stdout[-2000:]
+    assert 0.3 < float(part[0]) <= float(whole[0])
+
+
+@pytest.mark.parametrize("mark", [None, "", "12x", "99999999999"], ids=["missing", "empty", "garbled", "later"])
+def test_part_without_a_good_mark(tmp_path, mark):
+    tmp_path.mkdir(exist_ok=True)
+    if mark is not None:
+        (tmp_path / "part.txt").write_text(mark + "\n")
+    result = ngspice(tmp_path, marked("part.txt", write=False), line_buffered=True)
+    assert "part_cpu_s" not in result.stdout
+    assert "holds no mark" in result.stdout + result.stderr
+    assert re.search(r"^cpu_s = [0-9.]+$", result.stdout, re.M)
+
+
 # ----------------------------------------------------------------------------
 # Called without ngspice
 # ----------------------------------------------------------------------------
@@ -113,3 +144,13 @@ def test_no_ngspice_above(tmp_path):
     assert result.returncode == 1
     assert "cpu_s" not in result.stdout
     assert "no ngspice process" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [["mark"], ["part_cpu_s"], ["Part-s", "part.txt"], ["a", "b", "c"]],
+                         ids=["mark alone", "name alone", "bad name", "three"])
+def test_bad_arguments(tmp_path, arguments):
+    (tmp_path / "part.txt").write_text("0\n")
+    result = subprocess.run(["sh", str(CPU_TIME), *arguments], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=TIMEOUT)
+    assert result.returncode == 1
+    assert " = " not in result.stdout
