@@ -238,13 +238,17 @@ The layout is drawn by ``python3 -m thinring.cells ilro`` (thinring/blocks/ilro.
 11 Ring testbench
 =================
 
-The testbench benches/ilro_tb.sch places the extracted ring with a 4 pF loop capacitor on VCS (the size of the pump's), 5 fF loads on OSC and V2NBUF, VBP from a pfet_01v8 diode fed by 100 nA on a supply of its own, and INJP and INJN from pulse sources of 2 ns edges. ``make`` netlists it into build/benches/ilro_tb.spice, the deck of the bench ring in signoff/demod.toml. V_CS is set by an initial condition on the loop capacitor, which holds it through each run. Every run uses a 2 ns maximum step and reltol = 1e-3 (section 13).
+The testbench benches/ilro_tb.sch places the extracted ring with a 4 pF loop capacitor on VCS (the size of the pump's), 5 fF loads on OSC and V2NBUF, VBP from a pfet_01v8 diode fed by 100 nA on a supply of its own, and INJP and INJN from pulse sources of 2 ns edges. ``make`` netlists it into build/benches/ilro_tb.spice, the deck of the bench ring in signoff/demod.toml. V_CS is set by an initial condition on the loop capacitor, which holds it through each run. Every run uses reltol = 1e-3 and, except the edge run below, a 2 ns maximum step (section 13).
 
 The free-running searches follow architecture section 5.1. Each step is a transient of 5 us with the injection off, and the rising edges of OSC at VDD/2 from 1 us on are counted. With at least 3 edges f0 is taken from the first to the last of them, and with fewer the step reads 0 Hz, so a stopped ring steers the search. The trim searches 2.0 MHz between 0.4 V and 1.4 V, starting at a predicted V_CS of 0.593 V + 1.4 (VDD - 1.8 V) + 2.8 mV/K (T - 27 C). The searches for 2.2 MHz and 1.8 MHz follow from all runs so far, between 20 mV and VDD - 20 mV. Each search takes regula falsi (Illinois) inside a bracket, else a secant through the two nearest runs or a seed gain of -4.3 MHz/V, each step at most 0.3 V, and stops at 0.2 % of its target, after six runs, or at a point already run. Every step is printed (``trim step vcs_v = ... edges = ... f0_hz = ...`` for the trim). A mismatch sample runs only the trim.
 
+At a PVT point the ring also runs free at each end of the pump range, 0.4 V and 1.4 V, with the same 5 us run and counting window. A point that a search has already run is not run again. The deck prints f0_0p4v_mhz and f0_1p4v_mhz, except where fewer than 3 edges were counted, so that a stopped ring fails its row for want of a figure instead of passing the row at 1.4 V as 0 Hz.
+
+The edges of OSC and V2NBUF are timed at a PVT point in one more free-running run at the trimmed V_CS, from the same initial state, at a 0.2 ns maximum step (edge_max_step) and for 0.5 us plus 1.2 periods. The bench's 2 ns step would leave one or two points on a rising edge of a few ns. The rise time runs from the last crossing of 10 % of the supply before the first crossing of 90 % after 0.5 us, and the fall time from the last crossing of 90 % before the first crossing of 10 % after 0.5 us. In the hand run at 0.1 ns of section 12, the first edges after the initial condition were not settled (the first OSC rise was 15 % short), while the edges after 0.5 us agreed with those one period later within 0.5 %. An edge that is not found is not printed. The CPU time of this run alone is printed as edge_cpu_s, by the same script as cpu_s.
+
 The lock runs start from the trimmed V_CS and the same initial state as the trim run there. The first INJP pulse is placed on the first rising edge of V2N after 0.5 us in that run, so each tone starts between its two lock points, and each tone runs for 12 periods. The pulse width follows the unsettled R1C1 formula of architecture section 3.2, w = tau ln(2 / (1 + exp(-T/(2 tau)))), with tau = 105 ns scaled by 1.209 at ss and 0.8605 at ff (the supply tells the corner apart) and by the temperature terms of res_xhigh_po (-1.47e-3/K and 2.7e-6/K2). This gives tau 30 % higher at ss -20 C and 20 % lower at ff 80 C, and widths of 76.5 ns, 64.8 ns and 54.8 ns at 1.875 MHz at ss -20 C, tt 27 C and ff 80 C. INJN follows INJP by half a period. The deck writes the waveforms of both tones to lock_low.txt and lock_high.txt, and the post script ``python3 -m thinring.lock`` turns them into the figures of architecture section 5.2 over the last 6 cycles of each tone, with the release times, both pulse widths, the trim error and the stage phases of doc/phase_study.rst. tests/test_lock.py runs that code on synthetic waveforms.
 
-The project rows on ilro in signoff/demod.toml hold the ring at tt, ss and ff, each at -20, 27 and 80 C: V_CS for 2.2 MHz at least 0.4 V and for 1.8 MHz at most 1.4 V with the frequency error at both at most 0.5 %, trim_error_pct at most 0.5 %, margin_low, margin_high and the nearest-edge distance at least 25 degrees, and the supply current of the cell at most 1.9 uA (the ILRO and the buffer lines of the current budget). The current is taken from the trim run that the deck goes on with, over whole periods of OSC, or over the counting window where that run has fewer than 3 edges, so a stopped ring does not read 0. Four more rows hold the margins, the edge distance and the trim error in 30 mismatch samples. ring_margin_low_tt holds margin_low at tt 27 C alone, for the faults of section 14.
+The project rows on ilro in signoff/demod.toml hold the ring at tt, ss and ff, each at -20, 27 and 80 C: V_CS for 2.2 MHz at least 0.4 V and for 1.8 MHz at most 1.4 V with the frequency error at both at most 0.5 %, trim_error_pct at most 0.5 %, margin_low, margin_high and the nearest-edge distance at least 25 degrees, and the supply current of the cell at most 1.9 uA (the ILRO and the buffer lines of the current budget). The current is taken from the trim run that the deck goes on with, over whole periods of OSC, or over the counting window where that run has fewer than 3 edges, so a stopped ring does not read 0. ring_headroom_0p4v and ring_headroom_1p4v hold f0 at V_CS = 0.4 V at least 2.31 MHz and at 1.4 V at most 1.714 MHz, 5 % beyond the 2.2 and 1.8 MHz targets, at the same nine points. The edge times have no row. Four more rows hold the margins, the edge distance and the trim error in 30 mismatch samples. ring_margin_low_tt holds margin_low at tt 27 C alone, for the faults of section 14.
 
 12 Ring figures
 ===============
@@ -252,8 +256,8 @@ The project rows on ilro in signoff/demod.toml hold the ring at tt, ss and ff, e
 The figures below come from ``signoff run signoff/demod.toml`` at commit 7a09033, with the measurement code of commit 39b09fe. V_CS is in volts, the current in uA and the margins in degrees.
 
 =========== ====== ====== ====== ======== ====== ====== ====== ====== ====
-corner      trim   V2.2   V1.8   trim err  ring  margin margin edge   runs
-\           V_CS                 %        uA    low    high   deg
+corner      trim   V2.2   V1.8   trim err ring   margin margin edge   runs
+\           V_CS                 %        uA     low    high   deg
 =========== ====== ====== ====== ======== ====== ====== ====== ====== ====
 ss -20 C    0.400  0.068  0.229  32.6     1.30   -171.7 -180.0 6.8    8
 ss 27 C     0.400  0.204  0.352  16.5     1.70   -93.9  106.9  93.9   6
@@ -280,6 +284,21 @@ ff 80 C     9.98     7.69             0.37         1.92
 =========== ======== ================ ============ ============
 
 The output inverters are driven by the taps, whose outputs rise at the 100 nA of the limiter, and they conduct through most of each rising edge. The four stages draw 1.9 uA, against 1.06 uA in the stage ring, in line with the doubled node load. Both findings are listed in signoff/pending and in doc/design_review.rst (DR18).
+
+The headroom and edge figures were taken with the pump range ends and the edge run added to the bench, by ``signoff sim signoff/demod.toml ring --corner C --at temp=T --samples 0`` at commit a833103, at the three points of the table below and no others. They are for the layout of section 10, before the redraw of section 15. Frequencies are in MHz and times in ns, and cpu_s is the whole bench with edge_cpu_s the edge run within it.
+
+=========== ====== ====== ===== ===== ====== ====== ===== ========== ====
+corner      f0 at  f0 at  OSC   OSC   V2NBUF V2NBUF cpu_s edge_cpu_s runs
+\           0.4 V  1.4 V  rise  fall  rise   fall
+=========== ====== ====== ===== ===== ====== ====== ===== ========== ====
+ss -20 C    1.346  0.683  3.66  22.5  1.81   21.2   43.1  6.7        10
+tt 27 C     2.659  0.775  3.22  24.0  1.75   29.0   42.9  5.6        10
+ff 80 C     --     0.933  3.78  29.2  1.84   14.2   46.9  5.7        11
+=========== ====== ====== ===== ===== ====== ====== ===== ========== ====
+
+ring_headroom_1p4v is met at the three points, with f0 at 1.4 V at most 0.93 MHz. ring_headroom_0p4v is met at tt 27 C and missed at the other two. At ss -20 C the trim itself stops at 0.4 V with the ring at 1.35 MHz (section 12). At ff 80 C OSC had no rising crossing of VDD/2 from 1 us to 5 us at 0.4 V, so the ring does not run at the low end of the pump range there, and no f0 is printed (a dash in the table). The row is listed in signoff/pending. Before the two range ends and the edge run were added, the same command at tt 27 C took 30.5 CPU s with 7 transients, and every other figure it printed was the same to the last digit.
+
+The edge run was repeated by hand at a 0.1 ns maximum step for 1.5 us, on the circuit of the deck that signoff wrote for tt 27 C at commit 322f90a with a control script of that run alone. The first edges after 0.5 us gave rise times of 3.20 ns (OSC) and 1.72 ns (V2NBUF) and fall times of 24.0 ns and 29.0 ns, within 1.6 % of the bench's figures. That run took 16.9 CPU s, against 5.6 s for the bench's edge run.
 
 13 Checks of the ring measurement
 =================================
@@ -319,7 +338,7 @@ v1p_v1n_short               metal4 bar joining the V1P and V1N runs    lvs
 L = 20 um is the longest nfet_01v8 that the kit's models cover, and W = 0.42 um the narrowest, so these switches are the weakest that can be drawn. They still pull their node down, because a switch of that size sinks a few microamps against the 0.3 uA of a starved pull-up, so the fault as first described (a V1P switch that can no longer pull V1P down) cannot be drawn with the kit's devices. The faults are caught for other reasons than a lost pull-down. With the one-sided fault the trim still reached 2.0 MHz (0.03 %), but each INJN edge coupled through the 8.4 um2 gate onto V1P, which sat 0.28 to 0.46 V below ground between the pulses, and after three cycles of the low tone the ring stood still with V1P and V1N low and V3N high. No V2N edge came within half a period, so margin_low read -180 degrees. With the two-sided fault the longer switch columns widen every stage and lengthen the runs between them, the trim stopped at 0.4 V with the ring at 1.67 MHz (16.6 %), and at 1.875 MHz the ring locked with the wrong sense (phase +114.3 degrees). The hand estimate of the review (the ring locks on INJP alone and margin_low moves by about 11 degrees) was not confirmed, and no minimum-size switch was run.
 
 15 Open items
-============
+=============
 
 The output inverters were first drawn at L = 0.15 um, and the figures of section 12 were taken with them. At L = 2 um the ring's supply current falls from 9.96 uA to 2.70 uA at ff 80 C and from 3.34 uA to 2.30 uA at tt 27 C, with the trim, the range and the margins unchanged (``signoff sim signoff/demod.toml ring`` at commit a856505, at ff 80 C, tt 27 C and ss -20 C). The row is still missed, because the four stages draw about 1.9 uA with the node load of the present layout.
 
