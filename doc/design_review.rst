@@ -151,7 +151,7 @@ The findings and their coverage are listed in the table below.
      - ss, -20 C, 1.875 MHz: a pulse of 25 % duty passes the slicer's rows, and margin_low ends between 17 and -4 degrees.
      - high
      - The upper width bound taken from the margin budget at every corner and sample, and tau of about 105 ns.
-     - The slicer's width rows: slicer_width_low_tt, _ff, _ss_hot and _ss_cold hold the widest pulse at 1.875 MHz to 74.3, 66.7, 85.2 and 98.1 ns, the widths that leave 35 degrees at each corner with the ring's measured release and 7.7 degrees for B's duty error, and slicer_width_low_mc holds 30 samples to the tt bound. All are met, the widest being 84.13 ns at ss 80 C (doc/slicer.rst, sections 3 and 7). The demodulator's lock rows are not built.
+     - The slicer's width rows: slicer_width_low_tt, _ff, _ss_hot and _ss_cold hold the widest pulse at 1.875 MHz to 74.3, 66.7, 85.2 and 91.4 ns, the widths that leave 35 degrees at each corner with the ring's measured release and 7.7 degrees for B's duty error, and slicer_width_low_mc holds 30 samples to the tt bound. All are met, the widest being 84.13 ns at ss 80 C (doc/slicer.rst, sections 3 and 7). The demodulator's lock rows are not built.
      - covered for the slicer; the demodulator is not built
    * - DR15
      - The ring's lock bench places INJN exactly half a period after INJP, so a ring with 26 degrees passes, while B at 52 % duty takes about 10 degrees more.

@@ -80,14 +80,15 @@ corner      ring width  margin_low release   widest
 tt -20 C    68.08       49.43      41.4      78.0
 tt 27 C     64.81       50.55      42.5      76.4
 tt 80 C     61.51       51.35      43.9      74.3
-ss -20 C    103         39.4       27.9      98.1
+ss -20 C    76.51       54.81      30.3      94.5
+ss 27 C     73.34       54.87      32.4      91.4
 ss 80 C     70.08       52.92      36.6      85.2
 ff -20 C    61.28       49.16      46.3      70.8
 ff 27 C     58.02       49.99      47.6      68.8
 ff 80 C     54.78       50.77      49.1      66.7
 =========== =========== ========== ========= ===========
 
-The ring does not lock at ss -20 C and ss 27 C yet (doc/ilro.rst, section 12), so the plan's figures stand there: the probe of four extracted stages with ideal pulses (architecture section 3.2) gave margin_low of 39.4 degrees with 103 ns at ss -20 C, and that bound (98.1 ns) is taken for ss 27 C as well. Each row holds the smallest bound of its corner: 74.3 ns at tt, 66.7 ns at ff, 85.2 ns at ss 80 C and 98.1 ns at ss -20 C and 27 C. These are well below the 25 % of the specification's description (133 ns at 1.875 MHz).
+The ss -20 C and ss 27 C lines come from the redrawn ring, which locks there: ``signoff sim signoff/demod.toml ring --samples 0`` at commit c0cd6d7. Before the redraw the ring did not lock at those points, and the plan's probe of four extracted stages with ideal pulses (architecture section 3.2) set the bound at 98.1 ns (margin_low of 39.4 degrees with 103 ns at ss -20 C). The ring's own release gives 94.5 and 91.4 ns, tighter, so 91.4 ns replaces 98.1 ns. The other lines are those of the earlier run and were not renewed, because the redrawn ring only loosens them (its bounds are 67.9 ns at ff 80 C, 77.2 ns at tt 80 C and 87.1 ns at ss 80 C in the same run). Each row holds the smallest bound of its corner: 74.3 ns at tt, 66.7 ns at ff, 85.2 ns at ss 80 C and 91.4 ns at ss -20 C and 27 C. These are well below the 25 % of the specification's description (133 ns at 1.875 MHz).
 
 At the upper tone the ring's phase grows with the INJN width, by about one degree for each degree of width (doc/phase_study.rst). The bound keeps the rising edge of V2N 35 degrees short of the wrap at 180 degrees: w + (145 - margin_high) / 0.765 ns at 2.125 MHz, smallest at ff 80 C with 53.27 ns and 107.3 degrees, which gives 102.6 ns.
 
@@ -130,7 +131,7 @@ slicer_width_min          width_min_ns         min 50 ns  every corner and tempe
 slicer_width_low_tt       width_max_low_ns     max 74.3   tt
 slicer_width_low_ff       width_max_low_ns     max 66.7   ff
 slicer_width_low_ss_hot   width_max_low_ns     max 85.2   ss, 80 C
-slicer_width_low_ss_cold  width_max_low_ns     max 98.1   ss, -20 C and 27 C
+slicer_width_low_ss_cold  width_max_low_ns     max 91.4   ss, -20 C and 27 C
 slicer_width_high         width_max_high_ns    max 102.6  every corner and temperature
 slicer_pulses_disabled    pulses_disabled      max 0      every corner and temperature
 slicer_current            idd_ua               max 1.0 uA every corner and temperature
@@ -193,4 +194,4 @@ Halving the step moves the widths by at most 0.42 ns (0.3 degrees at 1.875 MHz, 
 9 Open items
 ============
 
-The bounds of section 3 come from the ring as it stands, and they must be derived again when the ring is redesigned for DR18 and when the limiter gives the measured duty error of B. The window between the narrowest and the widest pulse over the corners leaves about 1 ns at each end. The threshold inverter's trip point rises with temperature (0.478 VDD at ss -20 C to 0.510 VDD at ff 80 C in ``python3 benches/slicer_trip.py``), which widens INJP when hot and narrows it when cold, and is the largest part of the spread after R1 and C1. The pulse widths are not yet held by the ring's lock rows with the slicer in place, which needs the demodulator top. The slicer's input inverter is driven here by an ideal B with 1 ns edges, and its crowbar current with the limiter's slower edges belongs to the limiter's bench.
+The bounds of section 3 come from the ring as it stands, and they must be derived again when the limiter gives the measured duty error of B. The window between the narrowest and the widest pulse over the corners leaves about 1 ns at each end. The threshold inverter's trip point rises with temperature (0.478 VDD at ss -20 C to 0.510 VDD at ff 80 C in ``python3 benches/slicer_trip.py``), which widens INJP when hot and narrows it when cold, and is the largest part of the spread after R1 and C1. The pulse widths are not yet held by the ring's lock rows with the slicer in place, which needs the demodulator top. The slicer's input inverter is driven here by an ideal B with 1 ns edges, and its crowbar current with the limiter's slower edges belongs to the limiter's bench.

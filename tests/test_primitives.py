@@ -254,6 +254,59 @@ def test_facing_metal1_spacing(space, bad):
     rows.metal1 = [a, ("P", b[1])]
     rows._check_metal1()
 
+
+def single(entries, middle=(), ports=()):
+    """Facing rows of (row, left, right, gate) single devices or full columns, routed and drawn."""
+    columns = []
+    for index, entry in enumerate(entries):
+        if entry[0] == "pn":
+            _, left, right, gate = entry
+            columns.append((Slot(f"p{index}", FACING_PMOS, {"s": left, "d": right, "g": gate}),
+                            Slot(f"n{index}", FACING_NMOS, {"s": left.replace("VDD", "VSS"),
+                                                            "d": right.replace("VDD", "VSS"), "g": gate})))
+            continue
+        row, left, right, gate = entry
+        device = FACING_PMOS if row == "p" else FACING_NMOS
+        slot = Slot(f"{row}{index}", device, {"s": left, "d": right, "g": gate})
+        columns.append((slot, None) if row == "p" else (None, slot))
+    rows = FacingRows(columns, gap=0.4)
+    rows.place(probe([FACING_PMOS, FACING_NMOS]))
+    rows.route(ports, middle=middle)
+    rows.draw(Script("t"))
+    return rows
+
+
+def test_facing_single_devices_reach_the_middle():
+    # an inverter whose output is loaded by an N-only switch and read by a P-only gate
+    rows = single([("pn", "VDD", "Y", "A"), ("n", "VSS", "Y", "G"), ("p", "VDD", "Q", "Y")],
+                  ports=[("middle", "G", 0.0), ("top", "Q", 10.0)])
+    half = [link for link in rows.links if len(link.stripes) == 1]
+    assert [(link.net, link.stripes) for link in half] == [("Y", [("n", 1, "d")])]
+    track = rows.tracks[("middle", "Y")]
+    assert half[0].rect.y2 >= track.cy > half[0].rect.y1
+    assert track.x1 < half[0].rect.x1 and track.x2 > rows.gate_x[2]
+    assert ("middle", "G") in rows.tracks and ("top", "Q") in rows.tracks
+
+
+def test_facing_column_needs_a_device():
+    with pytest.raises(LayoutError, match="at least one device"):
+        FacingRows([(None, None)])
+
+
+CHAIN = [("pn", "VDD", "Y", "A"), ("pn", "Y", "VDD", "A"), ("pn", "VDD", "Z", "Y"), ("pn", "Z", "VDD", "Y")]
+
+
+def test_facing_middle_levels_in_order():
+    free = single(CHAIN)
+    assert free.track_y[("middle", "A")] < free.track_y[("middle", "Y")]
+    ordered = single(CHAIN, middle=[["Y"], [], ["A"]])
+    assert ordered.track_y[("middle", "A")] - ordered.track_y[("middle", "Y")] == pytest.approx(1.12)
+
+
+def test_facing_middle_level_overfull():
+    with pytest.raises(LayoutError, match="does not fit on middle level 0"):
+        single(CHAIN, middle=[["Y", "A"]])
+
 # ----------------------------------------------------------------------------
 # Magic runner
 # ----------------------------------------------------------------------------
