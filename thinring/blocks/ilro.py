@@ -110,6 +110,10 @@ PLATES = {"V1P": 5.2, "V1N": 3.3, "V2P": 9.4, "V2N": 7.5,
 # their coupling; it counts twice against the ring's speed.
 MIDDLE = [["OUTP", "VCS"], ["GP"], ["OUTN", "VBP"], ["GN", "INP", "INN", "YN", "Z"]]
 
+# Where the two stages of a run between the rows differ in width, the run
+# jogs on metal4 in the band between the rows, each node at its own height
+JOGS = {"V2P": 0.8, "V2N": 1.5, "V4P": 0.8, "V4N": 1.5}
+
 # Injection pulses leave stage 1 upwards, beside the switch gates
 INJECTION = {"GN": ("INJP", ("mfix2", "mswn")), "GP": ("INJN", ("mpp", "mswp"))}
 
@@ -284,7 +288,7 @@ class Ring:
             x_low = x_of(low, stages[low].between(a, b))
             x_high = x_of(high, stages[high].between(a, b))
             y_low, y_high = track(low, low_port).cy, track(high, high_port).cy
-            wire = self._riser(script, x_low, y_low, x_high, y_high, snap(lower + ROW_GAP / 2))
+            wire = self._riser(script, x_low, y_low, x_high, y_high, snap(lower + JOGS[net]))
             script.label(net, "metal3", wire, port=False)
 
         # runs within a row on metal4, V1 above the upper row and V3 below the lower one
