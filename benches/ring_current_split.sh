@@ -29,13 +29,18 @@ import sys
 lines, moved = [], {"VDDO": 0, "VDDT": 0}
 for line in open(sys.argv[1]).read().splitlines():
     fields = line.split()
-    if len(fields) > 5 and fields[0].startswith("X") and "pfet_01v8" in line and fields[3] == "VDD":
-        if fields[1] in ("OSC", "V2NBUF"):
-            fields[3] = "VDDO"
-        elif fields[1].endswith("_vtap") and fields[2] == "VBP":
-            fields[3] = "VDDT"
-        if fields[3] != "VDD":
-            moved[fields[3]] += 1
+    # Magic writes either diffusion first, so the source is the one on VDD
+    if len(fields) > 5 and fields[0].startswith("X") and "pfet_01v8" in line and "VDD" in (fields[1], fields[3]):
+        source = 3 if fields[3] == "VDD" else 1
+        drain = fields[4 - source]
+        part = None
+        if drain in ("OSC", "V2NBUF"):
+            part = "VDDO"
+        elif drain.endswith("_vtap") and fields[2] == "VBP":
+            part = "VDDT"
+        if part:
+            fields[source] = part
+            moved[part] += 1
             line = " ".join(fields)
     lines.append(line)
     if line.startswith(".subckt ilro "):

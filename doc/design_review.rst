@@ -29,14 +29,14 @@ The findings and their coverage are listed in the table below.
      - ss, -20 C, 1.875 MHz: R1C1 stretched by 1.30 widens the injection pulse to 150 to 160 ns, and the released node takes 30 to 60 ns more, so margin_low lands between -8 and +29 degrees.
      - high
      - Pulse width from the unsettled RC formula with tau near 220 ns, R1 of res_xhigh_po_1p41, a centred threshold, the release time counted in a 35 degree margin budget, both widths between 50 ns and 25 % duty.
-     - The ring bench prints both pulse widths and the release times at every corner and holds margin_low on the extracted ring (ring_margin_low, doc/ilro.rst, sections 11 and 12). With widths from tau of 105 ns, margin_low is 49.2 to 52.9 degrees wherever the trim reaches 2.0 MHz. At ss -20 C the trim does not reach it (DR18), so the row is open. The slicer (doc/slicer.rst) is built with a threshold inverter that trips within 2.2 % of VDD/2 at every corner, and its rows hold both widths at 50 ns or more and at most the width that leaves 35 degrees at each corner, with the release taken from the ring as measured. All are met on the extracted slicer, with 50.92 to 85.39 ns over the corners. margin_low at ss -20 C on the extracted demodulator is not run.
-     - open, the ring misses at ss (DR18); the slicer is met; the demodulator is not built
+     - The ring bench prints both pulse widths and the release times at every corner and holds margin_low on the extracted ring (ring_margin_low, doc/ilro.rst, sections 11 and 12). With widths from tau of 105 ns, margin_low on the redrawn ring is 51.6 to 54.9 degrees at the nine PVT points and at least 44.2 degrees in 30 mismatch samples (doc/ilro.rst, section 12). The slicer (doc/slicer.rst) is built with a threshold inverter that trips within 2.2 % of VDD/2 at every corner, and its rows hold both widths at 50 ns or more and at most the width that leaves 35 degrees at each corner, with the release taken from the ring as measured. All are met on the extracted slicer, with 50.92 to 85.39 ns over the corners. margin_low at ss -20 C on the extracted demodulator is not run.
+     - covered for the ring and the slicer; the demodulator is not built
    * - DR3
      - ss, 1.60 V, -20 C: a degeneration drop large enough for 4 MHz/V at ff 80 C puts V_CS for 2.2 MHz near 0.35 V.
      - high
      - Pump step of 2.5 mV, a gain ceiling of 8 MHz/V, and the split current source kept open.
-     - Schematic-level ring sweep of both source forms (doc/ilro.rst, section 4), the stage_ring bench on four extracted stages, and the ring bench on the extracted ilro cell, which searches V_CS for 2.2 MHz and 1.8 MHz past the pump range at every corner (rows ring_vcs_for_2p2mhz and ring_vcs_for_1p8mhz). The ring reaches 2.2 MHz only at 0.068 V at ss -20 C (DR18).
-     - covered for the delay stage; the ring misses at ss, listed in signoff/pending
+     - Schematic-level ring sweep of both source forms (doc/ilro.rst, section 4), the stage_ring bench on four extracted stages, and the ring bench on the extracted ilro cell, which searches V_CS for 2.2 MHz and 1.8 MHz past the pump range at every corner (rows ring_vcs_for_2p2mhz and ring_vcs_for_1p8mhz). The redrawn ring reaches 2.2 MHz at 0.436 V at ss -20 C, 36 mV inside the range (DR18).
+     - covered
    * - DR4
      - ss, -20 C, first trim step at 0.9 V: the ring runs near 0.45 MHz and a measure over the last 10 cycles fails, which voids every row at that corner.
      - medium
@@ -174,9 +174,9 @@ The findings and their coverage are listed in the table below.
    * - DR18
      - The stage ring joins its four stages by ideal wires, so each node carries about 16 fF of wiring. The ilro layout carries 33 to 37 fF, which puts V_CS for 2.2 MHz at 0.068 V at ss -20 C and stops the trim at 0.4 V with the ring at 1.35 MHz. The ring draws 3.34 uA at tt 27 C and 9.96 uA at ff 80 C against 1.9 uA, 7.69 uA of the latter in the two output inverters that the starved taps drive.
      - high
-     - Not fixed yet. The stage must be sized for the node load of the ring layout, or the layout must carry less wiring per node (loads at the jumpers, shorter runs between stages), and the output inverters need sharper inputs or a current limit of their own.
-     - The ring bench on the extracted ilro cell (doc/ilro.rst, sections 10 and 12).
-     - open, listed in signoff/pending
+     - The ring is redrawn on facing rows with every load at its node and about 14.3 fF of wiring a node (DR21), and the output inverters are drawn at L = 2 um (DR22). The delay stage is unchanged.
+     - The ring bench on the extracted ilro cell, ``signoff sim signoff/demod.toml ring`` at commits b005aed (nine points and 30 mismatch samples) and c0cd6d7 (nine points): every range, trim, margin, edge and current row met, the current at most 1.81 uA at ff 80 C (doc/ilro.rst, sections 10 and 12).
+     - covered
    * - DR19
      - ss, 1.60 V, -20 C: the threshold of pfet_01v8 is near VDD/2 or above it, so a threshold inverter of pfet_01v8 and nfet_01v8 trips near 0.37 VDD, and one centred by a diode in the NMOS source switches up to 53 ns late with about 1 nA at its trip point. Either moves the INJP and INJN widths apart or by tens of ns over the corners.
      - high
@@ -194,7 +194,7 @@ The findings and their coverage are listed in the table below.
 4 Findings on the extracted ring
 ================================
 
-DR21 to DR23 came from a probe on the extracted ring of commit e109833 and a clean-clone run of .ci/run with the operating system's own python3. DR24 and DR25 came from a review of the plan's budget and of the ring's wiring window. Each is listed with the run or part that covers it.
+DR21 to DR23 came from a probe on the extracted ring of commit e109833 and a clean-clone run of .ci/run with the operating system's own python3. DR24 and DR25 came from a review of the plan's budget and of the ring's wiring window, and DR26 from the headroom run of the redrawn ring. Each is listed with the run or part that covers it.
 
 The findings and their coverage are listed in the table below.
 
@@ -212,14 +212,14 @@ The findings and their coverage are listed in the table below.
      - ss, -20 C, V_CS = 0.4 V: each ring node carries 33 to 37 fF of wiring, so the trim reaches only 1.35 MHz.
      - high
      - Each ring node drawn to about 16 fF, with P over N in columns and every load at its node.
-     - ``python3 -m thinring.wiring`` prints every node's wiring from the extracted netlist, and the rows ring_wiring_max and ring_wiring_min hold it between 14 and 18 fF. The present layout gives 32.8 to 36.4 fF in the clean-clone run of .ci/run at commit 674fc12 (doc/ilro.rst, section 15).
-     - open, the layout is not redrawn; listed in signoff/pending
+     - ``python3 -m thinring.wiring`` prints every node's wiring from the extracted netlist, and the rows ring_wiring_max and ring_wiring_min hold it between 14 and 18 fF. The redrawn ring gives 14.27 to 14.45 fF, where the layout before gave 32.8 to 36.4 fF (doc/ilro.rst, section 10). The trim reaches 2.0 MHz at every corner (DR18).
+     - covered
    * - DR22
      - ff, 80 C: output inverters of minimum length draw 7.7 of the ring's 9.96 uA.
      - high
      - Every gate that reads a ring node or a tap limits its own crowbar current.
-     - The output inverters are drawn at L = 2 um. The ring draws 2.70 uA at ff 80 C and 2.30 uA at tt 27 C (signoff sim at commit a856505), still above 1.9 uA because of the node load of DR21.
-     - open, listed in signoff/pending
+     - The output inverters are drawn at L = 2 um and the taps pull up through a shared limiter. The redrawn ring draws 1.81 uA at ff 80 C and 1.55 uA at tt 27 C, the output inverters 0.33 and 0.10 uA of it (``bash benches/ring_current_split.sh``, doc/ilro.rst, section 12). Their rising edges take 2.1 to 4.6 ns and their falling edges 15 to 26 ns at the nine points, and at ff 80 C and V_CS = 0.4 V OSC stops (DR26).
+     - covered for the current row; see DR26 for the edges at the top of the range
    * - DR23
      - A clean clone run with the operating system's own python3 stops at its first pip call with "externally-managed-environment".
      - medium
@@ -236,5 +236,11 @@ The findings and their coverage are listed in the table below.
      - ff, 80 C, V_CS = 1.4 V: a ring drawn to 12 fF a node runs at 1.98 MHz, so the wiring has a floor as well as a ceiling.
      - high
      - A window of 14 to 18 fF a node, and rows that keep 5 % of frequency headroom at both ends of the pump range.
-     - ring_wiring_min holds the floor. The headroom rows are not in the configuration yet.
-     - open
+     - ring_wiring_min holds the floor, and ring_headroom_0p4v and ring_headroom_1p4v hold f0 at 0.4 V at least 2.31 MHz and at 1.4 V at most 1.714 MHz. The nodes are drawn near the floor, and f0 at 0.4 V is 2.368 MHz at ss -20 C and f0 at 1.4 V at most 1.574 MHz (doc/ilro.rst, section 12).
+     - covered except ring_headroom_0p4v at ff 80 C (DR26)
+   * - DR26
+     - ff, 80 C, V_CS = 0.4 V: the ring runs at about 7.6 MHz, but the taps, held to the limiter's 100 nA, swing their outputs only to 0.75 V, so OSC stops and a trim counter would read no edges at the low end of the range.
+     - high
+     - Not fixed. Two repeated limiter units make OSC toggle but raise the ring's current at the ff 80 C trim point to 2.05 uA, past the 1.9 uA row. The demodulator's trim must keep V_CS away from the low end at start-up.
+     - The headroom run of doc/ilro.rst, section 12, and three attempts on the extracted netlist (a wider limiter, two and three units).
+     - open, listed in signoff/pending

@@ -231,9 +231,28 @@ VSS    supply    ground
 10 Ring layout
 ==============
 
-The layout is drawn by ``python3 -m thinring.cells ilro`` (thinring/blocks/ilro.py). Each stage is the delay stage's generator with five more columns (the limiter, the two taps and the two switches) and three more inner tracks, so every node carries the same devices and the same wiring inside its stage. Stages 1 and 2 form the upper row and stages 4 and 3 the lower row, so that every ring node runs about one stage pitch. The nodes within a row run on metal4 between the metal3 jumpers of the stages, and the nodes that change rows drop on a metal3 column over the devices of the stage that they feed. The two long runs of a row take its outermost metal4 levels. Supply, VCS and VBP tracks are bridged across each row on metal2 and joined between the rows by metal3 straps at the left edge. The dummy switch gates of stages 2, 3 and 4 reach VSS on the same tracks, and the output inverters sit right of the straps.
+The layout is drawn by ``python3 -m thinring.cells ilro`` (thinring/blocks/ilro.py). Each stage stands on two facing rows, PMOS over NMOS, with the gate pads of both rows towards a middle channel. A complementary pair shares a column, so its gate is one metal1 strap across the channel and each output is a short metal1 link between the P and N drains. A switch (N only) or a source (P only) has a column to itself and reaches the middle channel on a half link. From the outer end of a stage the columns are MSRC, MFIX1, the limiter, MFIX2, the V1N-side switch, the two inverters with the latch between them, the other switch, the two taps and, in stages 2 and 3, the output inverter. Every load of a node therefore stands within a few columns of the drains that drive it, and the node's middle track spans only the core of its stage.
 
-``signoff run signoff/demod.toml`` gives DRC, LVS and extraction passing on ilro. The cell is 95.3 um by 57.7 um (5497 um2), against 4200 um2 that the area budget gives the ring devices and their degeneration resistors. The extracted wiring is 473 fF in all. Each ring node carries 33 to 37 fF of wiring, where a node of the stage ring of section 6 carried about 16 fF (the output of one stage and the input of the next, joined by an ideal wire). Inside a stage the loads add 8 fF to each output and 3.5 fF to each input, because every track of a node reaches over the five load columns to the jumpers. The runs between the stages add about 8 fF, 2.7 to 5.4 fF of it to the partner node.
+Stages 1 and 2 form the upper row and stages 4 and 3 the lower row. Stages 2 and 3 are mirrored, so the four cores meet at the middle of the cell and the serpentines of the degeneration resistors stand at the two outer edges. V2 and V4 change rows on a straight metal3 run at a column that both stages share, about one stage height long. V1 and V3 stay in their row and run on metal4, V1 above the upper row and V3 below the lower one, from one core to the next. In the middle channel OUTP and OUTN lie two levels apart with the GP track between them, which is VSS in stages 2 to 4, because coupling between the two outputs of a stage counts twice against the ring's speed. VDD, VSS, VCS and VBP come in on metal3 straps at both outer edges, joined by metal4 buses along the top and bottom, and INJP, INJN, OSC and V2NBUF leave on metal3 at the top and bottom edges.
+
+The wiring of the stages and runs alone gave 7.9 to 10.4 fF a node, below the 14 fF floor of the wiring window (DR25). Each node therefore carries a load drawn in metal: a metal2 plate over a metal1 sheet on VSS (V2 and V4, in the band between the rows, and V3) or on VDD (V1, above the upper row). The plate widths are set in the generator from the extraction and bring every node to about 14.3 fF, near the floor, because the ring must be as fast as the window allows at ss -20 C (section 12).
+
+``signoff run signoff/demod.toml --only drc,lvs,pex`` at commit c0cd6d7 gives DRC, LVS and extraction passing on ilro, and an area of 4090 um2 against the 4200 um2 that the area budget gives the ring devices and their resistors. ``python3 -m thinring.wiring`` on that extraction gives the node wiring below, next to that of the layout before the redraw (clean-clone run of .ci/run at commit 674fc12). The total of every extracted capacitor is 342.3 fF, against 475.7 fF before.
+
+==== ============ ============ ==========================
+node before (fF)  after (fF)   partner node after (fF)
+==== ============ ============ ==========================
+v1p  33.89        14.31        2.70
+v1n  33.42        14.45        2.70
+v2p  34.02        14.29        1.19
+v2n  34.70        14.32        1.19
+v3p  32.84        14.30        2.21
+v3n  34.58        14.36        2.21
+v4p  32.99        14.27        1.34
+v4n  36.39        14.32        1.34
+==== ============ ============ ==========================
+
+The partner column is the coupling between the two outputs of the stage, part of each node's figure. It is larger on V1 and V3, whose metal4 runs lie 2 um apart over most of their length.
 
 11 Ring testbench
 =================
@@ -253,57 +272,61 @@ The project rows on ilro in signoff/demod.toml hold the ring at tt, ss and ff, e
 12 Ring figures
 ===============
 
-The figures below come from ``signoff run signoff/demod.toml`` at commit 7a09033, with the measurement code of commit 39b09fe. V_CS is in volts, the current in uA and the margins in degrees.
+The figures below come from ``signoff sim signoff/demod.toml ring --samples 0`` at commit c0cd6d7, the redrawn ring of section 10 on the bench of section 11. V_CS is in volts, the current in uA and the margins in degrees.
 
 =========== ====== ====== ====== ======== ====== ====== ====== ====== ====
 corner      trim   V2.2   V1.8   trim err ring   margin margin edge   runs
 \           V_CS                 %        uA     low    high   deg
 =========== ====== ====== ====== ======== ====== ====== ====== ====== ====
-ss -20 C    0.400  0.068  0.229  32.6     1.30   -171.7 -180.0 6.8    8
-ss 27 C     0.400  0.204  0.352  16.5     1.70   -93.9  106.9  93.9   6
-ss 80 C     0.416  0.342  0.490  0.008    2.32   52.9   92.7   52.9   7
-tt -20 C    0.476  0.416  0.536  0.009    2.75   49.4   97.4   49.4   7
-tt 27 C     0.593  0.534  0.654  0.171    3.34   50.6   99.6   50.6   6
-tt 80 C     0.729  0.668  0.791  0.026    4.13   51.4   101.2  51.4   7
-ff -20 C    0.728  0.680  0.779  0.013    5.40   49.2   102.6  49.2   8
-ff 27 C     0.846  0.796  0.898  0.037    6.95   50.0   104.2  50.0   8
-ff 80 C     0.983  0.931  1.035  0.0005   9.96   50.8   107.3  50.8   8
+ss -20 C    0.482  0.436  0.531  0.043    1.24   54.8   118.6  54.8   11
+ss 27 C     0.603  0.556  0.655  0.019    1.29   54.9   113.0  54.9   13
+ss 80 C     0.743  0.693  0.799  0.005    1.38   54.2   108.4  54.2   14
+tt -20 C    0.731  0.690  0.776  0.023    1.48   54.2   118.8  54.2   14
+tt 27 C     0.856  0.813  0.906  0.003    1.55   53.7   120.9  53.7   14
+tt 80 C     1.002  0.955  1.055  0.021    1.63   53.3   118.6  53.3   13
+ff -20 C    0.938  0.900  0.980  0.017    1.68   53.7   101.3  53.7   16
+ff 27 C     1.071  1.029  1.119  0.042    1.74   52.6   120.6  52.6   15
+ff 80 C     1.224  1.178  1.281  0.022    1.81   51.6   128.3  51.6   16
 =========== ====== ====== ====== ======== ====== ====== ====== ====== ====
 
-Where the trim reaches 2.0 MHz the ring locks at both tones, with margin_low of 49.2 to 52.9 degrees and margin_high of 92.7 to 107.3 degrees, and the edge of V2N nearest to INJP is the rising one at every point. The release of V1N after INJP took 58 ns at ss 80 C, 68 ns at tt 27 C and 82 ns at ff 80 C, and the widths were those of section 11. In the 30 mismatch samples at tt 27 C margin_low ranged from 41.8 to 58.4 degrees (mean 50.7, sigma 4.1), margin_high from 89.7 to 109.9 degrees, the trim error was at most 0.19 %, and each sample made one to three trim runs before its two lock runs.
+Every ring row is met at the nine points. V_CS for 2.2 MHz is 36 mV inside the range at ss -20 C and V_CS for 1.8 MHz 119 mV inside at ff 80 C, and the current is at most 1.81 uA, at ff 80 C. The edge of V2N nearest to INJP is the rising one at every point. The release of V1N after INJP took 52 ns at ss -20 C, 63 ns at tt 27 C and 77 ns at ff 80 C. In the 30 mismatch samples at tt 27 C of ``signoff sim signoff/demod.toml ring`` at commit b005aed (the same layout, before the range ends were added to the bench), margin_low ranged from 44.2 to 64.7 degrees (mean 54.2, sigma 5.3), margin_high from 101.7 to 128.5 degrees, the trim error was at most 0.12 %, and each sample made four to seven transients.
 
-The ring is too slow at ss. V_CS for 2.2 MHz falls to 0.068 V at -20 C, 0.204 V at 27 C and 0.342 V at 80 C, so the trim stops at 0.4 V with the ring at 1.35 MHz and 1.67 MHz at ss -20 C and ss 27 C. There the ring cannot lock to the tones with the right sense, and the margin rows fail as numbers. At ff 80 C V_CS for 1.8 MHz is 1.035 V, 365 mV inside the range. The whole tuning curve lies about 0.3 V below that of the stage ring, because the node load of section 10 is about twice that of the stage ring, so a stage needs about twice the current for the same frequency. The gain at tt 27 C, taken from the two range points, is 3.3 MHz/V.
+The pump range ends and the output edges of the same run are listed below, with frequencies in MHz, times in ns and the CPU time of the whole point and of its edge run in seconds.
 
-The supply current is 3.34 uA at tt 27 C and 9.96 uA at ff 80 C, against 1.9 uA. ``bash benches/ring_current_split.sh``, run on the tt 27 C and ff 80 C points of the same run, repeats the trimmed free-running run for 5 us with the sources of the output inverters and of the tap limiters on supplies of their own, and gave the split below, averaged from 1 us to 5 us.
+=========== ====== ====== ===== ===== ====== ====== ===== ==========
+corner      f0 at  f0 at  OSC   OSC   V2NBUF V2NBUF cpu_s edge_cpu_s
+\           0.4 V  1.4 V  rise  fall  rise   fall
+=========== ====== ====== ===== ===== ====== ====== ===== ==========
+ss -20 C    2.368  1.187  4.22  18.0  2.22   15.1   52.4  6.6
+ss 27 C     2.926  1.239  4.39  19.1  2.42   15.4   61.5  7.0
+ss 80 C     3.567  1.312  4.59  21.0  2.71   16.3   69.7  6.9
+tt -20 C    3.836  1.234  2.97  18.5  2.09   14.8   70.7  7.6
+tt 27 C     4.536  1.310  3.33  19.8  2.41   16.4   66.8  7.6
+tt 80 C     5.352  1.399  3.80  24.2  2.79   19.6   66.2  7.1
+ff -20 C    5.727  1.323  3.02  19.1  2.22   16.4   77.9  6.5
+ff 27 C     6.600  1.414  3.44  23.1  2.45   18.2   76.4  6.3
+ff 80 C     --     1.574  3.97  25.7  2.77   21.0   77.9  8.0
+=========== ====== ====== ===== ===== ====== ====== ===== ==========
+
+ring_headroom_1p4v is met at every point, at most 1.574 MHz at ff 80 C against 1.714 MHz. ring_headroom_0p4v is met at eight points, lowest 2.368 MHz at ss -20 C against 2.31 MHz, and not measured at ff 80 C. There OSC has no rising crossing of VDD/2 from 1 us to 5 us at V_CS = 0.4 V, while the ring nodes run at about 7.6 MHz (a transient by hand on the deck of that point). The taps, whose pull-up is held to the limiter's current, swing their outputs only to 0.75 V at that rate, below the output inverter's threshold. Three attempts on the same extracted netlist changed only the limiter. Widening it to W = 2, 3 and 4 um at L = 2 um raised the tap swing to 0.78, 0.86 and 0.93 V. Two and three repeated units made OSC toggle fully at 0.4 V, but they raised the cell's current at the ff 80 C trim point from 1.81 uA to 2.05 and 2.35 uA, past the 1.9 uA row. The row is listed in signoff/pending with these figures. The trim loop must not be started at the low end of the range at ff and hot, because the counter sees no OSC edges there.
+
+The rising edges of OSC and V2NBUF take 2.1 to 4.6 ns and the falling edges 15 to 26 ns, because the output inverters are long-channel devices driven by the slow tap edges. ``bash benches/ring_current_split.sh`` on the tt 27 C and ff 80 C points of the same run repeats the trimmed free-running run for 5 us with the sources of the output inverters and of the tap limiters on supplies of their own, and gave the split below, averaged from 1 us to 5 us.
 
 =========== ======== ================ ============ ============
 corner      cell uA  output inverters tap limiters four stages
 =========== ======== ================ ============ ============
-tt 27 C     3.34     1.15             0.27         1.92
-ff 80 C     9.98     7.69             0.37         1.92
+tt 27 C     1.56     0.10             0.29         1.17
+ff 80 C     1.81     0.33             0.38         1.10
 =========== ======== ================ ============ ============
 
-The output inverters are driven by the taps, whose outputs rise at the 100 nA of the limiter, and they conduct through most of each rising edge. The four stages draw 1.9 uA, against 1.06 uA in the stage ring, in line with the doubled node load. Both findings are listed in signoff/pending and in doc/design_review.rst (DR18).
+The four stages draw 1.1 to 1.2 uA, close to the 1.06 uA of the stage ring of section 6, whose nodes carry about 16 fF. Before the redraw they drew 1.92 uA, with the output inverters at L = 0.15 um drawing 1.15 and 7.69 uA at these two points.
 
-The headroom and edge figures were taken with the pump range ends and the edge run added to the bench, by ``signoff sim signoff/demod.toml ring --corner C --at temp=T --samples 0`` at commit a833103, at the three points of the table below and no others. They are for the layout of section 10, before the redraw of section 15. Frequencies are in MHz and times in ns, and cpu_s is the whole bench with edge_cpu_s the edge run within it.
-
-=========== ====== ====== ===== ===== ====== ====== ===== ========== ====
-corner      f0 at  f0 at  OSC   OSC   V2NBUF V2NBUF cpu_s edge_cpu_s runs
-\           0.4 V  1.4 V  rise  fall  rise   fall
-=========== ====== ====== ===== ===== ====== ====== ===== ========== ====
-ss -20 C    1.346  0.683  3.66  22.5  1.81   21.2   43.1  6.7        10
-tt 27 C     2.659  0.775  3.22  24.0  1.75   29.0   42.9  5.6        10
-ff 80 C     --     0.933  3.78  29.2  1.84   14.2   46.9  5.7        11
-=========== ====== ====== ===== ===== ====== ====== ===== ========== ====
-
-ring_headroom_1p4v is met at the three points, with f0 at 1.4 V at most 0.93 MHz. ring_headroom_0p4v is met at tt 27 C and missed at the other two. At ss -20 C the trim itself stops at 0.4 V with the ring at 1.35 MHz (section 12). At ff 80 C OSC had no rising crossing of VDD/2 from 1 us to 5 us at 0.4 V, so the ring does not run at the low end of the pump range there, and no f0 is printed (a dash in the table). The row is listed in signoff/pending. Before the two range ends and the edge run were added, the same command at tt 27 C took 30.5 CPU s with 7 transients, and every other figure it printed was the same to the last digit.
-
-The edge run was repeated by hand at a 0.1 ns maximum step for 1.5 us, on the circuit of the deck that signoff wrote for tt 27 C at commit 322f90a with a control script of that run alone. The first edges after 0.5 us gave rise times of 3.20 ns (OSC) and 1.72 ns (V2NBUF) and fall times of 24.0 ns and 29.0 ns, within 1.6 % of the bench's figures. That run took 16.9 CPU s, against 5.6 s for the bench's edge run.
+Before the redraw the ring was too slow at ss. Its trim stopped at 0.4 V with the ring at 1.35 and 1.67 MHz at ss -20 C and ss 27 C, its margin rows failed there, and it drew 2.30 uA at tt 27 C and 2.70 uA at ff 80 C. The tables of that layout are in this document at commit 61c5d0d.
 
 13 Checks of the ring measurement
 =================================
 
-``bash benches/ring_step.sh`` reruns the deck and the start-up file that signoff wrote for one point, as it stands, at a 1 ns maximum step, with tones of 20 periods, with INJN 2 % of a period late and at reltol = 1e-4. The figures below come from that script on the tt 27 C point of the run of section 12. The first trim step runs at the same V_CS (0.593 V) in every variant.
+``bash benches/ring_step.sh`` reruns the deck and the start-up file that signoff wrote for one point, as it stands, at a 1 ns maximum step, with tones of 20 periods, with INJN 2 % of a period late and at reltol = 1e-4. The figures below come from that script on the tt 27 C point of ``signoff run signoff/demod.toml`` at commit 7a09033, on the ring before the redraw. The script was not run again on the redrawn ring. The first trim step runs at the same V_CS (0.593 V) in every variant.
 
 =================== ======== ======== ======== ======== ========
 figure              bench    1 ns     20 per.  INJN 2 % reltol
@@ -323,7 +346,7 @@ Halving the step moves f0 by 0.015 % and the margins by at most 0.21 degree, wit
 14 Faults of the ring
 =====================
 
-Three faults of signoff/demod.toml are patches in tests/faults, applied by signoff to a copy of the project. The switch faults are drawn in the layout only, and their run is held by ring_margin_low_tt. The fault run of section 12 caught all three, with the figures below.
+Three faults of signoff/demod.toml are patches in tests/faults, applied by signoff to a copy of the project. The switch faults are drawn in the layout only, and their run is held by ring_margin_low_tt. The patches were written again for the redrawn ring, and ``signoff run signoff/demod.toml --only faults`` at commit e2e6ca6 caught all three, with the figures below.
 
 =========================== ========================================== =====================
 fault                       change                                     caught by
@@ -331,17 +354,15 @@ fault                       change                                     caught by
 injection_switch_shrunk     V1P switch at W = 0.42 um, L = 20 um       ring_margin_low_tt,
                                                                        -180 deg
 injection_switches_shrunk   shared InjectionSwitch at W = 0.42 um,     ring_margin_low_tt,
-                            L = 20 um, both sides and the dummies      -114.3 deg
+                            L = 20 um, both sides and the dummies      -180 deg
 v1p_v1n_short               metal4 bar joining the V1P and V1N runs    lvs
 =========================== ========================================== =====================
 
-L = 20 um is the longest nfet_01v8 that the kit's models cover, and W = 0.42 um the narrowest, so these switches are the weakest that can be drawn. They still pull their node down, because a switch of that size sinks a few microamps against the 0.3 uA of a starved pull-up, so the fault as first described (a V1P switch that can no longer pull V1P down) cannot be drawn with the kit's devices. The faults are caught for other reasons than a lost pull-down. With the one-sided fault the trim still reached 2.0 MHz (0.03 %), but each INJN edge coupled through the 8.4 um2 gate onto V1P, which sat 0.28 to 0.46 V below ground between the pulses, and after three cycles of the low tone the ring stood still with V1P and V1N low and V3N high. No V2N edge came within half a period, so margin_low read -180 degrees. With the two-sided fault the longer switch columns widen every stage and lengthen the runs between them, the trim stopped at 0.4 V with the ring at 1.67 MHz (16.6 %), and at 1.875 MHz the ring locked with the wrong sense (phase +114.3 degrees). The hand estimate of the review (the ring locks on INJP alone and margin_low moves by about 11 degrees) was not confirmed, and no minimum-size switch was run.
+L = 20 um is the longest nfet_01v8 that the kit's models cover, and W = 0.42 um the narrowest, so these switches are the weakest that can be drawn. They still pull their node down, because a switch of that size sinks a few microamps against the 0.3 uA of a starved pull-up, so the fault as first described (a V1P switch that can no longer pull V1P down) cannot be drawn with the kit's devices. The faults are caught for other reasons than a lost pull-down. In both runs the trim reached 2.0 MHz (0.06 % and 0.11 %), and at the low tone no V2N edge came within half a period of INJP, so margin_low read -180 degrees, while margin_high stayed at 116.3 and 106.4 degrees. In the one-sided fault stage 1 is wider than stage 4, so V4P and V4N jog on metal4 between the rows, each at a height of its own. A first version of the layout jogged both at one height, which shorted the two nodes in that fault only and stopped the ring. The hand estimate of the review (the ring locks on INJP alone and margin_low moves by about 11 degrees) was not confirmed, and no minimum-size switch was run.
 
 15 Open items
 =============
 
-The output inverters were first drawn at L = 0.15 um, and the figures of section 12 were taken with them. At L = 2 um the ring's supply current falls from 9.96 uA to 2.70 uA at ff 80 C and from 3.34 uA to 2.30 uA at tt 27 C, with the trim, the range and the margins unchanged (``signoff sim signoff/demod.toml ring`` at commit a856505, at ff 80 C, tt 27 C and ss -20 C). The row is still missed, because the four stages draw about 1.9 uA with the node load of the present layout.
+ring_headroom_0p4v is not measured at ff 80 C, because OSC stops at the top of the ring's range while the ring itself runs (section 12). A tap that swings fully at 7.6 MHz needs about twice the limiter current, and the ring's current row leaves no room for it (1.81 uA against 1.9 uA at ff 80 C). The demodulator's trim must therefore keep V_CS away from the low end at start-up, which belongs to the trim counter and is not built.
 
-The wiring of each ring node is printed by ``python3 -m thinring.wiring`` from the extracted netlist, and the bench ring_wiring holds it between 14 and 18 fF in the rows ring_wiring_max and ring_wiring_min. In the clean-clone run of .ci/run at commit 674fc12 the present layout gave 32.8 fF (v3p) to 36.4 fF (v4n), and the script's sum of every extracted capacitor, 475.67 fF, equals sign-off's ilro.wiring_fF of the same extraction. The layout is not redrawn yet.
-
-The ring misses its range, trim and margin rows at ss, and its current row at every corner. These rows are listed in signoff/pending with their figures. Both misses come from the node load. The ring is to be redrawn with the complementary devices of each stage in columns, P over N, every load at the node it loads and runs of at most one stage pitch, to about 16 fF a node, and the cut is taken from the loads and the runs rather than from the delay stage. The rows on the demodulator (vcs_for_2p2mhz, vcs_for_1p8mhz and the margins) stay open until the demodulator exists.
+The rows on the demodulator (vcs_for_2p2mhz, vcs_for_1p8mhz and the margins) stay open until the demodulator exists. The step and method checks of section 13 were not repeated on the redrawn ring.
