@@ -2,7 +2,7 @@
 # ilro.py  four-stage injection-locked ring with node loads
 # ============================================================================
 
-from thinring.magic import CONTACTS, Device, LayoutError, Rect, Script, Shifted, centred, probe, snap
+from thinring.magic import Device, LayoutError, Rect, Script, Shifted, probe, snap
 from thinring.primitives.resistor import Serpentine
 from thinring.primitives.switch import InjectionSwitch
 from thinring.route import RING_CLEARANCE, RING_WIDTH, FacingRows, Slot
@@ -25,8 +25,8 @@ def stage_columns(switch_p=SWITCH, switch_n=SWITCH, output=False):
 
     The bias sources stand at the outer end. Each inverter's output stripe
     faces the latch device on the same node, so one drain link carries the
-    node across the middle channel, and the switches and taps follow on the
-    side of the next stage. The taps share one limiter mirrored from VBP.
+    node across the middle channel. A switch stands on either side of the
+    core and the taps follow it. The taps share one limiter mirrored from VBP.
     """
     p, n = switch_p.device, switch_n.device
     columns = [
