@@ -224,7 +224,7 @@ The findings and their coverage are listed in the table below.
      - A clean clone run with the operating system's own python3 stops at its first pip call with "externally-managed-environment".
      - medium
      - .ci/run installs into a virtual environment under build/ and puts it first on PATH.
-     - A whole run of .ci/run on a clean clone of main at commit 674fc12, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, exited 0 in 281 s.
+     - A whole run of .ci/run on a clean clone of main with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME exited 0 in 281 s at commit 674fc12 and in 381 s at commit 113d209.
      - covered
    * - DR24
      - The CPU table charged the demodulator 2 CPU s per simulated microsecond, against about 2.2 measured on the ring and slicer.

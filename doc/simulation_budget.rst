@@ -10,24 +10,24 @@ One clean run of the three sign-off configurations, faults included, must spend 
 2 Measured run
 ==============
 
-The figures below come from ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at commit b659e85, with an empty HOME and CI=true. taskset holds the run to two cores, so signoff runs two simulations at a time, as it does on the smallest machine that the project can be given. The whole of .ci/run took 1512 s. The table gives the CPU minutes of each bench against the line of the budget that it falls under.
+The figures below come from ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at commit 113d209, with an empty HOME and CI=true. taskset holds the run to two cores, so signoff runs two simulations at a time, as it does on the smallest machine that the project can be given. The whole of .ci/run took 1241 s. The table gives the CPU minutes of each bench against the line of the budget that it falls under.
 
 ============= ========================= ==== ======= ====================================== ==========
 configuration bench                     runs CPU min budget line                            line, min
 ============= ========================= ==== ======= ====================================== ==========
 primitives    resistor, capacitor       2    0.01    pump and primitives                    4
 pump          no simulation             0    0.00    pump and primitives                    4
-demod         stage_ring                39   4.90    sub-cell benches (stage, ring, slicer, 8
+demod         stage_ring                39   2.78    sub-cell benches (stage, ring, slicer, 8
                                                      limiter)
-demod         slicer                    39   5.59    sub-cell benches                       8
-demod         ring                      40   33.79   V_CS searches and lock with trim, 9    44
+demod         slicer                    39   3.37    sub-cell benches                       8
+demod         ring                      40   30.36   V_CS searches and lock with trim, 9    44
                                                      PVT points and 30 samples, until the
                                                      demodulator's rows replace them
-demod         faults on ring, 2 runs    2    2.65    simulated faults                       5
-all           total                     122  46.93   total                                  90
+demod         faults on ring, 2 runs    2    2.19    simulated faults                       5
+all           total                     122  38.69   total                                  90
 ============= ========================= ==== ======= ====================================== ==========
 
-The stage ring and the slicer together take 10.5 CPU minutes against the 8 of the sub-cell line, which the limiter still has to share, while the whole run stays at 46.9 of the 90. The slicer spent 2.17 CPU minutes on its nine PVT points (about 14 s a point for nine transients of seven periods) and 3.42 on its 30 mismatch samples, each of which makes only the four runs at the outer tones and duties (doc/slicer.rst, section 4). The resistor and capacitor benches take 0.3 CPU s each. The ring bench spent 10.2 CPU minutes on its ten PVT runs and 23.6 on its 30 mismatch samples. Its runs cost about 1.7 CPU seconds a simulated microsecond at reltol = 1e-3, against 3.0 at reltol = 1e-4 (doc/ilro.rst, section 13), so the ring's 44 minutes come from the demodulator's lines for the V_CS searches and the lock runs, which the ring's rows stand in for until the demodulator exists.
+The stage ring and the slicer together take 6.2 CPU minutes against the 8 of the sub-cell line, which the limiter still has to share, and the whole run stays at 38.7 of the 90. The slicer spent 1.25 CPU minutes on its nine PVT points and 2.11 on its 30 mismatch samples, each of which makes only the four runs at the outer tones and duties (doc/slicer.rst, section 4). The resistor and capacitor benches take 0.3 CPU s each. The ring bench spent 11.8 CPU minutes on its ten PVT runs, the pump range ends and the edge run included (doc/ilro.rst, section 11), and 18.6 on its 30 mismatch samples. Its runs cost about 1.7 CPU seconds a simulated microsecond at reltol = 1e-3, against 3.0 at reltol = 1e-4 (doc/ilro.rst, section 13), so the ring's 44 minutes come from the demodulator's lines for the V_CS searches and the lock runs, which the ring's rows stand in for until the demodulator exists. The same commit run by .ci/run on all eight cores of the machine, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, took 381 s and 34.2 CPU minutes of simulation. The CPU figures of the two runs differ by about 13 %, and the cause was not looked into.
 
 The lines of the budget that have no bench yet are the pattern runs on the demodulator (24 CPU minutes), the pump benches (4, shared with the primitives) and the reserve (5). guard_ring_removed and v1p_v1n_short are caught by LVS and run no simulation.
 
