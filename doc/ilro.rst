@@ -101,7 +101,7 @@ wiring on INP, INN                 5 to 6 fF
 
 The testbench benches/stage_ring_tb.sch places four extracted stages in a ring, the last crossed into the first, with V_CS from an ideal source and VBP from a pfet_01v8 diode fed by 100 nA on a supply of its own. ``make`` netlists it into build/benches/stage_ring_tb.spice, the deck that signoff/demod.toml runs. Each run is a transient of three periods of the frequency expected for that run, at a 2 ns maximum step, and f0 is taken from the first to the last rising crossing of s2n at VDD/2. From the initial condition the first rising edge of s2n comes about half a period in, and f0 read from the first three edges lies at most 0.11 % above the settled figure (section 8), so no settling window is needed. A run with fewer than three crossings reads as 0 Hz, so a stalled ring steers the search instead of voiding the run.
 
-A seed run of 2.5 periods is made first at a predicted V_CS for 2.0 MHz, 0.896 V + 1.4 (VDD - 1.8 V) + 2.8 mV/K (T - 27 C), taken from the extracted stages. Its f0 is read from its first two rising edges, which lies within 0.25 % of the settled figure, about 1 mV of V_CS (section 8), and it only places the first pair, so it enters no search. A pair of runs 20 mV either side of the point that the seed and a seed gain of 4.3 MHz/V put at 2.0 MHz follows. The gain is the difference quotient of the pair, and its two runs are checked for unclean edges, which are crossings of s2n at VDD/2 that are not matched at 20 % and 80 % of VDD. A pair that does not bracket 2.0 MHz is run again around the point that all runs so far give, three pairs at most. Searches for 2.0, 2.2 and 1.8 MHz then follow from all runs so far, by regula falsi (Illinois) inside a bracket, otherwise by inverse quadratic interpolation through three runs at least 10 mV apart, a secant through two or the seed gain, each step at most 0.3 V and V_CS held within 20 mV of the rails. A search stops at 0.2 % of its target, after six runs, or where its next point has been run already, and prints the V_CS reached with its frequency error, so an unreached target fails the error row instead of passing at a clamp. The supply current of the four stages and the swing of s2n are taken from the run that the 2.0 MHz search reports, the current averaged over whole periods between its first and last rising edge. A run with fewer than three rising edges has its current averaged over the whole run instead, as the ring bench does over its counting window, so a stopped ring reads the current it draws and not 0. The change leaves every figure of the bench at tt 27 C as it was (1.0633 uA from ``signoff sim signoff/demod.toml stage_ring --corner tt --at temp=27 --samples 0`` at commits 322f90a and 128ef1f). Averaging every run over its whole length would read 1.0596 uA (0.35 % lower) in the same command, on a deck edited by hand for that one run, because the start of the run and its last part period are counted too.
+A seed run of 2.5 periods is made first at a predicted V_CS for 2.0 MHz, 0.896 V + 1.4 (VDD - 1.8 V) + 2.8 mV/K (T - 27 C), taken from the extracted stages. Its f0 is read from its first two rising edges, which lies within 0.25 % of the settled figure, about 1 mV of V_CS (section 8), and it only places the first pair, so it enters no search. A pair of runs 20 mV either side of the point that the seed and a seed gain of 4.3 MHz/V put at 2.0 MHz follows. The gain is the difference quotient of the pair, and its two runs are checked for unclean edges, which are crossings of s2n at VDD/2 that are not matched at 20 % and 80 % of VDD. A pair that does not bracket 2.0 MHz is run again around the point that all runs so far give, three pairs at most. Searches for 2.0, 2.2 and 1.8 MHz then follow from all runs so far, by regula falsi (Illinois) inside a bracket, otherwise by inverse quadratic interpolation through three runs at least 10 mV apart, a secant through two or the seed gain, each step at most 0.3 V and V_CS held within 20 mV of the rails. A search stops at 0.2 % of its target, after six runs, or where its next point has been run already, and prints the V_CS reached with its frequency error, so an unreached target fails the error row instead of passing at a clamp. The supply current of the four stages and the swing of s2n are taken from the run that the 2.0 MHz search reports, the current averaged over whole periods between its first and last rising edge. A run with fewer than three rising edges has its current averaged over the whole run instead, as the ring bench does over its counting window, so a stopped ring reads the current it draws and not 0. The change leaves every figure of the bench at tt 27 C as it was (1.0633 uA from ``signoff sim signoff/demod.toml stage_ring --corner tt --at temp=27 --samples 0`` at commits 322f90a and 128ef1f). Averaging every run over its whole length would read 1.0596 uA (0.35 % lower) in the same command, on a copy of the deck that averages every run over its length, because the start of the run and its last part period are counted too.
 
 A mismatch sample holds only the gain and unclean-edge rows, so it stops after the pair and makes three runs. The deck reads the supply and the kit's mismatch switch (MC_MM_SWITCH) through .csparam lines, the latter to tell the two cases apart. Every run prints its CPU time as cpu_s, from benches/cpu_time.sh, because the rusage command of the installed ngspice reports elapsed time only.
 
@@ -263,7 +263,7 @@ The free-running searches follow architecture section 5.1. Each step is a transi
 
 At a PVT point the ring also runs free at each end of the pump range, 0.4 V and 1.4 V, with the same 5 us run and counting window. A point that a search has already run is not run again. The deck prints f0_0p4v_mhz and f0_1p4v_mhz, except where fewer than 3 edges were counted, so that a stopped ring fails its row for want of a figure instead of passing the row at 1.4 V as 0 Hz.
 
-The edges of OSC and V2NBUF are timed at a PVT point in one more free-running run at the trimmed V_CS, from the same initial state, at a 0.2 ns maximum step (edge_max_step) and for 0.5 us plus 1.2 periods. The bench's 2 ns step would leave one or two points on a rising edge of a few ns. The rise time runs from the last crossing of 10 % of the supply before the first crossing of 90 % after 0.5 us, and the fall time from the last crossing of 90 % before the first crossing of 10 % after 0.5 us. In the hand run at 0.1 ns of section 12, the first edges after the initial condition were not settled (the first OSC rise was 15 % short), while the edges after 0.5 us agreed with those one period later within 0.5 %. An edge that is not found is not printed. The CPU time of this run alone is printed as edge_cpu_s, by the same script as cpu_s.
+The edges of OSC and V2NBUF are timed at a PVT point in one more free-running run at the trimmed V_CS, from the same initial state, at a 0.2 ns maximum step (edge_max_step) and for 0.5 us plus 1.2 periods. The bench's 2 ns step would leave one or two points on a rising edge of a few ns. The rise time runs from the last crossing of 10 % of the supply before the first crossing of 90 % after 0.5 us, and the fall time from the last crossing of 90 % before the first crossing of 10 % after 0.5 us. A separate run at a 0.1 ns maximum step for 1.5 us, on the circuit of the deck that signoff wrote for tt 27 C at commit 322f90a (the layout before the redraw) with a control script of that run alone, gave rise times of 3.20 ns (OSC) and 1.72 ns (V2NBUF) and fall times of 24.0 ns and 29.0 ns for the first edges after 0.5 us, within 1.6 % of the bench's figures at that commit, and took 16.9 CPU s against 5.6 s for the bench's edge run. In that run the first edges after the initial condition were not settled (the first OSC rise was 15 % short), while the edges after 0.5 us agreed with those one period later within 0.5 %. The comparison was not repeated on the redrawn ring. An edge that is not found is not printed. The CPU time of this run alone is printed as edge_cpu_s, by the same script as cpu_s.
 
 The lock runs start from the trimmed V_CS and the same initial state as the trim run there. The first INJP pulse is placed on the first rising edge of V2N after 0.5 us in that run, so each tone starts between its two lock points, and each tone runs for 12 periods. The pulse width follows the unsettled R1C1 formula of architecture section 3.2, w = tau ln(2 / (1 + exp(-T/(2 tau)))), with tau = 105 ns scaled by 1.209 at ss and 0.8605 at ff (the supply tells the corner apart) and by the temperature terms of res_xhigh_po (-1.47e-3/K and 2.7e-6/K2). This gives tau 30 % higher at ss -20 C and 20 % lower at ff 80 C, and widths of 76.5 ns, 64.8 ns and 54.8 ns at 1.875 MHz at ss -20 C, tt 27 C and ff 80 C. INJN follows INJP by half a period. The deck writes the waveforms of both tones to lock_low.txt and lock_high.txt, and the post script ``python3 -m thinring.lock`` turns them into the figures of architecture section 5.2 over the last 6 cycles of each tone, with the release times, both pulse widths, the trim error and the stage phases of doc/phase_study.rst. tests/test_lock.py runs that code on synthetic waveforms.
 
@@ -308,7 +308,7 @@ ff 27 C     6.600  1.414  3.44  23.1  2.45   18.2   76.4  6.3
 ff 80 C     --     1.574  3.97  25.7  2.77   21.0   77.9  8.0
 =========== ====== ====== ===== ===== ====== ====== ===== ==========
 
-ring_headroom_1p4v is met at every point, at most 1.574 MHz at ff 80 C against 1.714 MHz. ring_headroom_0p4v is met at eight points, lowest 2.368 MHz at ss -20 C against 2.31 MHz, and not measured at ff 80 C. There OSC has no rising crossing of VDD/2 from 1 us to 5 us at V_CS = 0.4 V, while the ring nodes run at about 7.6 MHz (a transient by hand on the deck of that point). The taps, whose pull-up is held to the limiter's current, swing their outputs only to 0.75 V at that rate, below the output inverter's threshold. Three attempts on the same extracted netlist changed only the limiter. Widening it to W = 2, 3 and 4 um at L = 2 um raised the tap swing to 0.78, 0.86 and 0.93 V. Two and three repeated units made OSC toggle fully at 0.4 V, but they raised the cell's current at the ff 80 C trim point from 1.81 uA to 2.05 and 2.35 uA, past the 1.9 uA row. The row is listed in signoff/pending with these figures. The trim loop must not be started at the low end of the range at ff and hot, because the counter sees no OSC edges there.
+ring_headroom_1p4v is met at every point, at most 1.574 MHz at ff 80 C against 1.714 MHz. ring_headroom_0p4v is met at eight points, lowest 2.368 MHz at ss -20 C against 2.31 MHz, and not measured at ff 80 C. There OSC has no rising crossing of VDD/2 from 1 us to 5 us at V_CS = 0.4 V, while the ring nodes run at about 7.6 MHz (a 3 us transient at V_CS = 0.4 V on the circuit of that point's deck, with a control script of its own). The taps, whose pull-up is held to the limiter's current, swing their outputs only to 0.75 V at that rate, below the output inverter's threshold. Three attempts on the same extracted netlist changed only the limiter. Widening it to W = 2, 3 and 4 um at L = 2 um raised the tap swing to 0.78, 0.86 and 0.93 V. Two and three repeated units made OSC toggle fully at 0.4 V, but they raised the cell's current at the ff 80 C trim point from 1.81 uA to 2.05 and 2.35 uA, past the 1.9 uA row. The row is listed in signoff/pending with these figures. The trim loop must not be started at the low end of the range at ff and hot, because the counter sees no OSC edges there.
 
 The rising edges of OSC and V2NBUF take 2.1 to 4.6 ns and the falling edges 15 to 26 ns, because the output inverters are long-channel devices driven by the slow tap edges. ``bash benches/ring_current_split.sh`` on the tt 27 C and ff 80 C points of the same run repeats the trimmed free-running run for 5 us with the sources of the output inverters and of the tap limiters on supplies of their own, and gave the split below, averaged from 1 us to 5 us.
 

@@ -315,11 +315,12 @@ class FacingRows:
     Each column is one gate net. A metal1 link joins its two gate pads across
     the middle channel, and a drain link joins a PMOS and an NMOS stripe of one
     net that border the same gap. A column may hold a single device (None in
-    the other row); its gate pad and a stripe of it that no drain link takes
-    reach down or up to their middle track on a half link. Stripes of one net on both sides of a gap are
-    bridged at their outer ends, supply stripes end on their own ring, and the
-    rest is joined by metal2 tracks: in the middle channel for gates and drain
-    links, in the outer channels for stripes. Levels are assigned here.
+    the other row), whose gate pad and whose stripe that no drain link takes
+    reach their middle track on a half link. Stripes of one net on both sides
+    of a gap are bridged at their outer ends, supply stripes end on their own
+    ring, and the rest is joined by metal2 tracks: in the middle channel for
+    gates and drain links, in the outer channels for stripes. Levels are
+    assigned here.
     """
 
     def __init__(self, columns, supply=("VDD", "VSS"), gap=DEVICE_GAP_MIN):
@@ -581,9 +582,10 @@ class FacingRows:
             for net, _, _ in level:
                 self.track_y[("top", net)] = snap(top + CHANNEL_MARGIN + index * TRACK_PITCH)
 
-        self.placed = [{row: Placed(p.bbox.moved(0, dy), {k: r.moved(0, dy) for k, r in p.terminals.items()})
-                        for row, dy in (("p", self.pmos_y), ("n", self.nmos_y)) if row in placed
-                        for p in (placed[row],)}
+        shifts = {"p": self.pmos_y, "n": self.nmos_y}
+        self.placed = [{row: Placed(p.bbox.moved(0, shifts[row]),
+                                    {k: r.moved(0, shifts[row]) for k, r in p.terminals.items()})
+                        for row, p in placed.items()}
                        for placed in self.local]
 
         # the rings stay open towards the middle channel

@@ -415,6 +415,11 @@ class Ring:
 
         # sheets onto their supplies; the row band's sheet meets the upper
         # N rings' ties, the others go up or down to their buses
+        sheet = sheets["row"]
+        ties = [rect.moved(origin_x[index], origin_y[index]) for index in (1, 2)
+                for net, rect in stages[index].rows.metal1 if net == "VSS"]
+        if not any(t.x1 < sheet.x2 and sheet.x1 < t.x2 and t.y1 < sheet.y2 and sheet.y1 < t.y2 for t in ties):
+            raise LayoutError("the sheet between the rows meets no VSS tie of the upper row")
         for band, net, x, sense in (("upper", "VDD", snap(sheets["upper"].x2 - 0.6), 1),
                                     ("lower", "VSS", snap(sheets["lower"].x1 + 0.6), -1)):
             sheet = sheets[band]
