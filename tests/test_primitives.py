@@ -303,6 +303,35 @@ def test_facing_middle_levels_in_order():
     assert ordered.track_y[("middle", "A")] - ordered.track_y[("middle", "Y")] == pytest.approx(1.12)
 
 
+def bridge_metal(tall_left):
+    """P-only pair of unequal widths joined on net P; returns both stripes and the metal1 of P."""
+    tall, short = Device("pfet_01v8", 1.0, 2.0, "bottom"), FACING_PMOS
+    devices = [tall, short] if tall_left else [short, tall]
+    nets = [{"s": "VDD", "d": "P", "g": "A"}, {"s": "P", "d": "VDD", "g": "A"}]
+    rows = FacingRows([(Slot(f"p{index}", device, net), None) for index, (device, net) in enumerate(zip(devices, nets))]
+                      + [(None, Slot("n", FACING_NMOS, {"s": "VSS", "d": "VSS", "g": "A"}))])
+    rows.place(probe([tall, short, FACING_NMOS]))
+    rows.route()
+    rows.draw(Script("t"))
+    return rows.placed[0]["p"]["d"], rows.placed[1]["p"]["s"], [rect for net, rect in rows.metal1 if net == "P"]
+
+
+@pytest.mark.parametrize("tall_left", [True, False])
+def test_facing_bridge_of_unequal_stripes(tall_left):
+    left, right, metal = bridge_metal(tall_left)
+    assert left.y2 != right.y2
+    bridge = max(metal, key=lambda rect: rect.width)
+    assert bridge.x1 <= left.x1 and bridge.x2 >= right.x2
+    for stripe in (left, right):
+        # the stripe, any run-on of it and the bridge form one column of metal1
+        column = [rect for rect in metal if rect.x1 <= stripe.cx <= rect.x2]
+        top = stripe.y2
+        for rect in sorted(column, key=lambda rect: rect.y1):
+            if rect.y1 <= top + 1e-9:
+                top = max(top, rect.y2)
+        assert top >= bridge.y2
+
+
 def test_facing_middle_level_overfull():
     with pytest.raises(LayoutError, match="does not fit on middle level 0"):
         single(CHAIN, middle=[["Y", "A"]])

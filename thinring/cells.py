@@ -9,6 +9,7 @@ from pathlib import Path
 from thinring.magic import BUILD, Device, MagicError, LayoutError, Rect, Script, probe, run_magic, snap
 from thinring.blocks.ilro import Ring
 from thinring.blocks.ilro_delay import DelayStage
+from thinring.blocks.limiter import Limiter
 from thinring.blocks.slicer import Slicer
 from thinring.primitives.capacitor import MimArray
 from thinring.primitives.guard_ring import GuardRing
@@ -149,6 +150,10 @@ def slicer(footprints=None):
     return Slicer().layout(footprints)
 
 
+def limiter(footprints=None):
+    return Limiter().layout(footprints)
+
+
 CELLS = {
     "prim_switch": prim_switch,
     "prim_latch": prim_latch,
@@ -158,6 +163,7 @@ CELLS = {
     "ilro_delay": ilro_delay,
     "ilro": ilro,
     "slicer": slicer,
+    "limiter": limiter,
 }
 
 

@@ -666,10 +666,15 @@ class FacingRows:
             link.rect = Rect(link.rect.x1, min(ys), link.rect.x2, max(ys))
             self._metal1(script, link.net, link.rect)
 
-        # bridges beyond the outer ends
+        # bridges beyond the outer ends, from the left stripe's end; a
+        # shorter right stripe runs on to its bridge
         for net, left, right in self.bridges:
             a, b = self.placed[left[1]][left[0]][left[2]], self.placed[right[1]][right[0]][right[2]]
             y1, y2 = (a.y2, snap(a.y2 + END_HEIGHT)) if left[0] == "p" else (snap(a.y1 - END_HEIGHT), a.y1)
+            if b.y2 < y1:
+                self._metal1(script, net, Rect(b.x1, b.y2, b.x2, y1))
+            elif b.y1 > y2:
+                self._metal1(script, net, Rect(b.x1, y2, b.x2, b.y1))
             self._metal1(script, net, Rect(a.x1, y1, b.x2, y2))
 
         # supply stripes onto their rings, other stripes to their tracks
