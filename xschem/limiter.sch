@@ -170,14 +170,6 @@ N 3040 -630 3020 -630 {}
 N 2980 -600 2960 -600 {}
 N 2960 -600 2960 -680 {}
 N 3020 -570 3020 -510 {}
-N 3180 -630 3180 -760 {}
-N 3180 -600 3200 -600 {}
-N 3200 -600 3200 -630 {}
-N 3200 -630 3180 -630 {}
-N 3140 -600 3120 -600 {}
-N 3120 -600 3120 -680 {}
-N 3180 -570 3180 -510 {}
-N 2960 -680 3120 -680 {}
 N 3020 -510 3180 -510 {}
 N 2960 -680 2940 -680 {}
 N 3180 -510 3180 -480 {}
@@ -210,15 +202,7 @@ N 3560 -630 3540 -630 {}
 N 3500 -600 3480 -600 {}
 N 3480 -600 3480 -680 {}
 N 3540 -570 3540 -510 {}
-N 3700 -630 3700 -760 {}
-N 3700 -600 3720 -600 {}
-N 3720 -600 3720 -630 {}
-N 3720 -630 3700 -630 {}
-N 3660 -600 3640 -600 {}
-N 3640 -600 3640 -680 {}
-N 3700 -570 3700 -510 {}
 N 3320 -680 3480 -680 {}
-N 3480 -680 3640 -680 {}
 N 3380 -510 3540 -510 {}
 N 3540 -510 3700 -510 {}
 N 3320 -680 3300 -680 {}
@@ -623,20 +607,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 3160 -600 0 0 {name=MP22
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 2940 -680 0 0 {name=l10 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/pfet_01v8.sym} 3160 -420 0 0 {name=MS2
 W=0.42
@@ -654,7 +624,7 @@ spiceprefix=X
 }
 C {devices/lab_wire.sym} 3180 -480 3 0 {name=l11 sig_type=std_logic lab=P2}
 C {sky130_fd_pr/nfet_01v8.sym} 3160 -240 0 0 {name=M2
-W=0.42
+W=0.55
 L=0.42
 nf=1
 mult=1
@@ -696,20 +666,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 3680 -600 0 0 {name=MP33
-W=1
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 3300 -680 0 0 {name=l13 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/pfet_01v8.sym} 3680 -420 0 0 {name=MS3
 W=0.42
@@ -728,7 +684,7 @@ spiceprefix=X
 C {devices/lab_wire.sym} 3700 -480 3 0 {name=l14 sig_type=std_logic lab=P3}
 C {sky130_fd_pr/nfet_01v8.sym} 3680 -240 0 0 {name=M3
 W=0.42
-L=0.42
+L=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -743,7 +699,7 @@ spiceprefix=X
 C {devices/lab_wire.sym} 3240 -330 0 0 {name=l15 sig_type=std_logic lab=X2}
 C {sky130_fd_pr/pfet_01v8.sym} 3880 -600 0 0 {name=MP41
 W=1
-L=0.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

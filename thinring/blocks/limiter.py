@@ -18,7 +18,9 @@ NMOS = "nfet_01v8"
 
 # Each entry is (name, model, w, l, (left stripe, right stripe, gate)). The
 # sources on VBP stand alone in the PMOS row, and their stripes are turned
-# so that units of one branch share a stripe net with their neighbours.
+# so that units of one branch share a stripe net with their neighbours. Each
+# gain stage's output is linked on its left, and its sources follow it, so
+# that the output runs only as far as the next stage's gate.
 COLUMNS = [
     # replica
     (("mpr1", PMOS, 1.0,  4.0,  ("VDD", "VREP", "VBP")), None),
@@ -27,24 +29,22 @@ COLUMNS = [
     (("mpr3", PMOS, 1.0,  4.0,  ("VDD", "VREP", "VBP")), None),
     (("mpr4", PMOS, 1.0,  4.0,  ("VREP", "VDD", "VBP")), None),
     # input stage
+    (("mp14", PMOS, 1.0,  4.0,  ("VDD", "X1", "VBP")), None),
+    (("mp13", PMOS, 1.0,  4.0,  ("X1", "VDD", "VBP")), None),
     (("mp11", PMOS, 1.0,  4.0,  ("VDD", "X1", "VBP")), None),
     (None, ("m1",   NMOS, 4.0,  1.0,  ("X1", "VSS", "IN"))),
     (("mp12", PMOS, 1.0,  4.0,  ("X1", "VDD", "VBP")), None),
-    (("mp13", PMOS, 1.0,  4.0,  ("VDD", "X1", "VBP")), None),
-    (("mp14", PMOS, 1.0,  4.0,  ("X1", "VDD", "VBP")), None),
     # gain stage 2
-    (("mp22", PMOS, 1.0,  2.0,  ("P2", "VDD", "VBP")), None),
-    (("mp21", PMOS, 1.0,  2.0,  ("VDD", "P2", "VBP")), None),
-    (("ms2",  PMOS, 0.42, 0.15, ("P2", "X2", "X1")),   ("m2", NMOS, 0.42, 0.42, ("VSS", "X2", "X1"))),
+    (("ms2",  PMOS, 0.42, 0.15, ("X2", "P2", "X1")),   ("m2", NMOS, 0.55, 0.42, ("X2", "VSS", "X1"))),
+    (("mp21", PMOS, 1.0,  2.0,  ("P2", "VDD", "VBP")), None),
     # gain stage 3
-    (("mp31", PMOS, 1.0,  2.0,  ("VDD", "P3", "VBP")), None),
-    (("mp32", PMOS, 1.0,  2.0,  ("P3", "VDD", "VBP")), None),
-    (("mp33", PMOS, 1.0,  2.0,  ("VDD", "P3", "VBP")), None),
-    (("ms3",  PMOS, 0.42, 0.15, ("P3", "X3", "X2")),   ("m3", NMOS, 0.42, 0.42, ("VSS", "X3", "X2"))),
+    (("ms3",  PMOS, 0.42, 0.15, ("X3", "P3", "X2")),   ("m3", NMOS, 0.42, 0.6,  ("X3", "VSS", "X2"))),
+    (("mp31", PMOS, 1.0,  2.0,  ("P3", "VDD", "VBP")), None),
+    (("mp32", PMOS, 1.0,  2.0,  ("VDD", "P3", "VBP")), None),
     # gain stage 4 and the buffer
-    (("mp41", PMOS, 1.0,  0.5,  ("VDD", "P4", "VBP")), None),
-    (("ms4",  PMOS, 0.42, 0.15, ("P4", "X4", "X3")),   ("m4", NMOS, 0.42, 0.42, ("VSS", "X4", "X3"))),
-    (("mbp",  PMOS, 0.42, 0.15, ("VDD", "B", "X4")),   ("mbn", NMOS, 0.42, 0.15, ("VSS", "B", "X4"))),
+    (("ms4",  PMOS, 0.42, 0.15, ("X4", "P4", "X3")),   ("m4", NMOS, 0.42, 0.42, ("X4", "VSS", "X3"))),
+    (("mp41", PMOS, 1.0,  0.35, ("P4", "VDD", "VBP")), None),
+    (("mbp",  PMOS, 0.42, 0.15, ("B", "VDD", "X4")),   ("mbn", NMOS, 0.42, 0.15, ("B", "VSS", "X4"))),
 ]
 
 # Bias resistor from VREP to IN and the coupling capacitor from IF_IN to IN
@@ -67,9 +67,11 @@ STUB_WIDTH   = 0.3
 VIA_STEP     = 0.45
 PATCH        = 0.8
 
-# Middle levels from the N row up. IN, VREP and VBP run on past the rows over
-# R0, where each must keep a level of its own.
-MIDDLE = [["VBP"], ["VREP"], ["IN"]]
+# Middle levels from the N row up. VBP lies next to the PMOS gates, so its
+# many short links cross no gain node, with an empty level between it and the
+# gain nodes. IN and VREP, which run on past the rows over R0, lie next to the
+# NMOS gates that they drive.
+MIDDLE = [["IN", "X2", "X4"], ["VREP", "X1", "X3", "B"], [], ["VBP"]]
 
 
 def slot(entry, gate):
