@@ -160,9 +160,7 @@ def measure_run(wave, frequency):
     # Duty over whole periods, and one pair of edges to check it by
     duty = time_above(times, b, vdd, HALF, start, stop) / (stop - start)
     rise_at = inside_rises[0]
-    fall_at = min((time for time in falls if time > rise_at), default=None)
-    if fall_at is None:
-        raise SquareError("b never falls after its first measured rise")
+    fall_at = min(time for time in falls if time > rise_at)
 
     # Level of each measured high and low phase
     highs = extremes(times, b, vdd, inside_rises, falls, True)
@@ -182,8 +180,8 @@ def measure_run(wave, frequency):
         pulse_falls = crossings(times, wave[name], vdd, HALF, False)
         widths[name] = pulse_widths(pulse_rises, pulse_falls, start, stop, times[-1])
 
-    # A supply that takes in current on average marks a run that has left
-    # the circuit, as a slicer with C1 charged far past the rails does.
+    # A mean current into a supply marks a run that has diverged, as the
+    # slicer did at 2 ns steps with C1 driven to tens of volts.
     currents = {name: mean_between(times, wave[name], start, stop) for name in ("idd", "slicer_idd")}
     for name, current in currents.items():
         if current < 0.0:
