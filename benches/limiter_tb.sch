@@ -108,23 +108,53 @@ let tones[1] = 2.125e6
 let run = 0
 let tone = 0
 let stop = 0
+let step = 0
+let tries = 0
+let retry = 0
+let back = 0
+let reruns = 0
+let runs = 0
 
 * B settles for 8.25 periods and 4 more are measured. The quarter period
 * keeps the window ends away from B edges, which follow the zero crossings
 * of IF_IN by the limiter delay.
+*
+* A run whose mean current flows back into either supply has diverged. The
+* body of the kit's res_xhigh_po turns negative at a few hundred volts, and
+* a Newton step that lands there can hold an R1 segment of the slicer on
+* that branch (about one run in a hundred). Such a run is repeated at a
+* smaller step, at most twice, and counted in reruns.
 foreach file limiter_1875.txt limiter_2125.txt
   let tone = tones[run]
   let stop = 12.25 / tone
   alterparam f_if = $&tone
-  reset
-  tran $&step_max $&stop 0 $&step_max
-  let idd = -i(vdd)
-  let slicer_idd = -i(vslicer)
+  let tries = 0
+  let retry = 1
+  while retry gt 0
+    let step = step_max * (1 - 0.2 * tries)
+    reset
+    tran $&step $&stop 0 $&step
+    let idd = -i(vdd)
+    let slicer_idd = -i(vslicer)
+    let count = length(time)
+    let span = time[1,count-1] - time[0,count-2]
+    let limiter_charge = mean((idd[0,count-2] + idd[1,count-1]) * span)
+    let slicer_charge = mean((slicer_idd[0,count-2] + slicer_idd[1,count-1]) * span)
+    let back = (limiter_charge lt 0) | (slicer_charge lt 0)
+    let retry = back * (tries lt 2)
+    if retry gt 0
+      destroy $curplot
+      let tries = tries + 1
+      let reruns = reruns + 1
+    end
+  end
   wrdata $file vdd if_in b injp injn idd slicer_idd
   destroy $curplot
   let run = run + 1
 end
-echo \\"transient_runs = $&run\\"
+let runs = run + reruns
+echo \\"transient_runs = $&runs\\"
+echo \\"reruns = $&reruns\\"
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 "}
