@@ -84,14 +84,13 @@ C {devices/gnd.sym} 1160 160 0 0 {name=l15 lab=GND}
 C {devices/lab_wire.sym} 1030 40 0 0 {name=l16 sig_type=std_logic lab=injn}
 C {devices/capa.sym} 1060 100 0 0 {name=Cinjn m=1 value=5f}
 C {devices/gnd.sym} 1060 160 0 0 {name=l17 lab=GND}
-C {devices/code.sym} 0 460 0 0 {name=control only_toplevel=false value=".param f_if=1.875e6 amplitude=0.15 f_hp=64e3 max_step=0.5n
+C {devices/code.sym} 0 460 0 0 {name=control only_toplevel=false value=".param f_if=1.875e6 amplitude=0.15 f_hp=64e3 max_step=1n
 .option method=gear reltol=1e-3
 
 * IF_IN starts at the phase lead of the input high-pass (f_hp), so the
 * coupled input starts on its steady path. From zero phase it would carry
 * an offset of amplitude * f_hp / f_if that decays over microseconds, and
-* 8.25 periods would leave the duty 0.15 % off at ss -20 C instead of 0.07 %.
-* Steps over 0.5 ns move the rising edges of B by up to 2 ns.
+* the duty would settle more slowly.
 
 .csparam step_max = \{max_step\}
 
@@ -115,9 +114,10 @@ let back = 0
 let reruns = 0
 let runs = 0
 
-* B settles for 8.25 periods and 4 more are measured. The quarter period
+* B settles for 4.25 periods and 2 more are measured. The quarter period
 * keeps the window ends away from B edges, which follow the zero crossings
-* of IF_IN by the limiter delay.
+* of IF_IN by the limiter delay, and the run goes on a quarter period past
+* the window so that the slicer pulses that start in it also end in it.
 *
 * A run whose mean current flows back into either supply has diverged. The
 * body of the kit's res_xhigh_po turns negative at a few hundred volts, and
@@ -126,7 +126,7 @@ let runs = 0
 * smaller step, at most twice, and counted in reruns.
 foreach file limiter_1875.txt limiter_2125.txt
   let tone = tones[run]
-  let stop = 12.25 / tone
+  let stop = 6.5 / tone
   alterparam f_if = $&tone
   let tries = 0
   let retry = 1

@@ -48,7 +48,7 @@ def sample(points, grid):
     return values
 
 
-def limiter_wave(tone, duty=50.0, high=1.0, low=0.0, ramp=RAMP, periods=12.25, frequency=None,
+def limiter_wave(tone, duty=50.0, high=1.0, low=0.0, ramp=RAMP, periods=6.5, frequency=None,
                  edges=None, current=CURRENT, slope=0.0, slicer=SLICER, injp=WIDTH, injn=WIDTH, seed=1):
     """Columns of one limiter run with B rising DELAY after each period starts.
 
@@ -150,10 +150,10 @@ def test_nominal_run_in_order_from_signoff_dir(nominal, capsys, monkeypatch):
     assert values["slicer_idd_max_ua"] == pytest.approx(0.40, abs=1e-6)
     assert values["width_min_ns"] == pytest.approx(55.0, abs=1e-3)
 
-    # One INJP and one INJN pulse in each of the four measured periods
+    # One INJP and one INJN pulse in each of the two measured periods
     for tone in square.TONES:
-        assert values[f"injp_count_{tone}"] == 4
-        assert values[f"injn_count_{tone}"] == 4
+        assert values[f"injp_count_{tone}"] == 2
+        assert values[f"injn_count_{tone}"] == 2
 
 
 # ----------------------------------------------------------------------------
@@ -161,16 +161,17 @@ def test_nominal_run_in_order_from_signoff_dir(nominal, capsys, monkeypatch):
 # ----------------------------------------------------------------------------
 
 def test_duty_by_hand_from_one_pair_of_edges(tmp_path, capsys):
-    # At 1875 kHz the period is 533.333 ns and the window opens at 8.25
-    # periods, 4400 ns. The first rise in it is 9 T + 12 ns = 4812 ns and
-    # its fall 262 ns later at 5074 ns, a duty of 262 / 533.333 = 49.125 %.
+    # At 1875 kHz the period is 533.333 ns and the window opens at 4.25
+    # periods, 2266.667 ns. The first rise in it is 5 T + 12 ns = 2678.667 ns
+    # and its fall 262 ns later at 2940.667 ns, a duty of 262 / 533.333 =
+    # 49.125 %.
     # A swapped edge would read 50.875 % and a half period 24.56 %.
     high = 262e-9 * 1.875e6 * 100
     write_runs(tmp_path, r1875={"duty": high})
     status, values, err = run([str(tmp_path)], capsys)
     assert status == 0 and err == ""
-    assert values["b_rise_at_ns_1875"] == pytest.approx(4812.0, abs=1e-3)
-    assert values["b_fall_at_ns_1875"] == pytest.approx(5074.0, abs=1e-3)
+    assert values["b_rise_at_ns_1875"] == pytest.approx(2678.667, abs=1e-3)
+    assert values["b_fall_at_ns_1875"] == pytest.approx(2940.667, abs=1e-3)
     assert values["duty_pct_1875"] == pytest.approx(49.125, abs=2e-3)
     edges = (values["b_fall_at_ns_1875"] - values["b_rise_at_ns_1875"]) * 1.875e-3 * 100
     assert values["duty_pct_1875"] == pytest.approx(edges, abs=2e-3)
@@ -178,13 +179,13 @@ def test_duty_by_hand_from_one_pair_of_edges(tmp_path, capsys):
 
 
 def test_duty_averages_the_measured_periods(tmp_path, capsys):
-    # The window from 8.25 to 12.25 periods holds the falls of periods 8 to
-    # 11. Period 9 at 46 % and period 10 at 53 % average 50.0 % with two at
-    # 50.5 %, and periods 3 and 7 before the window count for nothing.
-    write_runs(tmp_path, r2125={"duty": {"rest": 50.5, 9: 46.0, 10: 53.0, 3: 30.0, 7: 70.0}})
+    # The window from 4.25 to 6.25 periods holds the falls of periods 4 and
+    # 5. Period 4 at 46 % and period 5 at 53 % average 49.5 %, and periods 1
+    # and 3 before the window count for nothing.
+    write_runs(tmp_path, r2125={"duty": {"rest": 50.5, 4: 46.0, 5: 53.0, 1: 30.0, 3: 70.0}})
     status, values, _ = run([str(tmp_path)], capsys)
     assert status == 0
-    assert values["duty_pct_2125"] == pytest.approx((50.5 * 2 + 46.0 + 53.0) / 4, abs=2e-3)
+    assert values["duty_pct_2125"] == pytest.approx((46.0 + 53.0) / 2, abs=2e-3)
 
 
 @pytest.mark.parametrize("first, second", [("r1875", "r2125"), ("r2125", "r1875")])
@@ -212,9 +213,9 @@ def test_worst_of_both_runs(tmp_path, capsys, first, second):
 # ----------------------------------------------------------------------------
 
 def test_least_high_and_greatest_low_of_the_measured_periods(tmp_path, capsys):
-    # Period 11 is the third measured one, and period 5 is still settling
-    write_runs(tmp_path, r1875={"high": {"rest": 0.99, 11: 0.93, 5: 0.5},
-                                "low": {"rest": 0.01, 11: 0.07, 5: 0.4}})
+    # Period 5 is the second measured one, and period 2 is still settling
+    write_runs(tmp_path, r1875={"high": {"rest": 0.99, 5: 0.93, 2: 0.5},
+                                "low": {"rest": 0.01, 5: 0.07, 2: 0.4}})
     status, values, _ = run([str(tmp_path)], capsys)
     assert status == 0
     assert values["high_1875"] == pytest.approx(0.93, abs=1e-6)
@@ -232,7 +233,7 @@ def test_undershoot_reads_zero(tmp_path, capsys):
 
 def test_slowest_edge_of_the_measured_periods(tmp_path, capsys):
     # Each ramp sets both edges of its period, 0.8 of it from 10 to 90 %
-    write_runs(tmp_path, r2125={"ramp": {"rest": 3e-9, 10: 11e-9, 4: 40e-9}})
+    write_runs(tmp_path, r2125={"ramp": {"rest": 3e-9, 5: 11e-9, 2: 40e-9}})
     status, values, _ = run([str(tmp_path)], capsys)
     assert status == 0
     assert values["rise_ns_2125"] == pytest.approx(8.8, abs=1e-3)
@@ -259,12 +260,12 @@ def test_edges_short_of_a_rail_print_no_edge_time(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 
 def test_current_by_hand(tmp_path, capsys):
-    # 0.3 uA and a ramp of 0.02 uA/us, averaged over 8.25 to 12.25 periods
-    # at 2125 kHz, 3.882 to 5.765 us, add 0.02 * 4.8235 = 0.09647 uA
+    # 0.3 uA and a ramp of 0.02 uA/us, averaged over 4.25 to 6.25 periods
+    # at 2125 kHz, 2.0 to 2.941 us, add 0.02 * 2.4706 = 0.04941 uA
     write_runs(tmp_path, r2125={"current": 0.3e-6, "slope": 0.02})
     status, values, _ = run([str(tmp_path)], capsys)
     assert status == 0
-    assert values["idd_ua_2125"] == pytest.approx(0.39647, abs=1e-5)
+    assert values["idd_ua_2125"] == pytest.approx(0.34941, abs=1e-5)
     assert values["idd_max_ua"] == pytest.approx(0.45, abs=1e-6)
 
 
@@ -379,13 +380,14 @@ def replace(path, **options):
     (lambda folder: rewrite(folder / "limiter_2125.txt", lambda lines: lines.__setitem__(200, lines[200] + " 0.0")),
      "9 fields, 8 expected"),
     (lambda folder: rewrite(folder / "limiter_1875.txt", swap_times), "time runs backwards"),
-    (lambda folder: replace(folder / "limiter_2125.txt", periods=11.5), "file ends at"),
-    (lambda folder: replace(folder / "limiter_1875.txt", edges=11), "2 rising edges of b"),
-    (lambda folder: replace(folder / "limiter_1875.txt", frequency=1.9e6, periods=13), "b period"),
+    (lambda folder: replace(folder / "limiter_2125.txt", periods=6.0), "file ends at"),
+    (lambda folder: replace(folder / "limiter_1875.txt", edges=6), "1 rising edges of b"),
+    (lambda folder: replace(folder / "limiter_1875.txt", frequency=1.9e6, periods=6.6), "b period"),
+    (lambda folder: replace(folder / "limiter_2125.txt", periods=6.26, injn=450e-9), "injn rises in the measured"),
     (lambda folder: replace(folder / "limiter_2125.txt", slicer=-0.2e-6), "mean slicer_idd is -0.2 uA"),
     (lambda folder: replace(folder / "limiter_1875.txt", current=-1e-9), "mean idd is -0.001 uA"),
 ], ids=["missing-2125", "missing-1875", "third-run", "empty", "no-slicer-idd", "no-b", "garbled", "nan",
-        "extra-field", "backwards", "short", "few-edges", "wrong-tone", "slicer-into-supply",
+        "extra-field", "backwards", "short", "few-edges", "wrong-tone", "unfinished-pulse", "slicer-into-supply",
         "limiter-into-supply"])
 def test_bad_input_fails(tmp_path, capsys, damage, words):
     write_runs(tmp_path)

@@ -18,9 +18,10 @@ COLUMNS = ("time", "vdd", "if_in", "b", "injp", "injn", "idd", "slicer_idd")
 TONES = {1875: "low", 2125: "high"}
 FILES = [f"limiter_{tone}.txt" for tone in TONES]
 
-# Window in periods of IF_IN, as the deck runs it
-SETTLE_PERIODS   = 8.25
-MEASURED_PERIODS = 4
+# Window in periods of IF_IN, as the deck runs it. The deck runs a quarter
+# period past the window, so the last pulses of the slicer end in the file.
+SETTLE_PERIODS   = 4.25
+MEASURED_PERIODS = 2
 
 HALF             = 0.5
 EDGE_LOW         = 0.1
@@ -178,6 +179,8 @@ def measure_run(wave, frequency):
     for name in ("injp", "injn"):
         pulse_rises = crossings(times, wave[name], vdd, HALF, True)
         pulse_falls = crossings(times, wave[name], vdd, HALF, False)
+        if any(start < rise < stop and not any(fall > rise for fall in pulse_falls) for rise in pulse_rises):
+            raise SquareError(f"{name} rises in the measured periods and is still high at the end of the file")
         widths[name] = pulse_widths(pulse_rises, pulse_falls, start, stop, times[-1])
 
     # A mean current into a supply marks a run that has diverged, as the
