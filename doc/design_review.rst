@@ -23,8 +23,8 @@ The findings and their coverage are listed in the table below.
      - Limiter at tt, 27 C, 300 mV at 2.125 MHz: a long-channel inverter at 0.3 uA has a gain of 1.7 to 3.4 at 2 MHz, so B is a sine and cannot drive R1.
      - high
      - Current-limited class-A input stage, gain stages of 5 fF input or less, and a minimum-size buffer in front of R1C1.
-     - Limiter bench at tt, ss -20 C and ff 80 C (B within 10 % of each rail, duty 50 +/- 5 %, edges under 20 ns).
-     - not covered, the limiter is not built
+     - The limiter bench on the extracted limiter and slicer holds B within 10 % of each rail, the duty within 50 +/- 2 % and the edges under 20 ns at every corner and temperature, and the duty over 30 mismatch samples (doc/limiter.rst, sections 4 and 5). At the nine PVT points B swings from 0 to VDD, its duty is 48.22 to 50.71 % and its edges take at most 1.72 ns. In 30 samples the duty runs from 46.80 to 51.85 %, and five samples fall below 48 % (DR30).
+     - covered at the nine PVT points; the mismatch row is open (DR30)
    * - DR2
      - ss, -20 C, 1.875 MHz: R1C1 stretched by 1.30 widens the injection pulse to 150 to 160 ns, and the released node takes 30 to 60 ns more, so margin_low lands between -8 and +29 degrees.
      - high
@@ -65,8 +65,8 @@ The findings and their coverage are listed in the table below.
      - 8 sources near 290 nA with a drop of 0.46 V need about 15 MOhm of res_xhigh_po, 2700 um2, more than the whole ring was given.
      - medium
      - The degeneration resistors enter the area budget (13200 um2 in all).
-     - ilro_delay.area_um2 and ilro.area_um2 from sign-off of signoff/demod.toml. The ring takes 5497 um2 against the 4200 um2 of its two lines (doc/ilro.rst, section 10). The demod bounding box follows with that cell.
-     - covered for the stage and the ring, the ring is over its lines
+     - ilro_delay.area_um2 and ilro.area_um2 from sign-off of signoff/demod.toml. The redrawn ring takes 4323.2 um2 against the 4200 um2 of its two lines (doc/ilro.rst, section 10), and the limiter 3291 um2, of which C0 (353 um2) and R0 in its ring (619 um2) take 972 um2 of the 1200 um2 that the budget gives them (doc/limiter.rst, section 7). The demod bounding box follows with that cell.
+     - covered for the stage, the ring and the limiter; the ring is over its lines
    * - DR9
      - ff, 80 C: C1's swing and the threshold inverter's crowbar current need about 0.9 uA against 0.8 uA for the slicer.
      - medium
@@ -109,8 +109,8 @@ The cases and their state are listed in the table below.
    * - SR3
      - INJN starts at the falling edge of B, so a limiter at 55 % duty starts it 18 degrees late, and the higher R1C1 peak widens it by another 7 degrees. A ring designed to 35 degrees of margin keeps about 10.
      - B's duty error enters the low-tone margin budget, and the limiter is held to 50 +/- 2 % over corners and mismatch.
-     - benches/review/case3_rc.sp: the R1C1 node peaks at 0.771 VDD at 50 % duty and 0.808 VDD at 55 %, and INJN widens from 95.2 ns to 105.6 ns (7.0 degrees at 1.875 MHz), run with ngspice -b.
-     - not built yet, listed under unbuilt:cell:limiter
+     - benches/review/case3_rc.sp: the R1C1 node peaks at 0.771 VDD at 50 % duty and 0.808 VDD at 55 %, and INJN widens from 95.2 ns to 105.6 ns (7.0 degrees at 1.875 MHz), run with ngspice -b. The limiter is built and its bench holds the duty to 50 +/- 2 % at every PVT point (48.22 to 50.71 %). In 30 mismatch samples it reaches 46.80 % and 51.85 %, so the mismatch row is open (DR30). doc/slicer.rst, section 3, takes the measured duty error into the margin budget.
+     - held at the nine PVT points; the 30-sample row is open and listed in signoff/pending
 
 3 Findings on the first signed-off cells and the second review
 ==============================================================
@@ -157,8 +157,8 @@ The findings and their coverage are listed in the table below.
      - The ring's lock bench places INJN exactly half a period after INJP, so a ring with 26 degrees passes, while B at 52 % duty takes about 10 degrees more.
      - medium
      - The ring's lock bench run once with INJN moved by the measured duty error of B, and margin_low on the demodulator with the real limiter as the binding check.
-     - benches/ring_step.sh reruns the tt 27 C point of the ring bench with INJN 2 % of a period late, as a limiter at 52 % duty starts it. margin_low falls by 8.7 degrees to 41.9 degrees (doc/ilro.rst, section 13). The demodulator with the real limiter is not built.
-     - covered for the ring at tt 27 C; the limiter and demodulator are not built
+     - benches/ring_step.sh reruns the tt 27 C point of the ring bench with INJN 2 % of a period late, as a limiter at 52 % duty starts it. margin_low falls by 8.7 degrees to 41.9 degrees (doc/ilro.rst, section 13). The limiter's measured duty error (at most +0.71 % of a period at the nine PVT points and +1.85 % in 30 samples) is applied to the ring's lock bench at its worst corner, with INJN widened as the slicer widens it (doc/ilro.rst, section 13). The demodulator with the real limiter is not built.
+     - covered for the ring with the limiter's measured duty error; the demodulator is not built
    * - DR16
      - C1 draws about 0.5 uA from whatever drives R1, so with the limiter's buffer driving it the slicer's current row never sees that charge.
      - medium
@@ -194,7 +194,7 @@ The findings and their coverage are listed in the table below.
 4 Findings on the extracted ring
 ================================
 
-DR21 to DR23 came from a probe on the extracted ring of commit e109833 and a clean-clone run of .ci/run with the operating system's own python3. DR24 and DR25 came from a review of the plan's budget and of the ring's wiring window, and DR26 from the headroom run of the redrawn ring. Each is listed with the run or part that covers it.
+DR21 to DR23 came from a probe on the extracted ring of commit e109833 and a clean-clone run of .ci/run with the operating system's own python3. DR24 and DR25 came from a review of the plan's budget and of the ring's wiring window, and DR29 from the headroom run of the redrawn ring. DR26 to DR28 of the plan's review belong to the demodulator and the pump and are taken up with them. DR29 was first written here as DR26, which the plan's review already uses. Each is listed with the run or part that covers it.
 
 The findings and their coverage are listed in the table below.
 
@@ -219,7 +219,7 @@ The findings and their coverage are listed in the table below.
      - high
      - Every gate that reads a ring node or a tap limits its own crowbar current.
      - The output inverters are drawn at L = 2 um and the taps pull up through a shared limiter. The redrawn ring draws 1.81 uA at ff 80 C and 1.55 uA at tt 27 C, the output inverters 0.33 and 0.10 uA of it (``bash benches/ring_current_split.sh``, doc/ilro.rst, section 12). Their rising edges take 2.1 to 4.6 ns and their falling edges 15 to 26 ns at the nine points, and at ff 80 C and V_CS = 0.4 V OSC stops (DR26).
-     - covered for the current row; see DR26 for the edges at the top of the range
+     - covered for the current row; see DR29 for the edges at the top of the range
    * - DR23
      - A clean clone run with the operating system's own python3 stops at its first pip call with "externally-managed-environment".
      - medium
@@ -237,10 +237,46 @@ The findings and their coverage are listed in the table below.
      - high
      - A window of 14 to 18 fF a node, and rows that keep 5 % of frequency headroom at both ends of the pump range.
      - ring_wiring_min holds the floor, and ring_headroom_0p4v and ring_headroom_1p4v hold f0 at 0.4 V at least 2.31 MHz and at 1.4 V at most 1.714 MHz. The nodes are drawn near the floor, and f0 at 0.4 V is 2.368 MHz at ss -20 C and f0 at 1.4 V at most 1.574 MHz (doc/ilro.rst, section 12).
-     - covered except ring_headroom_0p4v at ff 80 C (DR26)
-   * - DR26
+     - covered except ring_headroom_0p4v at ff 80 C (DR29)
+   * - DR29
      - ff, 80 C, V_CS = 0.4 V: the ring runs at about 7.6 MHz, but the taps, held to the limiter's 100 nA, swing their outputs only to 0.75 V, so OSC stops and a trim counter would read no edges at the low end of the range.
      - high
      - Not fixed. Two repeated limiter units make OSC toggle but raise the ring's current at the ff 80 C trim point to 2.05 uA, past the 1.9 uA row. The demodulator's trim must keep V_CS away from the low end at start-up.
      - The headroom run of doc/ilro.rst, section 12, and three attempts on the extracted netlist (a wider limiter, two and three units).
      - open, listed in signoff/pending
+
+5 Findings on the limiter
+=========================
+
+DR28 of the plan's review is taken up with the limiter, whose bench is the first to drive the slicer from a real B. DR30 and DR31 came from the simulation of the extracted limiter. Each is listed with the run or part that covers it.
+
+The findings and their coverage are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR28
+     - ff, 80 C: the slicer bench drives B with 1 ns edges, so the crowbar current of the slicer's input inverter under the limiter's slower edges is held by no row.
+     - low
+     - The slicer's supply current under the real B is printed and held to 1.0 uA wherever a bench drives it from the limiter.
+     - The limiter bench supplies the slicer on its own source and holds its current in the row limiter_slicer_current. B's edges take at most 1.72 ns, and the slicer draws at most 0.955 uA, at ff 80 C (doc/limiter.rst, section 4). The demodulator's benches are not built.
+     - covered for the limiter bench
+   * - DR30
+     - tt, 27 C, 30 mismatch samples: the duty of B spreads with a sigma near 1.1 % and reaches 46.80 %, below the 48 % of the row. The threshold of the input stage is set by the match of M1 to its replica and of their sources, and the balance of the gain chain by the source of stage 2, each of which moves the duty by 0.1 to 0.3 points per mV.
+     - high
+     - Not fixed. Three changes were simulated on the extracted netlist (doc/limiter.rst, section 5): M1 and MR at twice the width with the chain balanced again cut the spread to a sigma of 0.75 to 0.84 % but still left 47.39 %, and larger stage-2 sources or M1 as one wider device moved the duty at the PVT points out of its window.
+     - The limiter bench's rows limiter_duty_min_mc and limiter_duty_max_mc.
+     - open, limiter_duty_min_mc listed in signoff/pending
+   * - DR31
+     - tt, 27 C: the AC gain from IF_IN to IN at the operating point falls to 0.707 of its 2 MHz value at 421 kHz (163 kHz at ss -20 C), above the 200 kHz of the plan. R0 and C0 alone would put the corner near 64 kHz, but at the bias point the input stage's gain multiplies the capacitance from IN to X1 (M1's own and about 1.3 fF of wiring).
+     - low
+     - Not changed. With a 300 mV sine the input stage switches within a small part of each half period, so the Miller capacitance acts as a kick of a few mV on IN at each output edge, and the duty rows on the transient bench hold the effect. At 2 MHz IN carries 0.91 of IF_IN at tt 27 C.
+     - ``python3 benches/limiter_input.py`` (doc/limiter.rst, section 6).
+     - open, recorded

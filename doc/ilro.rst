@@ -237,7 +237,7 @@ Stages 1 and 2 form the upper row and stages 4 and 3 the lower row. Stages 2 and
 
 The wiring of the stages and runs alone gave 7.9 to 10.4 fF a node, below the 14 fF floor of the wiring window (DR25). Each node therefore carries a load drawn in metal: a metal2 plate over a metal1 sheet on VSS (V2 and V4, in the band between the rows, and V3) or on VDD (V1, above the upper row). The plate widths are set in the generator from the extraction and bring every node to about 14.3 fF, near the floor, because the ring must be as fast as the window allows at ss -20 C (section 12).
 
-``signoff run signoff/demod.toml --only drc,lvs,pex`` at commit c0cd6d7 gives DRC, LVS and extraction passing on ilro, and an area of 4090 um2 against the 4200 um2 that the area budget gives the ring devices and their resistors. ``python3 -m thinring.wiring`` on that extraction gives the node wiring below, next to that of the layout before the redraw (clean-clone run of .ci/run at commit 674fc12). The total of every extracted capacitor is 342.28 fF, against 475.67 fF before, and equals sign-off's ilro.wiring_fF of the same extraction (``signoff run signoff/demod.toml --only pex -v``).
+``signoff run signoff/demod.toml --only drc,lvs,pex`` at commit c0cd6d7 gives DRC, LVS and extraction passing on ilro, and an area of 4090 um2. The layout as it stands since commit 753f788 takes 4323.2 um2 (the same command at commit 2673ddb), 123 um2 over the 4200 um2 that the area budget gives the ring devices and their resistors. ``python3 -m thinring.wiring`` on that extraction gives the node wiring below, next to that of the layout before the redraw (clean-clone run of .ci/run at commit 674fc12). The total of every extracted capacitor is 342.28 fF, against 475.67 fF before, and equals sign-off's ilro.wiring_fF of the same extraction (``signoff run signoff/demod.toml --only pex -v``).
 
 ==== ============ ============ ==========================
 node before (fF)  after (fF)   partner node after (fF)
