@@ -10,7 +10,7 @@ Every primitive is a Python class in thinring/primitives. It places devices with
 The routing of two-row cells (thinring/route.py) runs source and drain stripes on metal1 into a channel between the PMOS and NMOS rows and gate pads on metal1 into a channel outside each row. The tracks are metal2, and metal3 jumpers join the tracks of one net in different channels. Each row sits in its own tap ring on local interconnect, which the metal1 spurs cross freely. Devices are placed 0.6 um apart, and a channel that lists a net twice is refused.
 
 
-Facing rows (``FacingRows`` in the same file) turn the gate pads of both rows towards one middle channel, which keeps short the wiring of logic in which every column is one gate net. A metal1 link joins the two pads of a column, and a drain link joins a PMOS and an NMOS stripe of one net that border the same gap between columns. Stripes of one net on both sides of a gap are bridged on metal1 beyond their outer ends, and supply stripes end on their own tap ring. Whatever is still apart is joined by metal2 tracks, in the middle channel for gates and drain links and in the outer channels for stripes, and the levels are assigned by the router. The tap rings have no side towards the middle channel, so the links cross no tap. Columns stand 0.2 um apart unless a block asks for more. A net that the rows leave in more than one piece and metal1 of two nets closer than 0.14 um are refused.
+Facing rows (``FacingRows`` in the same file) turn the gate pads of both rows towards one middle channel, which keeps short the wiring of logic in which every column is one gate net. A metal1 link joins the two pads of a column, and a drain link joins a PMOS and an NMOS stripe of one net that border the same gap between columns. Stripes of one net on both sides of a gap are bridged on metal1 beyond their outer ends, from the end of the left stripe, and a shorter right stripe runs on to the bridge. Supply stripes end on their own tap ring. Whatever is still apart is joined by metal2 tracks, in the middle channel for gates and drain links and in the outer channels for stripes, and the levels are assigned by the router. The tap rings have no side towards the middle channel, so the links cross no tap. Columns stand 0.2 um apart unless a block asks for more. A net that the rows leave in more than one piece and metal1 of two nets closer than 0.14 um are refused.
 2 Primitives
 ============
 
