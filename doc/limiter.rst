@@ -64,7 +64,7 @@ The gain stages present at most 0.32 um2 of gate to the stage before them (M3 an
 
 The testbench benches/limiter_tb.sch places the extracted limiter with the extracted slicer on B, INJ_EN held high, loads of 10 fF on INJP and 5 fF on INJN as in the slicer bench, VBP from a pfet_01v8 diode fed by 100 nA on a supply of its own, and separate supplies for the limiter and the slicer. IF_IN is a sine of 150 mV amplitude with no offset, started at the phase lead of the input high-pass so that IN starts on its steady path. ``make`` netlists it into build/benches/limiter_tb.spice, the deck of the bench limiter in signoff/demod.toml. The deck makes one transient at 1.875 MHz and one at 2.125 MHz, each of 6.5 periods at a 1 ns maximum step with gear integration and reltol = 1e-3. B settles for 4.25 periods and two are measured, and the last quarter period lets the slicer's last pulses end. A run whose mean current flows back into a supply has diverged, which the kit's res_xhigh_po allows at a few hundred volts in one run of about a hundred, and it is repeated at a smaller step and counted in reruns. The deck prints transient_runs, reruns and cpu_s.
 
-The post script ``python3 -m thinring.square`` measures at VDD/2 over the two measured periods: the duty of B, its least high and greatest low level as a share of VDD, its slowest 10 to 90 % edges, the mean supply currents of the limiter and of the slicer, the INJP and INJN widths that the slicer makes from the real B, and one pair of B edge times for a check by hand. Missing or garbled files, a wrong count of edges or runs, and a pulse still high at the end of a file fail the run. tests/test_square.py runs this code on synthetic waveforms.
+The post script ``python3 -m thinring.square`` measures at VDD/2 over the two measured periods: the duty of B, its least high and greatest low level as a share of VDD, its slowest 10 to 90 % edges, the mean supply currents of the limiter and of the slicer, the INJP and INJN widths that the slicer makes from the real B, and one pair of B edge times from which the duty can be worked out. Missing or garbled files, a wrong count of edges or runs, and a pulse still high at the end of a file fail the run. tests/test_square.py runs this code on synthetic waveforms.
 
 The project rows on the limiter in signoff/demod.toml are listed below. Each holds at tt, ss and ff at -20, 27 and 80 C unless it says otherwise.
 
@@ -155,7 +155,7 @@ A facing row bridged two stripes of one net from the end of the left stripe, whi
 8 Checks
 ========
 
-The duty is checked by hand from one printed pair of edges. At tt 27 C and 1.875 MHz the run of section 4 prints a rising edge of B at 2490.1 ns and a falling edge at 2753.7 ns. The high time is 263.6 ns of a 533.33 ns period, 49.43 %, against the 49.45 % that the script prints as the mean of both measured periods. A swapped edge would read 50.57 % and a half period 24.7 %.
+The duty is compared once with the value worked out from one printed pair of edges. At tt 27 C and 1.875 MHz the run of section 4 prints a rising edge of B at 2490.1 ns and a falling edge at 2753.7 ns. The high time is 263.6 ns of a 533.33 ns period, 49.43 %, against the 49.45 % that the script prints as the mean of both measured periods. A swapped edge would read 50.57 % and a half period 24.7 %.
 
 A 1 ns maximum step was checked against 0.5 ns by rerunning, outside the repository, the tt 27 C deck of the layout of commit 7e12b4e with the bench as it was first written (12.25 periods at 0.5 ns). The duty moved by at most 0.014 points, the currents by at most 0.8 %, and the edge figures, which rest on the simulator's time points, from 1.18 to 1.47 ns, while the CPU time fell from 41.6 to 23.3 s for runs of 12.25 periods. Over the window of 4.25 to 6.25 periods the duty read within 0.11 points of the mean over 8.25 to 12.25 periods at tt 27 C and ss -20 C.
 
