@@ -46,7 +46,7 @@ C {devices/gnd.sym} 80 120 0 0 {name=l2 lab=GND}
 C {devices/vsource.sym} 200 60 0 0 {name=Vinjp value="pulse(0 \{vdd*inj_on\} \{inj_delay\} 2n 2n \{inj_width-2n\} \{1/f_inj\})" savecurrent=false}
 C {devices/lab_wire.sym} 420 -40 0 0 {name=l2 sig_type=std_logic lab=injp}
 C {devices/gnd.sym} 200 120 0 0 {name=l3 lab=GND}
-C {devices/vsource.sym} 300 60 0 0 {name=Vinjn value="pulse(0 \{vdd*inj_on\} \{inj_delay+(0.5+injn_late)/f_inj\} 2n 2n \{inj_width-2n\} \{1/f_inj\})" savecurrent=false}
+C {devices/vsource.sym} 300 60 0 0 {name=Vinjn value="pulse(0 \{vdd*inj_on\} \{inj_delay+(0.5+injn_late)/f_inj\} 2n 2n \{inj_width-2n+injn_wider\} \{1/f_inj\})" savecurrent=false}
 C {devices/lab_wire.sym} 420 -20 0 0 {name=l3 sig_type=std_logic lab=injn}
 C {devices/gnd.sym} 300 120 0 0 {name=l4 lab=GND}
 C {devices/lab_wire.sym} 460 20 0 0 {name=l4 sig_type=std_logic lab=vcs}
@@ -77,7 +77,7 @@ C {devices/gnd.sym} 760 70 0 0 {name=l8 lab=GND}
 C {devices/lab_wire.sym} 820 -40 0 0 {name=l7 sig_type=std_logic lab=osc}
 C {devices/capa.sym} 860 -10 0 0 {name=Cosc m=1 value=5f}
 C {devices/gnd.sym} 860 50 0 0 {name=l9 lab=GND}
-C {devices/code.sym} 0 460 0 0 {name=control only_toplevel=false value=".param vcs_init=0.9 inj_on=0 f_inj=1.875e6 inj_delay=1u inj_width=65n injn_late=0
+C {devices/code.sym} 0 460 0 0 {name=control only_toplevel=false value=".param vcs_init=0.9 inj_on=0 f_inj=1.875e6 inj_delay=1u inj_width=65n injn_late=0 injn_wider=0
 .param max_step=2n lock_cycles=12 edge_max_step=0.2n
 .ic v(xring.v1p)=\{vdd\} v(xring.v1n)=0 v(xring.v2p)=0 v(xring.v2n)=\{vdd\} v(xring.v3p)=\{vdd\} v(xring.v3n)=0 v(xring.v4p)=0 v(xring.v4n)=\{vdd\} v(vcs)=\{vcs_init\}
 
