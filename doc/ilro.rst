@@ -326,6 +326,9 @@ Before the redraw the ring was too slow at ss. Its trim stopped at 0.4 V with th
 13 Checks of the ring measurement
 =================================
 
+13.1 Step, length and method
+----------------------------
+
 ``bash benches/ring_step.sh`` reruns the deck and the start-up file that signoff wrote for one point, as it stands, at a 1 ns maximum step, with tones of 20 periods, with INJN 2 % of a period late and at reltol = 1e-4. The figures below come from that script on the tt 27 C point of ``signoff run signoff/demod.toml`` at commit 7a09033, on the ring before the redraw. The script was not run again on the redrawn ring. The first trim step runs at the same V_CS (0.593 V) in every variant.
 
 =================== ======== ======== ======== ======== ========
@@ -341,7 +344,51 @@ PD2 low tone, deg   309.36   309.33   309.37   318.11   309.30
 cpu_s               58.0     90.2     69.3     59.1     84.1
 =================== ======== ======== ======== ======== ========
 
-Halving the step moves f0 by 0.015 % and the margins by at most 0.21 degree, within the 0.2 % and 1 degree that each kind of frequency and phase figure must keep. Tones of 20 periods give the same margins within 0.003 degree, so 12 periods measured over the last 6 are settled. reltol = 1e-4 moves f0 by 0.06 % and the margins by at most 0.21 degree, and it costs 45 % more CPU time. With INJN 2 % of a period late, as a limiter at 52 % duty would start it, margin_low falls by 8.7 degrees to 41.9 degrees, still above the 35-degree design target. The check of the phase conversion against a calculation from one printed pair of edge times is in doc/phase_study.rst, section 4.
+Halving the step moves f0 by 0.015 % and the margins by at most 0.21 degree, within the 0.2 % and 1 degree that each kind of frequency and phase figure must keep. Tones of 20 periods give the same margins within 0.003 degree, so 12 periods measured over the last 6 are settled. reltol = 1e-4 moves f0 by 0.06 % and the margins by at most 0.21 degree, and it costs 45 % more CPU time. With INJN 2 % of a period late, as a limiter at 52 % duty would start it, margin_low falls by 8.7 degrees to 41.9 degrees, still above the 35-degree design target. The limiter as built starts INJN at most 1.848 % of a period late (section 13.2). The check of the phase conversion against a calculation from one printed pair of edge times is in doc/phase_study.rst, section 4.
+
+13.2 INJN from the limiter
+--------------------------
+
+INJN starts at the falling edge of the limiter's square B, so a duty of B above 50 % starts INJN late against INJP by the excess, as a share of a period. The ring bench carries two parameters for this check, both 0 by default: injn_late starts INJN late by a fraction of a period, and injn_wider widens INJN alone by a time. With both at 0 the netlist of the bench is that of commit fe5f5bf except for the parameter's text.
+
+``signoff sim signoff/demod.toml limiter -j 8 --out build/sim_lim`` at commit 2673ddb (extracted limiter driving the extracted slicer) gives B's latest falling edge at 1.875 MHz at ff 80 C over the nine PVT points, with a duty of 50.711 %, and in sample 2 of the 30 mismatch samples at tt 27 C, with 51.848 %. The duties at every point are listed in doc/slicer.rst, section 3.1. The slicer's own bench, driven by an ideal B at ff 80 C (``signoff sim signoff/demod.toml slicer --corner ff --at temp=80 --samples 0 --out build/sim_slicer_ff80`` at commit c9e4901), makes INJN at 1.875 MHz of 52.588, 52.610 and 52.580 ns at 48, 50 and 52 % duty. The RC node settles within a half period, so INJN does not widen with the duty. Interpolated between 50 and 52 %, INJN is 0.011 ns narrower at 50.711 % and 0.028 ns narrower at 51.848 % than at 50 %, and these changes are applied on top of the bench's own width.
+
+``bash benches/ring_injection.sh RUN LATE:WIDER ...`` reruns the deck and the start-up file that signoff wrote for one ring point, once as it stands and once for each pair of injn_late and injn_wider, at most four ngspice runs at a time. Without arguments it runs the two variants below on build/sim_ring_ff80. The figures come from it on the ff 80 C point of ``signoff sim signoff/demod.toml ring --corner ff --at temp=80 --samples 0 --out build/sim_ring_ff80`` at commit c9e4901. The mismatch lateness is applied at the corner where the lateness of the nine points is largest, which is pessimistic.
+
+=================== ======== ========= =========
+figure              bench    B at      B at
+\                            50.711 %  51.848 %
+=================== ======== ========= =========
+injn_late           0        0.00711   0.01848
+injn_wider, ns      0        -0.011    -0.028
+margin_low, deg     51.57    48.73     44.28
+margin_high, deg    128.35   126.65    124.68
+edge distance, deg  51.57    48.73     44.28
+trim error, %       0.022    0.003     0.022
+cpu_s               76.8     85.3      79.9
+=================== ======== ========= =========
+
+margin_low falls by 2.84 degrees for a lateness of 2.56 degrees and by 7.29 degrees for 6.65 degrees, about 1.1 degrees of margin for each degree of lateness, and it stays 13.7 and 9.3 degrees above the 35-degree design target. margin_high falls by 1.7 and 3.7 degrees. This overstates the loss at the upper tone, because injn_late is a share of the period at both tones while B at 2.125 MHz is 0.2 to 0.3 points closer to 50 %. The trim runs have the injection off and are the same in every variant, but the INJN source still places its breakpoints, which moves the trimmed f0 by up to 0.02 %.
+
+Only the points where B is above 50 % start INJN late: ff 80 C (0.711 %), tt 80 C (0.060 %) and ff 27 C (0.028 %). At about 4 degrees for each percent, tt 80 C and ff 27 C lose 0.2 and 0.1 degree from the 53.3 and 52.6 degrees of section 12, while ff 80 C has both the smallest margin_low of the ring and the latest B. For the duty error of B alone, ff 80 C is therefore the worst point, at 48.73 degrees.
+
+The slicer's INJN is not the width of the ring bench, whose formula (section 11) sets both pulses alike. The limiter run above gives the widths that the extracted slicer makes from the real B (injn_max_ns_1875). At ff 80 C the real INJN is 53.100 ns, 0.50 ns wider than the ideal-B INJN interpolated to 50.711 % (52.599 ns) and 1.68 ns narrower than the bench's 54.783 ns. At ss 80 C it is 80.26 ns against the bench's 70.08 ns. Each point where the real INJN ends later than the bench's was therefore rerun with INJN placed and sized as the limiter and the slicer make it: injn_late from the duty at 1.875 MHz and injn_wider as the real INJN less the bench's width. The runs are ``bash benches/ring_injection.sh RUN LATE:WIDER`` on the points of ``signoff sim signoff/demod.toml ring --corner CORNER --at temp=T --samples 0`` at commit c9e4901, with the figures below (widths in ns, margins in degrees).
+
+=========== ====== ========= ====== ====== ====== ====== ======
+corner      duty   injn_late INJN   INJN   margin margin margin
+\           of B %           bench  real   low    low    high
+\                                          bench  real   real
+=========== ====== ========= ====== ====== ====== ====== ======
+ss -20 C    48.475 -0.01525  76.51  85.06  54.81  54.54  91.36
+ss 27 C     49.328 -0.00672  73.34  82.67  54.87  50.45  113.63
+ss 80 C     49.641 -0.00359  70.08  80.26  54.21  48.11  111.34
+tt 80 C     50.060 0.00060   61.51  65.18  53.31  50.27  118.56
+ff 80 C     50.711 0.00711   54.78  53.10  51.57  49.06  126.66
+=========== ====== ========= ====== ====== ====== ====== ======
+
+With the real INJN, ss 80 C is the worst point, at 48.11 degrees and 0.94 degree below ff 80 C. There the slicer's INJN is 10.2 ns wider than the bench's pulse, and B is only 0.36 % early. At ss -20 C the wider INJN (8.55 ns) and the early start (1.525 %, 8.13 ns) nearly cancel. The same width started on time gave 48.57 degrees, so margin_low follows the end of INJN more than its start. An early B costs margin at the upper tone instead. At ss -20 C, with the real width, the early start took margin_high from 108.39 to 91.36 degrees. The earliest B of the samples (46.805 % at 2.125 MHz, sample 26) applied there as injn_late = -0.03195 gave margin_high of 89.54 degrees and margin_low of 61.39 degrees.
+
+tt -20 C, tt 27 C, ff -20 C and ff 27 C were not rerun, because the real INJN there ends 1.7 to 11.0 ns earlier than the bench's. INJP keeps the bench's width in every run, because the bench sets one width for both pulses in its control script, while the real INJP differs from it by up to 14.0 ns (84.09 ns at ss 80 C). The mismatch lateness was run only at ff 80 C. The ring's own mismatch, which moves margin_low from 44.2 to 64.7 degrees at tt 27 C (section 12), was not combined with the limiter's.
 
 14 Faults of the ring
 =====================
