@@ -69,7 +69,7 @@ MP3 and MN3 have 1 um channels, so the slow edge of DN draws little crowbar curr
 3 Margin budget and width bounds
 ================================
 
-At the lower tone the sampling margin of the ring is 136.8 degrees less the duty angle of the pulse, the release time of the ring node and the duty error of B (architecture section 3.1). The design target is 35 degrees. The duty error of B is taken as 2 % of a period, which the plan's probe measured as 7.7 degrees, until the limiter is built. The release cost of each corner is taken from the ring as measured: E = 136.8 - 0.675 w - margin_low, where w is the ring bench's pulse width in ns at 1.875 MHz (0.675 degrees for each ns) and margin_low the ring's figure at that corner. The widest pulse that leaves 35 degrees is then (136.8 - 35 - 7.7 - E) / 0.675 ns.
+At the lower tone the sampling margin of the ring is 136.8 degrees less the duty angle of the pulse, the release time of the ring node and the duty error of B (architecture section 3.1). The design target is 35 degrees. The bounds below take the duty error of B as 2 % of a period, which the plan's probe measured as 7.7 degrees of margin, and section 3.1 sets them against the duty that the limiter gives. The release cost of each corner is taken from the ring as measured: E = 136.8 - 0.675 w - margin_low, where w is the ring bench's pulse width in ns at 1.875 MHz (0.675 degrees for each ns) and margin_low the ring's figure at that corner. The widest pulse that leaves 35 degrees is then (136.8 - 35 - 7.7 - E) / 0.675 ns.
 
 The figures of the ring come from ``signoff run signoff/demod.toml`` at commit 7a09033 with the measurement code of commit 39b09fe (doc/ilro.rst, section 12). The bounds are listed below.
 
@@ -93,6 +93,46 @@ The ss -20 C and ss 27 C lines come from the redrawn ring, which locks there: ``
 At the upper tone the ring's phase grows with the INJN width, by about one degree for each degree of width (doc/phase_study.rst). The bound keeps the rising edge of V2N 35 degrees short of the wrap at 180 degrees: w + (145 - margin_high) / 0.765 ns at 2.125 MHz, smallest at ff 80 C with 53.27 ns and 107.3 degrees, which gives 102.6 ns.
 
 Both widths must be at least 50 ns at every corner and tone (architecture section 3.2). The window is therefore 50 ns at ff and 2.125 MHz to 66.7 ns at ff and 1.875 MHz, and 85.2 ns at ss 80 C, a ratio of 1.70 between the narrowest and the widest corner.
+
+3.1 Measured duty error of B
+----------------------------
+
+The duty of B (time above VDD/2 over a period) from the extracted limiter driving the extracted slicer is listed below, by ``signoff sim signoff/demod.toml limiter -j 8 --out build/sim_lim`` at commit 2673ddb. The error is the duty less 50 %, as an angle at 1.875 MHz, and a positive error is a late falling edge of B, which starts INJN late. The widths are those that the slicer makes from this B at 1.875 MHz (injp_max_ns_1875 and injn_max_ns_1875). At 2.125 MHz every duty is 0.2 to 0.3 points lower.
+
+=========== ================ =============== ============== ==============
+corner      duty of B %      error deg       INJP ns        INJN ns
+=========== ================ =============== ============== ==============
+tt -20 C    48.944           -3.80           63.59          66.29
+tt 27 C     49.454           -1.97           65.98          65.98
+tt 80 C     50.060           +0.22           68.61          65.18
+ss -20 C    48.475           -5.49           79.07          85.06
+ss 27 C     49.328           -2.42           81.28          82.67
+ss 80 C     49.641           -1.29           84.09          80.26
+ff -20 C    49.391           -2.19           51.89          53.53
+ff 27 C     50.028           +0.10           53.95          53.48
+ff 80 C     50.711           +2.56           56.72          53.10
+30 samples  47.186 to 51.848 -10.13 to +6.65 64.90 to 66.74 64.85 to 66.89
+=========== ================ =============== ============== ==============
+
+The latest B is 2.56 degrees late at ff 80 C over the nine points and 6.65 degrees late in the samples (sample 2 at tt 27 C). An early B does not cost margin at the lower tone. The ring's lock runs with INJN started late by these amounts at ff 80 C lost 2.84 and 7.29 degrees of margin_low (doc/ilro.rst, section 13.2), about 1.1 times the angle, and these losses take the place of the 7.7 degrees in the bounds below. Both are applied at every corner, although only ff 80 C, tt 80 C and ff 27 C have a late B and the samples were drawn at tt 27 C.
+
+=========== ========= =========== ============ ============
+corner      release   widest,     widest, nine widest, 30
+\           cost deg  2 % budget  points       samples
+\                     ns          ns           ns
+=========== ========= =========== ============ ============
+tt -20 C    41.4      78.0        85.3         78.7
+tt 27 C     42.5      76.4        83.6         77.1
+tt 80 C     43.9      74.3        81.6         75.0
+ss -20 C    30.3      94.5        101.7        95.1
+ss 27 C     32.4      91.4        98.6         92.0
+ss 80 C     36.6      85.2        92.4         85.8
+ff -20 C    46.3      70.8        78.0         71.4
+ff 27 C     47.6      68.8        76.1         69.5
+ff 80 C     49.1      66.7        73.9         67.3
+=========== ========= =========== ============ ============
+
+The measured duty error loosens every bound, by 7.2 ns with the worst of the nine points and by 0.6 ns with the worst sample. The width rows in signoff/demod.toml keep the tighter bounds of the 2 % budget (section 5). Every width that the slicer makes from the real B lies within them, the closest being INJP at ss 80 C (84.09 ns against 85.2 ns). With INJN as the limiter and the slicer make it, the least margin_low of the ring was 48.11 degrees at ss 80 C (doc/ilro.rst, section 13.2), with INJP at the ring bench's 70.08 ns.
 
 4 Testbench
 ===========
@@ -194,4 +234,4 @@ Halving the step moves the widths by at most 0.42 ns (0.3 degrees at 1.875 MHz, 
 9 Open items
 ============
 
-The bounds of section 3 come from the ring as it stands, and they must be derived again when the limiter gives the measured duty error of B. The window between the narrowest and the widest pulse over the corners leaves about 1 ns at each end. The threshold inverter's trip point rises with temperature (0.478 VDD at ss -20 C to 0.510 VDD at ff 80 C in ``python3 benches/slicer_trip.py``), which widens INJP when hot and narrows it when cold, and is the largest part of the spread after R1 and C1. The pulse widths are not yet held by the ring's lock rows with the slicer in place, which needs the demodulator top. The slicer's input inverter is driven here by an ideal B with 1 ns edges, and its crowbar current with the limiter's slower edges belongs to the limiter's bench.
+The bounds of section 3 come from the ring as it stands and from the 2 % budget for the duty error of B. The duty that the limiter gives loosens them by 0.6 to 7.2 ns (section 3.1), and the rows keep the 2 % bounds. The ring's lock runs with the real INJN kept INJP at the ring bench's width, so the widest real INJP (84.09 ns at ss 80 C) has not been run in the ring. The upper-tone bound counts no duty error. An early B lowers margin_high, to 89.54 degrees at ss -20 C with the earliest sample's duty (doc/ilro.rst, section 13.2), and that bound was not derived again. The window between the narrowest and the widest pulse over the corners leaves about 1 ns at each end. The threshold inverter's trip point rises with temperature (0.478 VDD at ss -20 C to 0.510 VDD at ff 80 C in ``python3 benches/slicer_trip.py``), which widens INJP when hot and narrows it when cold, and is the largest part of the spread after R1 and C1. The pulse widths are not yet held by the ring's lock rows with the slicer in place, which needs the demodulator top. The slicer's input inverter is driven here by an ideal B with 1 ns edges, and its crowbar current with the limiter's slower edges belongs to the limiter's bench.
