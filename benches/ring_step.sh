@@ -8,6 +8,7 @@
 # side. Run after signoff.
 set -euo pipefail
 
+root=$(cd "$(dirname "$0")/.." && pwd)
 run=${1:-build/signoff/demod/spec/ring/tt_temp_27}
 out=build/ring_step/$(basename "$run")
 
@@ -44,7 +45,7 @@ for variant in bench half long late tight; do
     if [ "$variant" = tight ]; then
         sed -i 's/^\.option method=gear reltol=1e-3 rshunt=1e12$/.option method=gear reltol=1e-4 rshunt=1e12/' "$out/$variant/run.sp"
     fi
-    (cd "$out/$variant" && OMP_NUM_THREADS=1 stdbuf -oL ngspice -b run.sp > run.log 2>&1) &
+    (cd "$out/$variant" && ROOT=$root OMP_NUM_THREADS=1 stdbuf -oL ngspice -b run.sp > run.log 2>&1) &
 done
 wait
 

@@ -248,7 +248,7 @@ The findings and their coverage are listed in the table below.
 5 Findings on the limiter
 =========================
 
-DR28 of the plan's review is taken up with the limiter, whose bench is the first to drive the slicer from a real B. DR30 and DR31 came from the simulation of the extracted limiter. Each is listed with the run or part that covers it.
+DR28 of the plan's review is taken up with the limiter, whose bench is the first to drive the slicer from a real B. DR30 and DR31 came from the simulation of the extracted limiter, and DR32 from the step check of the redrawn ring, which was run again for the limiter's INJN check. Each is listed with the run or part that covers it.
 
 The findings and their coverage are listed in the table below.
 
@@ -279,4 +279,10 @@ The findings and their coverage are listed in the table below.
      - low
      - Not changed. With a 300 mV sine the input stage switches within a small part of each half period, so the Miller capacitance acts as a kick of a few mV on IN at each output edge, and the duty rows on the transient bench hold the effect. At 2 MHz IN carries 0.91 of IF_IN at tt 27 C.
      - ``python3 benches/limiter_input.py`` (doc/limiter.rst, section 6).
+     - open, recorded
+   * - DR32
+     - tt, 27 C, redrawn ring: margin_high reads 120.86 degrees at the bench's 2 ns step and 129.11 degrees at 1 ns, and 124.05 at reltol = 1e-4, so the figure is not settled within the 1 degree that a phase figure must keep. margin_low moves by 0.24 degree.
+     - medium
+     - Not fixed. margin_high's row asks for 25 degrees, so no verdict turns on the error. The upper-tone run needs a smaller step or a measured edge resolved more finely, at a CPU cost to be set against the budget.
+     - ``bash benches/ring_step.sh`` (doc/ilro.rst, section 13.1).
      - open, recorded

@@ -346,6 +346,24 @@ cpu_s               58.0     90.2     69.3     59.1     84.1
 
 Halving the step moves f0 by 0.015 % and the margins by at most 0.21 degree, within the 0.2 % and 1 degree that each kind of frequency and phase figure must keep. Tones of 20 periods give the same margins within 0.003 degree, so 12 periods measured over the last 6 are settled. reltol = 1e-4 moves f0 by 0.06 % and the margins by at most 0.21 degree, and it costs 45 % more CPU time. With INJN 2 % of a period late, as a limiter at 52 % duty would start it, margin_low falls by 8.7 degrees to 41.9 degrees, still above the 35-degree design target. The limiter as built starts INJN at most 1.848 % of a period late (section 13.2). The check of the phase conversion against a calculation from one printed pair of edge times is in doc/phase_study.rst, section 4.
 
+The script called ngspice without ROOT, so each deck's call of benches/cpu_time.sh failed and every variant read as unfinished. With ROOT set as in benches/slicer_step.sh it was run on the redrawn ring, on the tt 27 C point of a clean-clone run of .ci/run at commit dff5d5b. Its figures are below.
+
+=================== ======== ======== ======== ======== ========
+figure              bench    1 ns     20 per.  INJN 2 % reltol
+                                                late     1e-4
+=================== ======== ======== ======== ======== ========
+f0, first step, MHz 3.37465  3.37006  3.37465  3.37469  3.37363
+trim f0, MHz        1.99994  1.99979  1.99994  1.99983  1.99968
+V_CS for 2.2 MHz, V 0.81289  0.81249  0.81289  0.81287  0.81207
+V_CS for 1.8 MHz, V 0.90624  0.90506  0.90624  0.90538  0.90458
+margin_low, deg     53.66    53.91    53.66    45.32    53.98
+margin_high, deg    120.86   129.11   120.23   116.34   124.05
+ring current, uA    1.5527   1.5557   1.5527   1.5541   1.5574
+cpu_s               71.9     114.9    81.9     68.2     92.1
+=================== ======== ======== ======== ======== ========
+
+On the redrawn ring halving the step moves f0 by at most 0.14 % and margin_low by 0.24 degree, but margin_high by 8.25 degrees, far past the 1 degree that a phase figure must keep, and reltol = 1e-4 moves it by 3.19 degrees. The edge distance follows margin_low, because the rising edge of V2N is the nearest at both tones. margin_high's row asks for 25 degrees, so no verdict turns on the error, but the figure is not settled at the bench's step. It is recorded as DR32 in doc/design_review.rst, and the step of the upper-tone run is not changed here. INJN 2 % late costs 8.34 degrees of margin_low on the redrawn ring.
+
 13.2 INJN from the limiter
 --------------------------
 

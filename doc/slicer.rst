@@ -234,4 +234,4 @@ Halving the step moves the widths by at most 0.42 ns (0.3 degrees at 1.875 MHz, 
 9 Open items
 ============
 
-The bounds of section 3 come from the ring as it stands and from the 2 % budget for the duty error of B. The duty that the limiter gives loosens them by 0.6 to 7.2 ns (section 3.1), and the rows keep the 2 % bounds. The ring's lock runs with the real INJN kept INJP at the ring bench's width, so the widest real INJP (84.09 ns at ss 80 C) has not been run in the ring. The upper-tone bound counts no duty error. An early B lowers margin_high, to 89.54 degrees at ss -20 C with the earliest sample's duty (doc/ilro.rst, section 13.2), and that bound was not derived again. The window between the narrowest and the widest pulse over the corners leaves about 1 ns at each end. The threshold inverter's trip point rises with temperature (0.478 VDD at ss -20 C to 0.510 VDD at ff 80 C in ``python3 benches/slicer_trip.py``), which widens INJP when hot and narrows it when cold, and is the largest part of the spread after R1 and C1. The pulse widths are not yet held by the ring's lock rows with the slicer in place, which needs the demodulator top. The slicer's input inverter is driven here by an ideal B with 1 ns edges, and its crowbar current with the limiter's slower edges belongs to the limiter's bench.
+The bounds of section 3 come from the ring as it stands and from the 2 % budget for the duty error of B. The duty that the limiter gives loosens them by 0.6 to 7.2 ns (section 3.1), and the rows keep the 2 % bounds. The ring's lock runs with the real INJN kept INJP at the ring bench's width, so the widest real INJP (84.09 ns at ss 80 C) has not been run in the ring. The upper-tone bound counts no duty error. An early B lowers margin_high, to 89.54 degrees at ss -20 C with the earliest sample's duty (doc/ilro.rst, section 13.2), and that bound was not derived again. The window between the narrowest and the widest pulse over the corners leaves about 1 ns at each end. The threshold inverter's trip point rises with temperature (0.478 VDD at ss -20 C to 0.510 VDD at ff 80 C in ``python3 benches/slicer_trip.py``), which widens INJP when hot and narrows it when cold, and is the largest part of the spread after R1 and C1. The pulse widths are not yet held by the ring's lock rows with the slicer in place, which needs the demodulator top. The slicer's input inverter is driven here by an ideal B with 1 ns edges. Under the limiter's real B, whose edges take at most 1.72 ns, the slicer draws at most 0.955 uA (ff 80 C), held by the row limiter_slicer_current of the limiter bench (doc/limiter.rst, section 4).
