@@ -9,7 +9,7 @@ The cell limiter turns the IF sine on IF_IN (300 mV peak to peak nominal, 1.875 
 
 IF_IN is coupled through C0, one cap_mim_m3_1 unit of 0.5 pF, onto IN, the gate of the class-A input stage M1. IN is biased through R0, a 5 MOhm serpentine of res_xhigh_po_0p35, from VREP, the gate and drain of the replica MR. The replica and the input stage are the same: an nfet_01v8 of W = 4 um and L = 1 um under four pfet_01v8 sources of W = 1 um and L = 4 um on VBP, about 200 nA in each branch. With no signal, X1 therefore rests where the replica rests, and the input stage decides at the crossing of IN through VREP.
 
-Three current-limited gain stages and a minimum-size buffer follow. In each gain stage an nfet_01v8 pulls the output down, and a pfet_01v8 switch on the same input connects the output to a source on VBP. The switch opens when the input is high, so a stage draws current only while its input crosses, and the source limits the crowbar current of that crossing. The sources grow along the chain (100 nA, 200 nA, and a pfet_01v8 of L = 0.35 um before the buffer, which passes 1.3 to 1.9 uA at VDD/2), so the edges sharpen from stage to stage and B rises and falls in under 2 ns. The buffer's input inverter thus sees fast edges, and so does the slicer's own input inverter, whose crowbar current under slow edges would otherwise spend the slicer's current row.
+Three current-limited gain stages and a minimum-size buffer follow. In each gain stage an nfet_01v8 pulls the output down, and a pfet_01v8 switch on the same input connects the output to a source on VBP. The switch opens when the input is high, so a stage draws current only while its input crosses, and the source limits the crowbar current of that crossing. The sources grow along the chain (100 nA, 200 nA, and a pfet_01v8 of L = 0.35 um before the buffer, which passes 1.3 to 1.9 uA at VDD/2 over the corners in a DC run outside the repository), so the edges sharpen from stage to stage and B rises and falls in under 2 ns. The buffer's input inverter thus sees fast edges, and so does the slicer's own input inverter, whose crowbar current under slow edges would otherwise spend the slicer's current row.
 
 The input stage pulls X1 down with a current that grows exponentially with IN, but pulls it up with its fixed source current, so its output edges are not alike. Every later stage has the same shape, with a slow rising and a fast falling output, and each one inverts, so the slow edges of alternate stages fall on opposite edges of B. The source of each stage, the width of M2 and the length of M3 were chosen on the extracted cell so that the delays of the two edges of B agree at every corner (section 4).
 
