@@ -49,6 +49,9 @@ def amplitude_run(point, millivolts, workdir):
                               "ROOT": str(ROOT), "HOME": str(folder)})
     if "transient_runs = " not in run.stdout or "cpu_s = " not in run.stdout:
         raise InputError(f"the run at {millivolts} mV did not finish, see {folder}")
+    for name in square.FILES:
+        if not (folder / name).is_file():
+            raise InputError(f"the run at {millivolts} mV wrote no {name}, see {folder}")
     try:
         values = square.figures(folder)
     except square.SquareError as error:
@@ -83,6 +86,8 @@ def corner_frequency(point, workdir):
     folder.mkdir(parents=True)
     shutil.copy(point / "cells.spice", folder)
     deck = (point / "run.sp").read_text()
+    if ".include cells.spice" not in deck:
+        raise InputError(f"{point / 'run.sp'} does not include cells.spice")
     header = deck.split(".include cells.spice")[0]
     vdd = re.search(r"^\.param vdd=(\S+)", deck, re.M)
     if vdd is None:

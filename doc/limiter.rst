@@ -56,7 +56,7 @@ M4               nfet_01v8          0.42  0.42  X4 X3 VSS VSS
 MBP, MBN         pfet, nfet_01v8    0.42  0.15  B X4, the buffer
 ================ ================== ===== ===== ==========================================
 
-The gain stages present at most 0.32 um2 of gate to the stage before them (M3 and MS3), about 2.6 fF of gate oxide, within the 5 fF of the plan. The pfet_01v8 of L = 4 um carries about 49 nA on VBP and the unit of L = 2 um about 100 nA, nearly whatever its width, so a branch current is set by the count of devices. The schematic is xschem/limiter.sch, drawn with wires and with labels only on the ports and on VBP, VREP and IN.
+The gain stages present at most 0.32 um2 of gate to the stage before them (M3 and MS3), about 2.6 fF of gate oxide, within the 5 fF of the plan. The pfet_01v8 of L = 4 um carries about 49 nA on VBP and the unit of L = 2 um about 100 nA, nearly whatever its width (DC operating points at tt 27 C, ss -20 C and ff 80 C, run outside the repository), so a branch current is set by the count of devices. The schematic is xschem/limiter.sch, drawn with wires and with labels only on the ports and on VBP, VREP and IN.
 
 
 4 Testbench and figures
@@ -64,7 +64,7 @@ The gain stages present at most 0.32 um2 of gate to the stage before them (M3 an
 
 The testbench benches/limiter_tb.sch places the extracted limiter with the extracted slicer on B, INJ_EN held high, loads of 10 fF on INJP and 5 fF on INJN as in the slicer bench, VBP from a pfet_01v8 diode fed by 100 nA on a supply of its own, and separate supplies for the limiter and the slicer. IF_IN is a sine of 150 mV amplitude with no offset, started at the phase lead of the input high-pass so that IN starts on its steady path. ``make`` netlists it into build/benches/limiter_tb.spice, the deck of the bench limiter in signoff/demod.toml. The deck makes one transient at 1.875 MHz and one at 2.125 MHz, each of 6.5 periods at a 1 ns maximum step with gear integration and reltol = 1e-3. B settles for 4.25 periods and two are measured, and the last quarter period lets the slicer's last pulses end. A run whose mean current flows back into a supply has diverged, which the kit's res_xhigh_po allows at a few hundred volts in one run of about a hundred, and it is repeated at a smaller step and counted in reruns. The deck prints transient_runs, reruns and cpu_s.
 
-The post script ``python3 -m thinring.square`` measures at VDD/2 over the two measured periods: the duty of B, its least high and greatest low level as a share of VDD, its slowest 10 to 90 % edges, the mean supply currents of the limiter and of the slicer, the INJP and INJN widths that the slicer makes from the real B, and one pair of B edge times from which the duty can be worked out. Missing or garbled files, a wrong count of edges or runs, and a pulse still high at the end of a file fail the run. tests/test_square.py runs this code on synthetic waveforms.
+The post script ``python3 -m thinring.square`` measures at VDD/2 over the two measured periods: the duty of B, its least high and greatest low level as a share of VDD, its slowest 10 to 90 % edges, the mean supply currents of the limiter and of the slicer, the INJP and INJN widths that the slicer makes from the real B, and one pair of B edge times from which the duty can be worked out. Missing or garbled files, a wrong count of edges, pulses or runs, and a pulse still high at the end of a file fail the run. tests/test_square.py runs this code on synthetic waveforms.
 
 The project rows on the limiter in signoff/demod.toml are listed below. Each holds at tt, ss and ff at -20, 27 and 80 C unless it says otherwise.
 
@@ -148,7 +148,7 @@ R0 and C0 alone put the high-pass corner near 64 kHz. The AC gain of IN against 
 
 The layout is drawn by ``python3 -m thinring.cells limiter`` (thinring/blocks/limiter.py). C0 stands at the left edge, and R0 beside it in a p-tap ring of its own, joined to the NMOS ring on local interconnect. The devices stand on one pair of facing rows (doc/primitives.rst, section 2) in signal order: the replica, the input stage, then each gain stage with its output linked ahead of its sources and the buffer at the right. IN runs on metal2 from C0's spine over R0, where it takes R0's first head, to M1's gate, and VREP from R0's last head to the replica, both in the middle channel. VBP lies on the middle level next to the PMOS gates, with an empty level between it and the gain nodes. IF_IN is C0's bottom plate strip on metal3 at the bottom edge, VBP a metal2 pin at the left edge, B a metal2 pin at the right edge, and VDD and VSS metal3 straps at the right edge.
 
-``signoff run signoff/demod.toml --only drc,lvs,pex`` gives DRC, LVS and extraction passing on the limiter, and an area of 3291 um2 (112.4 by 29.0 um). C0 takes 353 um2 and R0 in its ring 619 um2, within the 1200 um2 that the area budget gives them, and the rows, whose sources of L = 4 um set their length, take most of the rest. The extracted wiring, coupling included, is 6.4 fF on X1, 3.7 fF on X2, 3.6 fF on X3, 3.0 fF on X4 and 1.8 fF on B, and 21 fF on IN, most of it to IF_IN across C0's plate.
+``signoff run signoff/demod.toml --only drc,lvs,pex`` at commit 2673ddb (the layout of commit 7e12b4e) gives DRC, LVS and extraction passing on the limiter, and an area of 3291 um2 (112.4 by 29.0 um). C0 takes 353 um2 and R0 in its ring 619 um2, within the 1200 um2 that the area budget gives them, and the rows, whose sources of L = 4 um set their length, take most of the rest. The extracted wiring, coupling included, is 6.4 fF on X1, 3.7 fF on X2, 3.6 fF on X3, 3.0 fF on X4 and 1.8 fF on B, and 21 fF on IN, most of it to IF_IN across C0's plate.
 
 A facing row bridged two stripes of one net from the end of the left stripe, which missed a shorter stripe on the right (the W = 1 um sources beside the W = 0.42 um switches). The shorter stripe now runs on to its bridge, and tests/test_primitives.py holds both orders. The same change adds two short pieces of metal1 to the ring, on stripes that a track already joined, and leaves the Tcl of the slicer and of the delay stage unchanged. The ring's extracted wiring is unchanged at 342.28 fF in all and 14.27 to 14.45 fF a node (``python3 -m thinring.wiring`` after ``signoff extract signoff/demod.toml ilro`` at commit 2673ddb).
 

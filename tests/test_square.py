@@ -361,6 +361,13 @@ def drop_column(path, column):
     write_wrdata(path, limiter_wave(tone), order=[name for name in square.COLUMNS if name != column])
 
 
+def silence(path, column):
+    tone = int(path.stem.split("_")[1])
+    wave = limiter_wave(tone)
+    wave[column] = [0.0] * len(wave[column])
+    write_wrdata(path, wave)
+
+
 def replace(path, **options):
     tone = int(path.stem.split("_")[1])
     write_wrdata(path, limiter_wave(tone, **options))
@@ -384,10 +391,12 @@ def replace(path, **options):
     (lambda folder: replace(folder / "limiter_1875.txt", edges=6), "1 rising edges of b"),
     (lambda folder: replace(folder / "limiter_1875.txt", frequency=1.9e6, periods=6.6), "b period"),
     (lambda folder: replace(folder / "limiter_2125.txt", periods=6.26, injn=450e-9), "injn rises in the measured"),
+    (lambda folder: silence(folder / "limiter_1875.txt", "injp"), "0 injp pulses"),
     (lambda folder: replace(folder / "limiter_2125.txt", slicer=-0.2e-6), "mean slicer_idd is -0.2 uA"),
     (lambda folder: replace(folder / "limiter_1875.txt", current=-1e-9), "mean idd is -0.001 uA"),
 ], ids=["missing-2125", "missing-1875", "third-run", "empty", "no-slicer-idd", "no-b", "garbled", "nan",
-        "extra-field", "backwards", "short", "few-edges", "wrong-tone", "unfinished-pulse", "slicer-into-supply",
+        "extra-field", "backwards", "short", "few-edges", "wrong-tone", "unfinished-pulse", "no-injp",
+        "slicer-into-supply",
         "limiter-into-supply"])
 def test_bad_input_fails(tmp_path, capsys, damage, words):
     write_runs(tmp_path)

@@ -745,3 +745,43 @@ class FacingRows:
                 if net != other and gap(rect, near) < METAL1_SPACE - 1e-9:
                     raise LayoutError(f"metal1 of {net} and {other} near x = {rect.cx:g}, y = {rect.cy:g} "
                                       f"comes closer than {METAL1_SPACE} um")
+
+
+# ----------------------------------------------------------------------------
+# Supply stubs, metal3 risers and edge pins of a block
+# ----------------------------------------------------------------------------
+
+STUB_WIDTH  = 0.3
+VIA_STEP    = 0.45
+RISER_WIDTH = 0.34
+PIN_LENGTH  = 0.5
+
+
+def ring_stub(script, band, x):
+    """Metal1 from a ring's right side to a strap at x, with via1 and via2 a step apart; returns the via2 y."""
+    y = snap(band.cy - VIA_STEP / 2)
+    script.contact("mcon", band.cx, y, vertical=False)
+    script.paint("metal1", Rect(snap(band.cx - 0.2), snap(y - STUB_WIDTH / 2), snap(x + 0.2),
+                                snap(y + STUB_WIDTH / 2)))
+    script.contact("via1", x, y, vertical=True)
+    script.paint("metal2", Rect(snap(x - 0.13), snap(y - 0.16), snap(x + 0.13), snap(y + VIA_STEP + 0.19)))
+    return snap(y + VIA_STEP)
+
+
+def riser(script, x, ys, reach=()):
+    """Metal3 at x with a via2 at every y, running on to each y of reach without one."""
+    for y in sorted(set(ys)):
+        script.contact("via2", x, y, vertical=False)
+    ends = list(ys) + list(reach)
+    rect = Rect(snap(x - RISER_WIDTH / 2), snap(min(ends) - 0.17), snap(x + RISER_WIDTH / 2),
+                snap(max(ends) + 0.17))
+    script.paint("metal3", rect)
+    return rect
+
+
+def pin_left(track):
+    return Rect(track.x1, track.y1, snap(track.x1 + PIN_LENGTH), track.y2)
+
+
+def pin_right(track):
+    return Rect(snap(track.x2 - PIN_LENGTH), track.y1, track.x2, track.y2)

@@ -182,6 +182,9 @@ def measure_run(wave, frequency):
         if any(start < rise < stop and not any(fall > rise for fall in pulse_falls) for rise in pulse_rises):
             raise SquareError(f"{name} rises in the measured periods and is still high at the end of the file")
         widths[name] = pulse_widths(pulse_rises, pulse_falls, start, stop, times[-1])
+        if len(widths[name]) != MEASURED_PERIODS:
+            raise SquareError(f"{len(widths[name])} {name} pulses in the measured periods, "
+                              f"{MEASURED_PERIODS} expected")
 
     # A mean current into a supply marks a run that has diverged, as the
     # slicer did at 2 ns steps with C1 driven to tens of volts.

@@ -7,7 +7,8 @@ from thinring.primitives import capacitor
 from thinring.primitives.capacitor import MimArray
 from thinring.primitives.guard_ring import GuardRing
 from thinring.primitives.resistor import SEGMENT_SPACE, Serpentine
-from thinring.route import RING_CLEARANCE, RING_WIDTH, FacingRows, Slot
+from thinring.route import (RING_CLEARANCE, RING_WIDTH, RISER_WIDTH, FacingRows, Slot, pin_left, pin_right,
+                            riser, ring_stub)
 
 PMOS = "pfet_01v8"
 NMOS = "nfet_01v8"
@@ -61,11 +62,10 @@ COLUMN_GAP   = 0.2
 BLOCK_GAP    = 1.0
 STRAP_PITCH  = 0.8
 STRAP_MARGIN = 0.6
-PIN_LENGTH   = 0.5
-RISER_WIDTH  = 0.34
-STUB_WIDTH   = 0.3
-VIA_STEP     = 0.45
 PATCH        = 0.8
+
+# Pins on tracks that end this far inside the left and right edges
+PIN_TRACK    = 0.25
 
 # Middle levels from the N row up. VBP lies next to the PMOS gates, so its
 # many short links cross no gain node, with an empty level between it and the
@@ -92,10 +92,6 @@ class Limiter:
         self.name = name
         self.resistor = Serpentine.for_value(R0["ohms"], R0["model"], segments=R0["segments"])
         self.capacitor = MimArray(value=C0)
-
-    def instances(self):
-        """Every MOSFET as (name, model, w, l, nets of left stripe, right stripe and gate)."""
-        return [entry for column in COLUMNS for entry in column if entry is not None]
 
     def devices(self):
         return rows().devices() + self.resistor.devices() + self.capacitor.devices()
@@ -129,8 +125,8 @@ class Limiter:
         # tracks: IN from C0's spine over R0, VREP from R0's far head, VBP
         # from the left edge and B to the right edge
         ports = [("middle", "IN", snap(spine_x - rows_x)), ("middle", "IN", snap(in_x - rows_x)),
-                 ("middle", "VREP", snap(vrep_x - rows_x)), ("middle", "VBP", snap(PIN_LENGTH / 2 - rows_x)),
-                 ("middle", "B", snap(edge - PIN_LENGTH / 2 - rows_x))]
+                 ("middle", "VREP", snap(vrep_x - rows_x)), ("middle", "VBP", snap(PIN_TRACK - rows_x)),
+                 ("middle", "B", snap(edge - PIN_TRACK - rows_x))]
         tier.route(ports, middle=MIDDLE)
         tracks = {key: rect.moved(rows_x, 0.0) for key, rect in tier.draw(Shifted(script, rows_x, 0.0)).items()}
         in_y, vrep_y = tracks[("middle", "IN")].cy, tracks[("middle", "VREP")].cy
@@ -163,53 +159,20 @@ class Limiter:
         # rings onto the supply straps
         ties = {"VSS": [], "VDD": []}
         for ring, net in ((tier.nring, "VSS"), (tier.pring, "VDD")):
-            ties[net].append(self._stub(script, ring.sides()[3].moved(rows_x, 0.0), vss_x if net == "VSS" else vdd_x))
-        straps = {net: self._strap(script, x, ties[net], 0.0, tier.height)
+            ties[net].append(ring_stub(script, ring.sides()[3].moved(rows_x, 0.0), vss_x if net == "VSS" else vdd_x))
+        straps = {net: riser(script, x, ties[net], [0.0, tier.height])
                   for net, x in (("VSS", vss_x), ("VDD", vdd_x))}
 
         bbox = Rect(0.0, min(c0_y, r_ring.outer.y1, 0.0), edge,
                     max(c0["bbox"].y2, r_ring.outer.y2, tier.height))
         pins = {
             "IF_IN": c0["bottom"],
-            "VBP":   self._pin_left(tracks[("middle", "VBP")]),
-            "B":     self._pin_right(tracks[("middle", "B")]),
+            "VBP":   pin_left(tracks[("middle", "VBP")]),
+            "B":     pin_right(tracks[("middle", "B")]),
             "VDD":   straps["VDD"],
             "VSS":   straps["VSS"],
         }
         return {"pins": pins, "bbox": bbox, "tracks": tracks, "rows": tier, "rows_x": rows_x}
-
-    # ------------------------------------------------------------------------
-    # Pieces
-    # ------------------------------------------------------------------------
-
-    @staticmethod
-    def _stub(script, band, x):
-        """Metal1 from a ring's right side to a strap, with via1 and via2 a step apart."""
-        y = snap(band.cy - VIA_STEP / 2)
-        script.contact("mcon", band.cx, y, vertical=False)
-        script.paint("metal1", Rect(snap(band.cx - 0.2), snap(y - STUB_WIDTH / 2), snap(x + 0.2),
-                                    snap(y + STUB_WIDTH / 2)))
-        script.contact("via1", x, y, vertical=True)
-        script.paint("metal2", Rect(snap(x - 0.13), snap(y - 0.16), snap(x + 0.13), snap(y + VIA_STEP + 0.19)))
-        return snap(y + VIA_STEP)
-
-    @staticmethod
-    def _strap(script, x, ys, y1, y2):
-        """Metal3 strap at x from y1 to y2, with a via2 at every y."""
-        for y in sorted(set(ys)):
-            script.contact("via2", x, y, vertical=False)
-        rect = Rect(snap(x - RISER_WIDTH / 2), snap(min(ys + [y1]) - 0.17), snap(x + RISER_WIDTH / 2),
-                    snap(max(ys + [y2]) + 0.17))
-        script.paint("metal3", rect)
-        return rect
-
-    @staticmethod
-    def _pin_left(track):
-        return Rect(track.x1, track.y1, snap(track.x1 + PIN_LENGTH), track.y2)
-
-    @staticmethod
-    def _pin_right(track):
-        return Rect(snap(track.x2 - PIN_LENGTH), track.y1, track.x2, track.y2)
 
     def layout(self, footprints=None):
         footprints = footprints or probe(self.devices())

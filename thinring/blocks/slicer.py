@@ -7,7 +7,8 @@ from thinring.primitives import capacitor
 from thinring.primitives.capacitor import MimArray
 from thinring.primitives.guard_ring import GuardRing
 from thinring.primitives.resistor import Serpentine
-from thinring.route import RING_CLEARANCE, RING_WIDTH, FacingRows, Slot, gap
+from thinring.route import (RING_CLEARANCE, RING_WIDTH, RISER_WIDTH, FacingRows, Slot, gap, pin_left,
+                            pin_right, riser, ring_stub)
 
 PMOS     = "pfet_01v8"
 PMOS_LVT = "pfet_01v8_lvt"
@@ -62,12 +63,10 @@ DEVICE_GAP   = 0.2
 TIER_GAP     = 1.0
 STRAP_PITCH  = 0.8
 STRAP_MARGIN = 0.6
-PIN_LENGTH   = 0.5
 
 # Cross-tier risers on metal3, beside the gate that each one feeds
 RISERS       = {"DN2": "mbp1", "DL": "mbn1"}
 RISER_OFFSET = 0.45
-RISER_WIDTH  = 0.34
 RISER_SPACE  = 0.3
 
 # INJ_EN reaches each gate link through a via2 this far right of it
@@ -75,10 +74,6 @@ ENABLE_STEP = 0.45
 
 # Other metal3 must keep 1.34 um from a MIM plate
 CAP_CLEARANCE = 1.4
-
-# Supply stubs from each ring to the straps
-STUB_WIDTH = 0.3
-VIA_STEP   = 0.45
 
 
 def slot(entry, gate):
@@ -171,7 +166,7 @@ class Slicer:
         painted = []
         for net, x in riser_x.items():
             ys = [tracks[("logic", "middle", net)].cy, tracks[("delay", "middle", net)].cy]
-            painted.append(self._riser(script, x, ys))
+            painted.append(riser(script, x, ys))
 
         # BD: the head along R1's ring and up its right side into the BD track
         bd_y = tracks[("logic", "middle", "BD")].cy
@@ -192,7 +187,7 @@ class Slicer:
                             snap(rc_head.cx + RISER_WIDTH / 2), snap(rc_y + 0.2)))
         script.paint("metal3", painted[-1])
         script.contact("via3", rc_head.cx, rc_y)
-        painted.append(self._riser(script, rc_x, [tracks[("delay", "middle", "RC")].cy], reach=c1["top"].cy))
+        painted.append(riser(script, rc_x, [tracks[("delay", "middle", "RC")].cy], [c1["top"].cy]))
         script.paint("metal4", Rect(snap(rc_head.cx - 0.2), snap(rc_y - 0.2),
                                     c1["top_metal4"].x2, snap(rc_y + 0.2)))
         self._check_risers(painted, plate)
@@ -210,8 +205,8 @@ class Slicer:
         ties = {"VSS": [], "VDD": []}
         for rows, x0, y0 in frames.values():
             for ring, net in ((rows.nring, "VSS"), (rows.pring, "VDD")):
-                ties[net].append(self._stub(script, ring.sides()[3].moved(x0, y0), vss_x if net == "VSS" else vdd_x))
-        straps = {net: self._riser(script, x, ties[net])
+                ties[net].append(ring_stub(script, ring.sides()[3].moved(x0, y0), vss_x if net == "VSS" else vdd_x))
+        straps = {net: riser(script, x, ties[net])
                   for net, x in (("VSS", vss_x), ("VDD", vdd_x))}
         strip = c1["bottom"]
         script.paint("metal3", Rect(strip.x1, strip.y1, vss_x, strip.y2))
@@ -219,10 +214,10 @@ class Slicer:
         script.paint("metal3", straps["VSS"])
 
         pins = {
-            "B":      self._pin_left(tracks[("logic", "middle", "B")]),
-            "INJ_EN": self._pin_left(inj_en),
-            "INJP":   self._pin_right(tracks[("logic", "top", "INJP")]),
-            "INJN":   self._pin_right(tracks[("logic", "bottom", "INJN")]),
+            "B":      pin_left(tracks[("logic", "middle", "B")]),
+            "INJ_EN": pin_left(inj_en),
+            "INJP":   pin_right(tracks[("logic", "top", "INJP")]),
+            "INJN":   pin_right(tracks[("logic", "bottom", "INJN")]),
             "VDD":    straps["VDD"],
             "VSS":    straps["VSS"],
         }
@@ -267,28 +262,6 @@ class Slicer:
         return pin
 
     @staticmethod
-    def _stub(script, band, x):
-        """Metal1 from a ring's right side to a strap, with via1 and via2 a step apart."""
-        y = snap(band.cy - VIA_STEP / 2)
-        script.contact("mcon", band.cx, y, vertical=False)
-        script.paint("metal1", Rect(snap(band.cx - 0.2), snap(y - STUB_WIDTH / 2), snap(x + 0.2),
-                                    snap(y + STUB_WIDTH / 2)))
-        script.contact("via1", x, y, vertical=True)
-        script.paint("metal2", Rect(snap(x - 0.13), snap(y - 0.16), snap(x + 0.13), snap(y + VIA_STEP + 0.19)))
-        return snap(y + VIA_STEP)
-
-    @staticmethod
-    def _riser(script, x, ys, reach=None):
-        """Metal3 at x with a via2 at every y, running on to reach without one."""
-        for y in sorted(set(ys)):
-            script.contact("via2", x, y, vertical=False)
-        ends = list(ys) + ([reach] if reach is not None else [])
-        rect = Rect(snap(x - RISER_WIDTH / 2), snap(min(ends) - 0.17), snap(x + RISER_WIDTH / 2),
-                    snap(max(ends) + 0.17))
-        script.paint("metal3", rect)
-        return rect
-
-    @staticmethod
     def _check_risers(rects, plate):
         for index, a in enumerate(rects):
             for b in rects[index + 1:]:
@@ -299,11 +272,3 @@ class Slicer:
             if gap(rect, plate) < CAP_CLEARANCE - 1e-9:
                 raise LayoutError(f"the metal3 riser at x = {rect.cx:g} comes within "
                                   f"{CAP_CLEARANCE} um of C1")
-
-    @staticmethod
-    def _pin_left(track):
-        return Rect(track.x1, track.y1, snap(track.x1 + PIN_LENGTH), track.y2)
-
-    @staticmethod
-    def _pin_right(track):
-        return Rect(snap(track.x2 - PIN_LENGTH), track.y1, track.x2, track.y2)
