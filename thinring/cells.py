@@ -14,6 +14,7 @@ from thinring.blocks.slicer import Slicer
 from thinring.primitives.capacitor import MimArray
 from thinring.primitives.guard_ring import GuardRing
 from thinring.primitives.latch import LatchPair
+from thinring.primitives.mirror import CurrentMirror
 from thinring.primitives.resistor import Serpentine
 from thinring.primitives.switch import InjectionSwitch
 from thinring.route import RING_CLEARANCE, TwoRows
@@ -134,6 +135,22 @@ def prim_capacitor(footprints=None):
     return script
 
 
+def prim_mirror_primitive():
+    return CurrentMirror("nfet_01v8", w=1.0, l=8.0, ratio=(1, 4), pattern="BBABBBBABB", fingers=2)
+
+
+def prim_mirror(footprints=None):
+    mirror = prim_mirror_primitive()
+    footprints = footprints or probe(mirror.devices())
+    script = Script("prim_mirror")
+    pins = mirror.draw(script, footprints, 0, 0)
+    tie_down(script, pins["ring"], pins["s"], pins["s"].x1 + 0.15)
+    script.label("IN", "metal1", pins["g"])
+    script.label("OUT", "metal2", pins["d"]["B"])
+    script.label("VSS", "metal1", pins["s"])
+    return script
+
+
 # ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
@@ -160,6 +177,7 @@ CELLS = {
     "prim_guard": prim_guard,
     "prim_resistor": prim_resistor,
     "prim_capacitor": prim_capacitor,
+    "prim_mirror": prim_mirror,
     "ilro_delay": ilro_delay,
     "ilro": ilro,
     "slicer": slicer,
