@@ -43,6 +43,10 @@ The primitives and their parameters are listed below. A parameter outside its li
      - capacitor.py
      - value, or w and l of the unit with rows and columns; dummies
      - w and l from 2 um to 30 um on the 0.01 um grid, rows and columns 1 to 8, value above 0 from one 2 um unit (9.30 fF) to the grid's units at 30 um (64 of them, 116.5 pF, when no grid is given), dummies True or False
+   * - ``CurrentMirror``
+     - mirror.py
+     - model, w and l of a finger, ratio, pattern, fingers, dummies, guard, diode, sources
+     - as listed in section 2.3
 
 2.1 Serpentine
 --------------
@@ -136,7 +140,7 @@ With ``dummies=True`` a ring of units of the same size surrounds the array. Each
 
 The top plate is contacted by a stripe rather than by the generator's full metal4 plate because of the extraction. Magic's sky130A.tech orders the cap1 plane after every metal, so the MIM plate shields nothing, and the extraction counts metal4 over metal3 through it as wiring capacitance between the two plates. The model already holds that capacitance in camimc. With a full metal4 plate a 9.84 um unit gained 9.85 fF (4.9 %), and with the stripe it gains 2.92 fF.
 
-2.1 Choice of grid
+2.2 Choice of grid
 ------------------
 
 The value of a unit is C = camimc W L + 2 cpmimc (W + L), with camimc = 2.00 fF/um2 and cpmimc = 0.19 fF/um at tt ($PDK_ROOT/sky130A/libs.tech/ngspice/r+c/res_typical__cap_typical__lin.spice). W and L are the drawn sides plus m3_dw = -0.025 um, which the model ($PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice) adds to each side. ``MimArray.nominal()`` gives this sum over the units of the array, dummies left out, and ``requested`` holds the value that was asked for. The generator's own ``sky130::cap_check`` computes the same sum on the drawn sides (carea 2.00, cperi 0.19), which is 201.13 fF for a 9.84 um unit, 0.5 % above the model.
@@ -144,6 +148,68 @@ The value of a unit is C = camimc W L + 2 cpmimc (W + L), with camimc = 2.00 fF/
 For a value alone, the grid is the first of 1 by 1, 1 by 2, 2 by 2, 2 by 3, 3 by 3 and so on up to 8 by 8 whose units at 30 um reach the value. The unit is then square, and its side is the solution of the equation for the value divided by the number of units, rounded to 0.01 um. When rows and columns are given with the value, the side is solved for that grid. The limit of 8 by 8 is the project's, because the generator sets none, and the largest array planned, the 4 pF loop filter capacitor, comes out as 2 by 2 units of 22.2 um. The rounding keeps the nominal value within 0.5 % of the request at 2 um units and within 0.1 % at 10 um units.
 
 The sign-off simulation uses the kit's continuous models ($PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice), where a unit is 2.0 fF/um2 times (w + 0.15 um)(l + 0.15 um), with no perimeter term. This gives 0.61 % less than the arithmetic above for a 2 um unit, 0.26 % less at 9.84 um and 0.10 % less at 30 um.
+
+2.3 Current mirror
+------------------
+
+``CurrentMirror(model, w, l, ratio, pattern, fingers=1, dummies=1, guard=True, diode=True, sources=())`` draws an interdigitated mirror of nfet_01v8 or pfet_01v8 fingers, each one nf = 1 device of w by l. The ratio holds one whole number for each branch, A, B, C and D in that order, and A is the input. A unit of a branch is ``fingers`` fingers, so the pattern must hold exactly ratio[i] x fingers of the letter of branch i. The pattern gives the fingers from left to right, one letter each, and a "/" starts a new row above the last. The test cell uses ``"BBABBBBABB"`` (1:4 with two fingers a unit, the two A fingers placed symmetrically about the centre of B), and ``"AACAABAA/AABAACAA"`` is a two-row 6:1:1 pattern with two fingers a unit.
+
+The fingers stand 0.5 um apart between their diffusions, and ``dummies`` fingers at the same pitch are added at both ends of every row. Each dummy has its gate, source and drain on the source strap, which turns it off for either model. The gate pads of the active fingers are joined by a metal1 bar along the top of the row. The source stripes run down to a 0.3 um metal1 bar 0.14 um under the diffusion, except those of the letters in ``sources``, which are joined on their own metal2 track. This is meant for the charge pump, whose output devices have a switch on the source side. The drains of each letter are joined on a metal2 track of that letter. With ``diode=True`` the A drain stripes are extended up to the gate bar, and the A branch needs no track.
+
+The tracks run across the row over the diffusion. Each is 0.32 um high (one via1 landing), the tracks are 0.46 um apart in pitch and centred on the stripes, and each track ends at its first and last via, because every femtofarad counts at nanoamp currents. The stripes are as high as w, so n tracks need w >= 0.46 n - 0.14 um (0.78 um for two, 1.24 um for three and 1.70 um for four). Stacked rows are placed 0.6 um apart, and their nets are joined so that each net has one pin. The source bars meet a metal1 spine 0.5 um left of the rows. The tracks run right to metal3 spines (0.34 um wide at a pitch of 0.64 um) in a column 0.5 um right of the rows, and the gate bars reach a metal2 spine beyond that column. For pfet_01v8 an n-well covers the rows. With ``guard=True`` a tap ring (p for nfet_01v8, n for pfet_01v8) of 0.5 um is drawn 0.34 um outside everything, and it is left to the caller to tie (``GuardRing.tie`` gives a metal1 landing).
+
+``draw(script, footprints, x, y)`` places the mirror with the lower left corner of its ring, or of its rows without a ring, at x, y. It returns the keys below. Each pin is free towards the edge given, so that it can be reached across the ring without crossing other metal of its layer, and ``devices()`` gives the device for the probe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - one row
+     - several rows
+   * - g
+     - metal1 gate bar, free towards the upper edge
+     - metal2 spine on the right, free towards the upper and lower edges
+   * - s
+     - metal1 source bar, free towards the lower edge
+     - metal1 spine on the left, free towards the left edge
+   * - d
+     - dict of letter to metal2 track, free towards the left and right edges, and to the gate bar for A with ``diode=True``
+     - dict of letter to metal3 spine, free towards the upper and lower edges, and to the gate spine for A with ``diode=True``
+   * - sources
+     - dict of the letters in ``sources`` to their metal2 tracks, as for d
+     - dict of the letters in ``sources`` to their metal3 spines, as for d
+   * - ring
+     - the ``GuardRing``, or None with ``guard=False``
+     - as for one row
+   * - bbox
+     - the ring's outer edge, or the rows and their wiring without a ring
+     - as for one row
+
+The limits are listed below. A parameter outside them raises ``LayoutError`` naming the parameter before any Tcl is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+   * - model
+     - nfet_01v8 or pfet_01v8
+   * - w, l
+     - as for the device (w >= 0.42 um, l >= 0.15 um, on the 5 nm grid), and w >= 0.46 n - 0.14 um for n tracks, where n is the number of branches, less A with ``diode=True``, plus the letters in ``sources``
+   * - ratio
+     - a tuple of 2 to 4 whole numbers, each at least 1
+   * - fingers
+     - a whole number, at least 1
+   * - pattern
+     - a string of the branch letters in rows separated by "/", no row empty, all rows of one length, and exactly ratio[i] x fingers of each letter
+   * - dummies
+     - a whole number from 1 to 4
+   * - sources
+     - a tuple of branch letters, none twice
+   * - guard, diode
+     - True or False
+
+Besides prim_mirror, five variants passed DRC, LVS and extraction (``signoff run --only drc,lvs,pex`` with a configuration kept in build/ and netlists written from the same patterns) at commit ec68b32. They were a two-row 6:1:1 nfet_01v8 mirror with the B and C sources on their own tracks, a pfet_01v8 1:2 mirror without the diode, a two-row pfet_01v8 1:1:1:1 mirror with separate A sources and two dummies, a two-row nfet_01v8 1:1 mirror without the diode and a one-row four-branch mirror with four dummies.
 
 3 Test cells
 ============
@@ -173,6 +239,9 @@ The test cells are listed below.
    * - prim_capacitor
      - C1 of the slicer, ``MimArray(value=0.2e-12)`` (one 9.84 um unit), and ``MimArray(value=1e-12, rows=2, columns=2, dummies=True)`` (four 11.02 um units in a ring of 12 dummies), side by side
      - C1T, C1B, C2T, C2B, all on metal3
+   * - prim_mirror
+     - NMOS 1:4 mirror, ``CurrentMirror("nfet_01v8", w=1.0, l=8.0, ratio=(1, 4), pattern="BBABBBBABB", fingers=2)``, one dummy at each end, in a p-tap ring tied to VSS
+     - IN (A drain and gates), OUT (B drain), VSS
 
 R1 is drawn as 16 segments of 21.12 um and R2 as 12 segments of 2.29 um, both with their ends at the bottom on metal1. The schematic (xschem/prim_resistor.sch) draws the same segments in series, so LVS compares the same devices. Magic extracts every segment as sky130_fd_pr__res_xhigh_po_1p41 or _0p35 with l = 21.12 or 2.29 and no w, which the model name carries. The requested values are held in ``PRIM_RESISTORS`` of thinring/cells.py and in the testbench, and tests/test_resistor.py checks that the two agree and that the schematic holds the segments that the layout draws.
 
@@ -181,6 +250,8 @@ The testbench benches/resistor_tb.sch holds prim_resistor with 0.1 V from a sour
 prim_capacitor has no substrate tie, because no device in it has a body terminal. The extraction ties its substrate to ground, which is where the plates' capacitance to the substrate goes.
 
 The capacitor testbench (benches/capacitor_tb.sch) drives the top plate of one array at a time with a 1 V AC source at 1 MHz and returns the bottom plate to ground through a 0 V source. The capacitance is the imaginary part of the current in that source divided by 2 pi f. The plates' capacitance to the substrate carries no current through the 0 V source, and the array that is not driven keeps the coupling between the arrays out. The testbench prints c1_f and c2_f, and error_pct once for each array as the absolute difference from the requested value in percent. It then ramps each top plate by 1 V in 1 us, one after the other, and prints the charge through each bottom plate as c1_charge_f and c2_charge_f, a second measurement of the same capacitance.
+
+prim_mirror is sized for the charge pump, which reuses the mirror with a 100 nA input. Its schematic (xschem/prim_mirror.sch) draws the ten active fingers and the two dummies as separate devices, and LVS matches all twelve. The mirror testbench (benches/mirror_tb.sch) drives an ideal 100 nA into IN and holds OUT at the voltage of IN with a voltage-controlled source, so that the output conductance is kept out of the figure. A DC operating point gives i_in_na and i_out_na from 0 V sources in series with each, v_in_v, and ratio_error_pct = 100 abs(I_out / (4 I_in) - 1). The row mirror_ratio holds ratio_error_pct to 2 % at tt, ss and ff, each at -20, 27 and 80 C.
 
 The fault guard_ring_removed (tests/faults/guard_ring_removed.patch) deletes the ring of prim_guard. LVS then finds the nfet body on an untied substrate net instead of VSS, so the fault is caught by LVS and no own layout check is needed.
 
@@ -210,6 +281,11 @@ The figures below were printed by ``signoff run signoff/primitives.toml`` on the
    * - prim_capacitor
      - 3550.8
      - 81.16
+   * - prim_mirror
+     - 423.75
+     - 45.32
+
+prim_mirror was added at commit ec68b32, and its figures are from ``signoff run signoff/primitives.toml`` on the layouts that ``make build`` made at that commit. The other five cells gave the same figures in that run.
 
 The resistor bench of the same run gave the values below on the extracted prim_resistor at tt, 27 C. The run took 0.38 CPU seconds.
 
@@ -301,3 +377,56 @@ The wiring between the plates does not shrink with the unit, so small values rea
 --------------------------
 
 C1 is one unit of 9.84 um a side, so W = L = 9.84 - 0.025 = 9.815 um. The area term is 2.00 fF/um2 x 9.815 um x 9.815 um = 192.669 fF, and the perimeter term is 0.19 fF/um x 2 x (9.815 + 9.815) um = 7.459 fF, which gives 200.128 fF, as ``nominal()`` returns. The continuous model of the simulation gives 2.0 fF/um2 x 9.99 um x 9.99 um = 199.600 fF. With the 2.921 fF of wiring between C1T and C1B in the extracted netlist, the expected value is 202.521 fF, and the testbench measured 202.521 fF by AC and 202.522 fF by the charge of the ramp. Against the requested 200 fF this is 1.26 %, made of 1.46 % of wiring, -0.26 % from the difference between the two models and 0.06 % from the rounding of the side.
+
+4.2 Mirror ratio
+----------------
+
+The mirror bench of the run at commit ec68b32 gave the figures below on the extracted prim_mirror. Each point took 0.18 to 0.22 CPU seconds, and the nine took 1.70 CPU seconds in all. The input current read 100 nA and the output current 400 nA at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - temperature (C)
+     - v_in_v (V)
+     - ratio_error_pct
+   * - tt
+     - -20
+     - 0.6067
+     - 2.7e-10
+   * - tt
+     - 27
+     - 0.5761
+     - 1.6e-10
+   * - tt
+     - 80
+     - 0.5434
+     - 1.6e-9
+   * - ss
+     - -20
+     - 0.6277
+     - 2.8e-9
+   * - ss
+     - 27
+     - 0.5975
+     - 2.9e-9
+   * - ss
+     - 80
+     - 0.5655
+     - 1.5e-9
+   * - ff
+     - -20
+     - 0.5859
+     - 4.1e-9
+   * - ff
+     - 27
+     - 0.5548
+     - 1.9e-9
+   * - ff
+     - 80
+     - 0.5217
+     - 9.2e-10
+
+The error is at the level of the simulator's tolerance, and that is expected. Every finger is the same device at the same bias, and Magic extracts every active drain with the same area and perimeter (ad = 0.29, pd = 2.58), so the drain junction leakage scales with the ratio as well. The row therefore guards the wiring of the mirror (a finger on the wrong track or a lost diode connection), and gradients and mismatch are not in it. Note that Magic puts the area of the whole source net on one device (as = 4.06 on a dummy, 0 on another), which is harmless here because every source is at 0 V.
+
+By hand, four B units against one A unit give 4 x 100 nA = 400 nA at OUT, which the bench printed. ``signoff sim signoff/primitives.toml mirror -j 4 --schematic`` on the schematic netlist gave the same currents and the same v_in_v within 0.01 mV at all nine points, with ratio_error_pct at most 5.0e-9. To show that the figure responds, the same deck was run at tt on a copy of the schematic netlist with one of the eight B fingers removed (``signoff sim --schematic`` with a configuration kept in build/). It printed i_out_na = 350 and ratio_error_pct = 12.5 at -20, 27 and 80 C, as 7/8 predicts, and the row failed.
