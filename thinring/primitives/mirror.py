@@ -56,9 +56,10 @@ class CurrentMirror:
 
     With several rows the source bars meet a metal1 spine on the left edge.
     Tracks run right to metal3 spines in a column beyond the rows, and the
-    gate bars to a metal2 spine on the right edge. Every spine is free
-    towards the upper and lower edges. The ring, if drawn, is returned for
-    the caller to tie, and pins are reached across it on metal1 or above.
+    gate bars to a metal2 spine on the right edge, which is then the drain
+    of A with ``diode=True``. Every spine is free towards the upper and
+    lower edges. The ring, if drawn, is returned for the caller to tie, and
+    pins are reached across it on metal1 or above.
     """
 
     def __init__(self, model, w, l, ratio, pattern, fingers=1, dummies=1, guard=True,
