@@ -17,6 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # Test cell unit, as in thinring/cells.py
 UNIT = dict(model="nfet_01v8", w=1.0, l=8.0)
 
+# Charge pump mirror of six series segments
+PUMP = dict(w=0.8, l=10.0, ratio=(5, 1, 1), pattern="AABACAA", fingers=1, segments=6, sources=("B", "C"))
+
 
 def build(**changes):
     arguments = dict(UNIT, ratio=(1, 4), pattern="BBABBBBABB", fingers=2)
@@ -37,6 +40,10 @@ def build(**changes):
     dict(dummies=4),
     dict(guard=False, diode=False),
     dict(sources=("B",)),
+    dict(segments=8),
+    PUMP,
+    dict(PUMP, model="pfet_01v8", ratio=(1, 1), pattern="ABBA", fingers=2, sources=("A", "B")),
+    dict(ratio=(6, 1, 1), pattern="AACAABAA/AABAACAA", segments=3, sources=("B", "C"), w=0.78),
 ])
 def test_good_mirror(changes):
     assert build(**changes).count() > 0
@@ -126,6 +133,19 @@ def test_dummies(dummies, message):
         build(dummies=dummies)
 
 
+@pytest.mark.parametrize("segments, message", [
+    (0, "^segments = 0 is below the minimum of 1"),
+    (9, "^segments = 9 is above the maximum of 8"),
+    (2.0, "^segments must be a whole number"),
+    ("2", "^segments must be a whole number"),
+    (True, "^segments must be a whole number"),
+    (None, "^segments must be a whole number"),
+])
+def test_segments(segments, message):
+    with pytest.raises(LayoutError, match=message):
+        build(segments=segments)
+
+
 @pytest.mark.parametrize("sources, message", [
     (("C",), "^sources holds 'C', which is not a branch of AB"),
     (("b",), "^sources holds 'b'"),
@@ -154,6 +174,25 @@ def test_width_for_the_tracks(changes, tracks, least):
     assert build(w=least, **changes).count() > 0
     with pytest.raises(LayoutError, match=rf"^w = {least - 0.005:g} is too narrow for {tracks} metal2 tracks"):
         build(w=round(least - 0.005, 3), **changes)
+
+
+@pytest.mark.parametrize("changes, tracks, least", [
+    (dict(sources=("A", "B")), 2, 0.78),
+    (dict(sources=("A", "B"), diode=False), 2, 0.78),
+    (dict(ratio=(1, 1, 1, 1), pattern="ABCD", fingers=1, diode=False, sources=("A",)), 4, 1.70),
+    (dict(ratio=(1, 1, 1), pattern="ABC", fingers=1, sources=("A", "B", "C")), 3, 1.24),
+])
+def test_width_for_the_tracks_of_segments(changes, tracks, least):
+    assert build(w=least, segments=2, **changes).count() > 0
+    with pytest.raises(LayoutError, match=rf"^w = {least - 0.005:g} is too narrow for {tracks} metal2 tracks"
+                                          rf".* at least {least:g} um"):
+        build(w=round(least - 0.005, 3), segments=2, **changes)
+
+
+def test_segments_split_the_tracks():
+    with pytest.raises(LayoutError, match=r"for 3 metal2 tracks"):
+        build(w=0.78, sources=("A", "B"))
+    assert build(w=0.78, sources=("A", "B"), segments=2).count() == 12
 
 
 def test_one_track_fits_the_least_width():
@@ -212,6 +251,11 @@ def draw(mirror_, x=0.0, y=0.0):
     (dict(ratio=(6, 1, 1), pattern="AACAABAA/AABAACAA", sources=("B", "C"), w=2.0),
      {"g": ("metal2", "top"), "s": ("metal1", "left"), "d": ("metal3", "bottom"),
       "sources": ("metal3", "top")}),
+    (PUMP, {"g": ("metal2", "top"), "s": ("metal1", "left"), "d": ("metal3", "bottom"),
+            "sources": ("metal3", "top")}),
+    (dict(PUMP, model="pfet_01v8", ratio=(1, 1), pattern="AB/BA", fingers=2, segments=2, sources=("A", "B")),
+     {"g": ("metal2", "bottom"), "s": ("metal1", "left"), "d": ("metal3", "top"),
+      "sources": ("metal3", "bottom")}),
 ])
 def test_pins_are_free_towards_an_edge(changes, layers):
     mirror_ = build(**changes)
@@ -236,8 +280,9 @@ def test_lower_left_corner_and_ring():
     assert pins["ring"] is None and (pins["bbox"].x1, pins["bbox"].y1) == pytest.approx((1.0, 1.0))
 
 
-def test_one_pin_per_net_over_rows():
-    _, pins = draw(build(ratio=(6, 1, 1), pattern="AACAABAA/AABAACAA", sources=("B", "C"), w=2.0))
+@pytest.mark.parametrize("changes", [dict(w=2.0), dict(w=0.8, segments=4)])
+def test_one_pin_per_net_over_rows(changes):
+    _, pins = draw(build(ratio=(6, 1, 1), pattern="AACAABAA/AABAACAA", sources=("B", "C"), **changes))
     assert sorted(pins["d"]) == ["A", "B", "C"] and sorted(pins["sources"]) == ["B", "C"]
     assert pins["d"]["A"] == pins["g"]
 
@@ -263,9 +308,32 @@ def test_rows_keep_their_gap(model):
 
 def test_gencell_calls_of_a_small_mirror():
     for changes, count in [(dict(ratio=(1, 1), pattern="ABBA", fingers=2, dummies=2), 8),
-                           (dict(ratio=(1, 1), pattern="AB/BA", fingers=2), 8)]:
+                           (dict(ratio=(1, 1), pattern="AB/BA", fingers=2), 8),
+                           (dict(ratio=(1, 1), pattern="ABBA", fingers=2, segments=3), 18),
+                           (dict(ratio=(1, 1), pattern="AB/BA", fingers=2, dummies=2, segments=2), 24)]:
         script, _ = draw(build(**changes))
         assert sum(line.startswith("magic::gencell") for line in script.lines) == count
+
+
+def test_one_segment_draws_as_before():
+    assert draw(build(segments=1))[0].lines == draw(build())[0].lines
+
+
+@pytest.mark.parametrize("changes", [PUMP, dict(PUMP, pattern="AACAABAA/AABAACAA", ratio=(6, 1, 1), fingers=2,
+                                                segments=3)])
+def test_series_links_stay_in_their_fingers(changes):
+    mirror_ = build(**changes)
+    script, _ = draw(mirror_)
+    footprint = probe(mirror_.devices())[mirror_.device.key()]
+    pitch = footprint.terminals["active"].width + mirror.FINGER_GAP
+    links = [r for r in painted(script)["metal1"]
+             if r.width == pytest.approx(mirror.LINK) and r.height > footprint.bbox.height]
+    rows = mirror_.rows
+    assert len(links) == len(rows) * len(rows[0]) * (mirror_.segments - 1)
+    starts = sorted({p[1] for p in script.placements})
+    for link in links:
+        left = starts[0] + (link.cx - starts[0] - footprint.bbox.x1) // pitch * pitch
+        assert left + footprint.bbox.x1 <= link.x1 and link.x2 <= left + footprint.bbox.x2
 
 # ----------------------------------------------------------------------------
 # Test cell against its schematic

@@ -2,7 +2,7 @@
 # mirror.py  interdigitated current mirror of nf = 1 fingers
 # ============================================================================
 
-from thinring.magic import Device, LayoutError, Rect, Script, check_count, snap
+from thinring.magic import Device, LayoutError, Rect, Script, centred, check_count, snap
 from thinring.primitives.guard_ring import GuardRing
 
 MODELS  = ("nfet_01v8", "pfet_01v8")
@@ -19,11 +19,17 @@ ROW_GAP    = 0.6
 TRACK       = 0.32
 TRACK_PITCH = TRACK + SPACE
 
+# Series links beside the gate pads of a segmented finger
+LINK = 0.26
+
 # Spines of stacked rows, in um
 COLUMN_GAP  = 0.5
 SPINE       = 0.34
 SPINE_PITCH = 0.64
 GATE_SPINE  = 0.3
+
+# A spine of one via2 is lengthened to the least metal3 area of 0.24 um2
+SPINE_LEAST = 0.72
 
 # Ring and well
 RING_CLEARANCE = 0.34
@@ -40,6 +46,13 @@ def least_width(tracks):
     return snap(tracks * TRACK_PITCH - SPACE)
 
 
+def track_levels(stripe, nets):
+    """Track centres above the row's origin, from the top down, centred on the stripes."""
+    band = len(nets) * TRACK_PITCH - SPACE
+    top = snap(stripe.cy + band / 2 - TRACK / 2)
+    return {net: snap(top - index * TRACK_PITCH) for index, net in enumerate(nets)}
+
+
 class CurrentMirror:
     """Interdigitated nfet_01v8 or pfet_01v8 mirror, one nf = 1 device a finger.
 
@@ -54,6 +67,12 @@ class CurrentMirror:
     towards that edge. The tracks are metal2 and free towards the left and
     right edges. With ``diode=True`` the drain of A is the gate bar.
 
+    With ``segments`` above 1 each finger is that many devices in series,
+    stacked in rows of their own from source up to drain. Alternate segments
+    swap source and drain stripes, so each series link runs straight up on
+    metal1 beside the gate pads, and the lower segments join their gates on
+    metal2. The pins are then those of several rows.
+
     With several rows the source bars meet a metal1 spine on the left edge.
     Tracks run right to metal3 spines in a column beyond the rows, and the
     gate bars to a metal2 spine on the right edge, which is then the drain
@@ -63,13 +82,14 @@ class CurrentMirror:
     """
 
     def __init__(self, model, w, l, ratio, pattern, fingers=1, dummies=1, guard=True,
-                 diode=True, sources=()):
+                 diode=True, sources=(), segments=1):
         if model not in MODELS:
             raise LayoutError(f"model must be one of {', '.join(MODELS)}, got {model!r}")
         self.device = Device(model, w, l, "top")
         self.model = model
         check_count("fingers", fingers)
         check_count("dummies", dummies, 1, 4)
+        check_count("segments", segments, 1, 8)
         for name, value in (("guard", guard), ("diode", diode)):
             if not isinstance(value, bool):
                 raise LayoutError(f"{name} must be True or False, got {value!r}")
@@ -81,8 +101,9 @@ class CurrentMirror:
         self.dummies = dummies
         self.guard = guard
         self.diode = diode
+        self.segments = segments
 
-        tracks = len(self.track_nets())
+        tracks = max(len(nets) for nets in self.track_rows())
         if tracks > track_capacity(w):
             raise LayoutError(f"w = {w} is too narrow for {tracks} metal2 tracks across the row; "
                               f"at least {least_width(tracks)} um is needed")
@@ -142,11 +163,18 @@ class CurrentMirror:
         drains = [("d", letter) for letter in self.letters if not (self.diode and letter == "A")]
         return drains + [("s", letter) for letter in self.sources]
 
+    def track_rows(self):
+        """Track nets of each segment row that carries tracks, lowest first."""
+        nets = self.track_nets()
+        if self.segments == 1:
+            return [nets]
+        return [[net for net in nets if net[0] == "s"], [net for net in nets if net[0] == "d"]]
+
     def devices(self):
         return [self.device]
 
     def count(self):
-        """Fingers drawn in all, actives and dummies."""
+        """Fingers drawn in all, actives and dummies, each of ``segments`` devices."""
         return sum(len(row) + 2 * self.dummies for row in self.rows)
 
     # ------------------------------------------------------------------------
@@ -166,15 +194,17 @@ class CurrentMirror:
         below = snap(footprint.bbox.y1 - (active.y1 - SPACE - BAR))
         height = snap(footprint.bbox.height + below + ROW_GAP)
 
-        # track levels, centred on the stripes
-        nets = self.track_nets()
-        band = len(nets) * TRACK_PITCH - SPACE
-        top = snap(stripe.cy + band / 2 - TRACK / 2)
-        levels = {net: snap(top - index * TRACK_PITCH) for index, net in enumerate(nets)}
-
-        rows = [self.draw_row(script, footprint, row, x, snap(y + below + index * height), pitch, levels)
-                for index, row in enumerate(self.rows)]
-        if len(rows) == 1:
+        if self.segments == 1:
+            levels = track_levels(stripe, self.track_nets())
+            rows = [self.draw_row(script, footprint, row, x, snap(y + below + index * height), pitch, levels)
+                    for index, row in enumerate(self.rows)]
+        else:
+            levels = [track_levels(stripe, nets) for nets in self.track_rows()]
+            stack = self.segments * height
+            rows = [self.draw_stack(script, footprint, row, x, snap(y + below + index * stack), pitch, height,
+                                    levels)
+                    for index, row in enumerate(self.rows)]
+        if len(rows) == 1 and self.segments == 1:
             pins = rows[0]
         else:
             pins = self.join_rows(script, rows)
@@ -241,6 +271,94 @@ class CurrentMirror:
         own = {letter: tracks[("s", letter)] for side, letter in tracks if side == "s"}
         return {"g": gate, "s": source, "d": drains, "sources": own, "bbox": bbox}
 
+    def draw_stack(self, script, footprint, row, x, y, pitch, height, levels):
+        """One pattern row as segments in series, one row of devices each."""
+        letters = "." * self.dummies + row + "." * self.dummies
+        origins = [snap(y + segment * height) for segment in range(self.segments)]
+        tiers = [[script.place(self.device, footprint, x + index * pitch, origin) for index in range(len(letters))]
+                 for origin in origins]
+        ends = [("s", "d") if segment % 2 == 0 else ("d", "s") for segment in range(self.segments)]
+        actives = [index for index, letter in enumerate(letters) if letter != "."]
+        dummies = [index for index, letter in enumerate(letters) if letter == "."]
+        lowest, highest = tiers[0], tiers[-1]
+        first, last = actives[0], actives[-1]
+        bbox = lowest[0].bbox.union(highest[-1].bbox)
+
+        # source bar under the lowest segment
+        bar_top = snap(lowest[0]["active"].y1 - SPACE)
+        source = Rect(lowest[0]["s"].x1, snap(bar_top - BAR), lowest[-1]["d"].x2, bar_top)
+        script.paint("metal1", source)
+        for index in actives:
+            if letters[index] not in self.sources:
+                finger = lowest[index]
+                script.paint("metal1", Rect(finger["s"].x1, source.y1, finger["s"].x2, finger["s"].y2))
+
+        # dummy ladders from the source bar up
+        for index in dummies:
+            below = source
+            for tier in tiers:
+                finger = tier[index]
+                pad = finger["g"]
+                script.paint("metal1", Rect(finger["s"].x1, pad.y1, finger["d"].x2, pad.y2))
+                for side in ("s", "d"):
+                    script.paint("metal1", Rect(finger[side].x1, below.y1, finger[side].x2, pad.y2))
+                below = pad
+
+        # series links beside the pads, within each finger
+        for segment in range(self.segments - 1):
+            side = ends[segment][1]
+            for index in actives:
+                lower, upper = tiers[segment][index], tiers[segment + 1][index]
+                pad = lower["g"]
+                if side == "d":
+                    x1 = snap(pad.x2 + SPACE)
+                    x2 = snap(x1 + LINK)
+                else:
+                    x2 = snap(pad.x1 - SPACE)
+                    x1 = snap(x2 - LINK)
+                script.paint("metal1", Rect(x1, snap(lower[side].cy), x2, snap(upper[side].cy)))
+
+        # lower gates on metal2 bars
+        gates = []
+        for tier in tiers[:-1]:
+            cuts = [script.contact("via1", snap(tier[index]["g"].cx), snap(tier[index]["g"].cy), vertical=False)
+                    for index in actives]
+            bar = Rect(cuts[0].x1, cuts[0].y1, cuts[-1].x2, cuts[-1].y2).grown(0.03, 0).snapped()
+            script.paint("metal2", bar)
+            gates.append(("metal2", bar))
+
+        # top gate bar over both stripes
+        pad = highest[first]["g"]
+        gate = Rect(highest[first]["s"].x1, pad.y1, highest[last]["d"].x2, pad.y2)
+        script.paint("metal1", gate)
+        gates.append(("metal1", gate))
+
+        # diode: the top input drains up to the gate bar
+        drain = ends[-1][1]
+        if self.diode:
+            for index in actives:
+                if letters[index] == "A":
+                    stripe = highest[index][drain]
+                    script.paint("metal1", Rect(stripe.x1, stripe.y2, stripe.x2, gate.y1))
+
+        # own sources low, drains high, on metal2 tracks
+        tracks = {}
+        for tier, origin, side, row_levels in ((lowest, origins[0], "s", levels[0]),
+                                               (highest, origins[-1], drain, levels[-1])):
+            for (kind, letter), level in row_levels.items():
+                vias = [script.contact("via1", tier[index][side].cx, snap(origin + level))
+                        for index in actives if letters[index] == letter]
+                if vias:
+                    tracks[(kind, letter)] = Rect(vias[0].x1, vias[0].y1, vias[-1].x2, vias[-1].y2).grown(0, 0.03)
+                    script.paint("metal2", tracks[(kind, letter)])
+
+        bbox = bbox.union(gate).union(source)
+        drains = {letter: tracks[("d", letter)] for kind, letter in tracks if kind == "d"}
+        if self.diode:
+            drains["A"] = gate
+        own = {letter: tracks[("s", letter)] for kind, letter in tracks if kind == "s"}
+        return {"g": gate, "gates": gates, "s": source, "d": drains, "sources": own, "bbox": bbox}
+
     def join_rows(self, script, rows):
         """Spines joining the nets of stacked rows, one pin each."""
         bbox = rows[0]["bbox"]
@@ -270,6 +388,8 @@ class CurrentMirror:
                 script.paint("metal2", Rect(track.x1, track.y1, snap(cx + 0.19), track.y2))
                 cuts.append(script.contact("via2", cx, track.cy, vertical=False))
             spine = Rect(snap(cx - SPINE / 2), cuts[0].y1 - 0.03, snap(cx + SPINE / 2), cuts[-1].y2 + 0.03)
+            if spine.height < SPINE_LEAST:
+                spine = centred(cx, spine.cy, SPINE, SPINE_LEAST)
             script.paint("metal3", spine.snapped())
             spines[(side, letter)] = spine.snapped()
 
@@ -277,11 +397,14 @@ class CurrentMirror:
         gx = snap(column + len(keys) * SPINE_PITCH + GATE_SPINE / 2)
         stubs = []
         for row in rows:
-            bar = row["g"]
-            cut = script.contact("via1", snap(bar.x2 - 0.16), bar.cy, vertical=False)
-            stub = Rect(cut.x1 - 0.03, cut.y1, snap(gx + GATE_SPINE / 2), cut.y2)
-            script.paint("metal2", stub.snapped())
-            stubs.append(stub.snapped())
+            for layer, bar in row.get("gates", [("metal1", row["g"])]):
+                if layer == "metal2":
+                    stub = Rect(bar.x1, bar.y1, snap(gx + GATE_SPINE / 2), bar.y2)
+                else:
+                    cut = script.contact("via1", snap(bar.x2 - 0.16), bar.cy, vertical=False)
+                    stub = Rect(cut.x1 - 0.03, cut.y1, snap(gx + GATE_SPINE / 2), cut.y2)
+                script.paint("metal2", stub.snapped())
+                stubs.append(stub.snapped())
         gate = Rect(snap(gx - GATE_SPINE / 2), stubs[0].y1, snap(gx + GATE_SPINE / 2), stubs[-1].y2)
         script.paint("metal2", gate)
 
@@ -290,4 +413,6 @@ class CurrentMirror:
             drains["A"] = gate
         own = {letter: spines[("s", letter)] for side, letter in spines if side == "s"}
         bbox = bbox.union(source).union(gate)
+        for spine in spines.values():
+            bbox = bbox.union(spine)
         return {"g": gate, "s": source, "d": drains, "sources": own, "bbox": bbox}
