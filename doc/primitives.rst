@@ -152,11 +152,13 @@ The sign-off simulation uses the kit's continuous models ($PDK_ROOT/sky130A/libs
 2.3 Current mirror
 ------------------
 
-``CurrentMirror(model, w, l, ratio, pattern, fingers=1, dummies=1, guard=True, diode=True, sources=())`` draws an interdigitated mirror of nfet_01v8 or pfet_01v8 fingers, each one nf = 1 device of w by l. The ratio holds one whole number for each branch, A, B, C and D in that order, and A is the input. A unit of a branch is ``fingers`` fingers, so the pattern must hold exactly ratio[i] x fingers of the letter of branch i. The pattern gives the fingers from left to right, one letter each, and a "/" starts a new row above the last. The test cell uses ``"BBABBBBABB"`` (1:4 with two fingers a unit, the two A fingers placed symmetrically about the centre of B), and ``"AACAABAA/AABAACAA"`` is a two-row 6:1:1 pattern with two fingers a unit.
+``CurrentMirror(model, w, l, ratio, pattern, fingers=1, dummies=1, guard=True, diode=True, sources=(), segments=1)`` draws an interdigitated mirror of nfet_01v8 or pfet_01v8 fingers, each one nf = 1 device of w by l. The ratio holds one whole number for each branch, A, B, C and D in that order, and A is the input. A unit of a branch is ``fingers`` fingers, so the pattern must hold exactly ratio[i] x fingers of the letter of branch i. The pattern gives the fingers from left to right, one letter each, and a "/" starts a new row above the last. The test cell uses ``"BBABBBBABB"`` (1:4 with two fingers a unit, the two A fingers placed symmetrically about the centre of B), and ``"AACAABAA/AABAACAA"`` is a two-row 6:1:1 pattern with two fingers a unit.
 
 The fingers stand 0.5 um apart between their diffusions, and ``dummies`` fingers at the same pitch are added at both ends of every row. Each dummy has its gate, source and drain on the source strap, which turns it off for either model. The gate pads of the active fingers are joined by a metal1 bar along the top of the row. The source stripes run down to a 0.3 um metal1 bar 0.14 um under the diffusion, except those of the letters in ``sources``, which are joined on their own metal2 track. This is meant for the charge pump, whose output devices have a switch on the source side. The drains of each letter are joined on a metal2 track of that letter. With ``diode=True`` the A drain stripes are extended up to the gate bar, and the A branch needs no track.
 
 The tracks run across the row over the diffusion. Each is 0.32 um high (one via1 landing), the tracks are 0.46 um apart in pitch and centred on the stripes, and each track ends at its first and last via, because every femtofarad counts at nanoamp currents. The stripes are as high as w, so n tracks need w >= 0.46 n - 0.14 um (0.78 um for two, 1.24 um for three and 1.70 um for four). Stacked rows are placed 0.6 um apart, and their nets are joined so that each net has one pin. The source bars meet a metal1 spine 0.5 um left of the rows. The tracks run right to metal3 spines (0.34 um wide at a pitch of 0.64 um) in a column 0.5 um right of the rows, and the gate bars reach a metal2 spine beyond that column. For pfet_01v8 an n-well covers the rows. With ``guard=True`` a tap ring (p for nfet_01v8, n for pfet_01v8) of 0.5 um is drawn 0.34 um outside everything, and it is left to the caller to tie (``GuardRing.tie`` gives a metal1 landing).
+
+With ``segments`` above 1, every finger (dummies too) is that many nf = 1 devices of w by l in series, and its segments are drawn one above the other in rows of their own at the same x, at the row pitch of stacked rows. The lowest segment carries the finger's source (the source bar or its own track) and the highest its drain (its track, or the gate bar for A with ``diode=True``). Alternate segments swap their source and drain stripes, so each series link is a 0.26 um metal1 strap that runs straight up from the drain stripe of one segment to the source stripe of the next, inside the finger and 0.14 um beside the gate pad. The links alternate between the right and left stripes. The gate pads of the lower segments are joined on a metal2 bar over the pads, because a metal1 bar would cross the links, and only the highest segment keeps the metal1 gate bar. Each dummy is a metal1 ladder of its stripes and filled pads from the source bar up. The own source tracks are on the lowest segment and the drain tracks on the highest, so the width limit below counts the tracks of the fuller of these two rows. The pins follow the rules of several rows even for one pattern row, and a pattern with "/" stacks each row's segments above those of the row below. A metal3 spine that meets a single track is lengthened to 0.72 um for the least metal3 area.
 
 ``draw(script, footprints, x, y)`` places the mirror with the lower left corner of its ring, or of its rows without a ring, at x, y. It returns the keys below. Each pin is free towards the edge given, so that it can be reached across the ring without crossing other metal of its layer, and ``devices()`` gives the device for the probe.
 
@@ -165,7 +167,7 @@ The tracks run across the row over the diffusion. Each is 0.32 um high (one via1
 
    * - key
      - one row
-     - several rows
+     - several rows, or segments above 1
    * - g
      - metal1 gate bar, free towards the upper edge
      - metal2 spine on the right, free towards the upper and lower edges
@@ -195,7 +197,7 @@ The limits are listed below. A parameter outside them raises ``LayoutError`` nam
    * - model
      - nfet_01v8 or pfet_01v8
    * - w, l
-     - as for the device (w >= 0.42 um, l >= 0.15 um, on the 5 nm grid), and w >= 0.46 n - 0.14 um for n tracks, where n is the number of branches, less A with ``diode=True``, plus the letters in ``sources``
+     - as for the device (w >= 0.42 um, l >= 0.15 um, on the 5 nm grid), and w >= 0.46 n - 0.14 um for n tracks, where n is the number of branches, less A with ``diode=True``, plus the letters in ``sources``. With ``segments`` above 1, n is the larger of the drain tracks and the own source tracks
    * - ratio
      - a tuple of 2 to 4 whole numbers, each at least 1
    * - fingers
@@ -208,8 +210,31 @@ The limits are listed below. A parameter outside them raises ``LayoutError`` nam
      - a tuple of branch letters, none twice
    * - guard, diode
      - True or False
+   * - segments
+     - a whole number from 1 to 8
 
 Besides prim_mirror, five variants passed DRC, LVS and extraction (``signoff run --only drc,lvs,pex`` with a configuration kept in build/ and netlists written from the same patterns) at commit ec68b32. They were a two-row 6:1:1 nfet_01v8 mirror with the B and C sources on their own tracks, a pfet_01v8 1:2 mirror without the diode, a two-row pfet_01v8 1:1:1:1 mirror with separate A sources and two dummies, a two-row nfet_01v8 1:1 mirror without the diode and a one-row four-branch mirror with four dummies.
+
+The segmented mirrors below passed DRC, LVS and extraction in the same way at commit d47da7e, each alone in a cell with its ring tied to the source spine, its pins labelled and a netlist of every segment, with w = 0.8 um holding the tracks in each. The first two are the charge pump's mirrors, which take six 10 um segments a finger in place of one 60 um device to keep their rows short. The outer size includes the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mirror
+     - parameters
+     - size (um)
+   * - nfet_01v8 5:1:1
+     - l = 10 um, ``"AABACAA"``, segments = 6, B and C sources on their own tracks, diode
+     - 105.31 x 14.88
+   * - pfet_01v8 1:1
+     - l = 10 um, ``"ABBA"`` with two fingers a unit, segments = 6, A and B sources on their own tracks, diode, n-tap ring on the source net
+     - 71.54 x 15.15
+   * - nfet_01v8 6:1:1
+     - l = 2 um, ``"AACAABAA/AABAACAA"``, segments = 3, two dummies, B and C sources on their own tracks, diode
+     - 42.55 x 14.88
+   * - pfet_01v8 1:2
+     - l = 1 um, ``"BAB/BAB"``, segments = 2, no diode
+     - 14.82 x 10.46
 
 3 Test cells
 ============
