@@ -10,6 +10,7 @@ from thinring.magic import BUILD, Device, MagicError, LayoutError, Rect, Script,
 from thinring.blocks.ilro import Ring
 from thinring.blocks.ilro_delay import DelayStage
 from thinring.blocks.limiter import Limiter
+from thinring.blocks.pump import Pump
 from thinring.blocks.slicer import Slicer
 from thinring.primitives.capacitor import MimArray
 from thinring.primitives.guard_ring import GuardRing
@@ -171,6 +172,10 @@ def limiter(footprints=None):
     return Limiter().layout(footprints)
 
 
+def pump(footprints=None):
+    return Pump().layout(footprints)
+
+
 CELLS = {
     "prim_switch": prim_switch,
     "prim_latch": prim_latch,
@@ -182,6 +187,7 @@ CELLS = {
     "ilro": ilro,
     "slicer": slicer,
     "limiter": limiter,
+    "pump": pump,
 }
 
 
