@@ -23,20 +23,24 @@ FINGER   = {"w": 0.8, "l": 10.0}
 
 # IBIAS into five A fingers gives 20 nA in the down finger B and in the C
 # finger, which feeds the PMOS input A; its output B gives the up current.
-NMOS_MIRROR = {"ratio": (5, 1, 1), "pattern": "AABACAA", "fingers": 1, "sources": ("B",)}
-PMOS_MIRROR = {"ratio": (1, 1), "pattern": "ABBA", "fingers": 2, "sources": ("B",)}
+NMOS_MIRROR = {"ratio": (5, 1, 1), "pattern": "AACAABA", "fingers": 1}
+PMOS_MIRROR = {"ratio": (1, 1), "pattern": "ABBA", "fingers": 2}
 
-# Inverters for UPB and DNB, the source switches and their complementary
-# dummies, which sit on the switched node with source and drain joined
-SWITCH = {"w": 0.42, "l": 2.0}
+# Inverters for UPB and DNB, and the steering pairs. Each output finger
+# conducts all the time, into VCS while its pulse is high and into a dump
+# otherwise (XP to VSS, XN to VDD), so its long channel never switches.
+# The dump stripes carry names of their own in the rows, DUMPP and DUMPN,
+# because the rows tie only their own supply, and are joined to VSS and
+# VDD outside. VCS likewise is VCSP and VCSN in the rows.
+SWITCH = {"w": 0.42, "l": 0.5}
 INVERTER = {"w": 0.42, "l": 0.15}
 COLUMNS = [
-    (("miup", PMOS, INVERTER, ("VDD", "UPB", "UP")),  ("miun", NMOS, INVERTER, ("VSS", "UPB", "UP"))),
-    (("mdp",  PMOS, SWITCH,   ("SU", "SU", "UP")),    None),
-    (("msp",  PMOS, SWITCH,   ("SU", "VDD", "UPB")),  None),
-    (("midp", PMOS, INVERTER, ("VDD", "DNB", "DN")),  ("midn", NMOS, INVERTER, ("VSS", "DNB", "DN"))),
-    (None, ("msn", NMOS, SWITCH, ("VSS", "SD", "DN"))),
-    (None, ("mdn", NMOS, SWITCH, ("SD", "SD", "DNB"))),
+    (("miup", PMOS, INVERTER, ("VDD", "UPB", "UP")),    ("miun", NMOS, INVERTER, ("VSS", "UPB", "UP"))),
+    (("mkp",  PMOS, SWITCH,   ("VCSP", "XP", "UPB")),   None),
+    (("mkp2", PMOS, SWITCH,   ("XP", "DUMPP", "UP")),   None),
+    (("midp", PMOS, INVERTER, ("VDD", "DNB", "DN")),    ("midn", NMOS, INVERTER, ("VSS", "DNB", "DN"))),
+    (None, ("mkn",  NMOS, SWITCH, ("VCSN", "XN", "DN"))),
+    (None, ("mkn2", NMOS, SWITCH, ("XN", "DUMPN", "DNB"))),
 ]
 
 # Loop filter, top plate on VCS and bottom plate on VSS
@@ -56,7 +60,14 @@ MIRROR_GAP  = 2.4
 RAIL        = 1.0
 WIRE        = 0.4
 WIRE_PITCH  = 0.8
-PIN_TRACK   = 0.25
+MARGIN      = 1.0
+CAP_GAP     = 2.0
+
+# Landings of the switch rows' tracks at their left end, in the rows' frame
+PORT_X = {"UP": 0.4, "DN": 1.6, "XN": 3.0, "XP": 3.0}
+
+# Metal4 levels below the NMOS mirror, from the top
+LOW_LEVELS = ["ibias", "up", "dn"]
 MIDDLE      = [["UP"], ["DN"]]
 
 
@@ -104,40 +115,40 @@ class Pump:
 
     def draw(self, script, footprints):
         reach = RING_CLEARANCE + RING_WIDTH
-
-        # mirrors sized first, so that the switch rows can face their middle
-        nsize = self.nmos.draw(Script("size"), footprints, 0.0, 0.0)["bbox"]
-        psize = self.pmos.draw(Script("size"), footprints, 0.0, 0.0)["bbox"]
         tier = switch_rows().place(footprints)
+        nsize = self.nmos.draw(Script("size"), footprints, 0.0, 0.0)["bbox"]
 
-        rows_x = 0.0
-        rows_width = snap(tier.right_devices + reach)
-        mirror_x = snap(rows_x + rows_width + BLOCK_GAP)
-        bottom = snap(RAIL + BLOCK_GAP + 3 * WIRE_PITCH)
-        n_y = bottom
+        # mirrors at the left, above the levels of IBIAS, UP and DN
+        n_y = snap(RAIL + BLOCK_GAP + len(LOW_LEVELS) * WIRE_PITCH)
         p_y = snap(n_y + nsize.height + MIRROR_GAP)
-        mirror_right = snap(mirror_x + max(nsize.width, psize.width))
-        cap_x = snap(mirror_right + BLOCK_GAP + 4 * WIRE_PITCH)
+        nmos = self.nmos.draw(script, footprints, MARGIN, n_y)
+        pmos = self.pmos.draw(script, footprints, MARGIN, p_y)
+        mirror_right = max(nmos["bbox"].x2, pmos["bbox"].x2)
 
-        nmos = self.nmos.draw(script, footprints, mirror_x, n_y)
-        pmos = self.pmos.draw(script, footprints, mirror_x, p_y)
-        top = snap(pmos["bbox"].y2 + BLOCK_GAP + 2 * WIRE_PITCH)
-
-        # switch rows, with their landings for SU, SD, UP and DN
-        ports = [("top", "SU", snap(tier.right_devices)), ("bottom", "SD", snap(tier.right_devices - 1.0)),
-                 ("middle", "UP", snap(PIN_TRACK - rows_x)), ("middle", "DN", snap(PIN_TRACK - rows_x))]
+        # switch rows beside the output spines, centred on the gap
+        rows_x = snap(mirror_right + BLOCK_GAP)
+        ring_right = snap(tier.right_devices + reach)
+        x_vss, x_vdd = snap(ring_right + 0.6), snap(ring_right + 1.4)
+        x_dumpp, x_dumpn = snap(ring_right + 2.2), snap(ring_right + 3.0)
+        right_end = snap(tier.right_devices)
+        ports = [("middle", "UP", PORT_X["UP"]), ("middle", "DN", PORT_X["DN"]),
+                 ("bottom", "XN", PORT_X["XN"]), ("top", "XP", PORT_X["XP"]),
+                 ("top", "VCSP", snap(right_end + 0.4)), ("bottom", "VCSN", snap(right_end + 0.4)),
+                 ("top", "DUMPP", x_dumpp), ("bottom", "DUMPN", x_dumpn)]
         tier.route(ports, middle=MIDDLE)
-        rows_y = snap((n_y + pmos["bbox"].y2) / 2 - tier.height / 2)
+        rows_y = snap(nmos["bbox"].y2 + MIRROR_GAP / 2 - tier.height / 2)
         tracks = {key: rect.moved(rows_x, rows_y) for key, rect in
                   tier.draw(Shifted(script, rows_x, rows_y)).items()}
 
         # capacitor, its bottom strip down onto the VSS rail clear of the
         # top plate's pad
+        cap_x = snap(rows_x + x_dumpn + CAP_GAP)
         cap = self.capacitor.draw(script, footprints, cap_x, snap(RAIL + BLOCK_GAP))
         strip = cap["bottom"]
         script.paint("metal3", Rect(strip.x1, 0.0, strip.x2, strip.y2))
         right = cap["bbox"].x2
-        top = max(top, snap(cap["bbox"].y2 + BLOCK_GAP))
+        top = snap(max(pmos["bbox"].y2 + BLOCK_GAP + 2 * WIRE_PITCH, cap["bbox"].y2 + BLOCK_GAP,
+                       rows_y + tier.height + BLOCK_GAP))
 
         # supply rails along the edges
         vss = Rect(0.0, 0.0, right, RAIL)
@@ -145,41 +156,37 @@ class Pump:
         script.paint("metal3", vss)
         script.paint("metal3", vdd)
 
-        self.tie_supplies(script, tier, rows_x, rows_y, nmos, pmos, vss, vdd)
-        pins = self.wire(script, tracks, nmos, pmos, cap, top, right)
-        pins.update({"VDD": vdd, "VSS": vss})
-        bbox = Rect(0.0, 0.0, right, top)
-        return {"pins": pins, "bbox": bbox}
-
-    def tie_supplies(self, script, tier, rows_x, rows_y, nmos, pmos, vss, vdd):
-        # switch rings onto risers down to VSS and up to VDD
-        straps = {}
-        for ring, net, rail in ((tier.nring, "VSS", vss), (tier.pring, "VDD", vdd)):
-            band = ring.sides()[3].moved(rows_x, rows_y)
-            x = snap(band.x2 + 0.6 + (0.0 if net == "VSS" else 0.8))
-            y = ring_stub(script, band, x)
-            straps[net] = riser(script, x, [y], [rail.cy])
+        # switch rings onto risers, and the dumps onto risers of their own
+        for ring, x, rail in ((tier.nring, x_vss, vss), (tier.pring, x_vdd, vdd)):
+            y = ring_stub(script, ring.sides()[3].moved(rows_x, rows_y), snap(rows_x + x))
+            riser(script, snap(rows_x + x), [y], [rail.cy])
+        for net, channel, x, rail in (("DUMPP", "top", x_dumpp, vss), ("DUMPN", "bottom", x_dumpn, vdd)):
+            track = tracks[(channel, net)]
+            riser(script, snap(rows_x + x), [track.cy], [rail.cy])
 
         # mirror source spines onto their rings, and the rings onto the rails
-        for mirror, net, rail, side in ((nmos, "VSS", vss, "bottom"), (pmos, "VDD", vdd, "top")):
+        for mirror, rail, side in ((nmos, vss, "bottom"), (pmos, vdd, "top")):
             spine = mirror["s"]
-            ring = mirror["ring"]
-            _, landing = ring.tie(script, spine.cx, side)
+            _, landing = mirror["ring"].tie(script, spine.cx, side)
             if side == "bottom":
-                script.paint("metal1", Rect(spine.x1, landing.y1, spine.x2, spine.y1 + 0.3))
+                script.paint("metal1", Rect(spine.x1, landing.y1, spine.x2, snap(spine.y1 + 0.3)))
             else:
-                script.paint("metal1", Rect(spine.x1, spine.y2 - 0.3, spine.x2, landing.y2))
+                script.paint("metal1", Rect(spine.x1, snap(spine.y2 - 0.3), spine.x2, landing.y2))
             x = snap(spine.cx)
             script.contact("via1", x, landing.cy, vertical=False)
-            y = landing.cy
-            riser(script, snap(x + 0.0), [y], [rail.cy])
+            riser(script, x, [landing.cy], [rail.cy])
 
-    def wire(self, script, tracks, nmos, pmos, cap, top, right):
-        """Metal4 between the switch rows, the mirrors' spines and the capacitor.
+        pins = self.wire(script, tracks, nmos, pmos, cap, top)
+        pins.update({"VDD": vdd, "VSS": vss})
+        return {"pins": pins, "bbox": Rect(0.0, 0.0, right, top)}
+
+    def wire(self, script, tracks, nmos, pmos, cap, top):
+        """Metal4 between the mirrors' spines, the switch rows and the capacitor.
 
         Each spine runs on in its own metal to a level of its own outside the
-        mirror rings, where a metal4 run leaves it. Runs on one level never
-        share an x span, and metal4 verticals cross only metal2 and metal3.
+        mirror rings, where a metal4 run leaves it. UP and DN drop from their
+        tracks on metal3 to levels below the NMOS mirror and run on metal4
+        to the left edge, as IBIAS does.
         """
         pins = {}
 
@@ -197,62 +204,74 @@ class Pump:
             script.paint("metal4", Rect(snap(min(x1, x2) - WIRE / 2), snap(y - WIRE / 2),
                                         snap(max(x1, x2) + WIRE / 2), snap(y + WIRE / 2)))
 
-        def drop(x, y1, y2):
-            script.paint("metal4", Rect(snap(x - WIRE / 2), snap(min(y1, y2) - WIRE / 2),
-                                        snap(x + WIRE / 2), snap(max(y1, y2) + WIRE / 2)))
+        def drop(x, y1, y2, layer="metal4"):
+            width = WIRE if layer == "metal4" else 0.34
+            script.paint(layer, Rect(snap(x - width / 2), snap(min(y1, y2) - width / 2),
+                                     snap(x + width / 2), snap(max(y1, y2) + width / 2)))
 
-        def landing(track, x):
+        def landing(track, x, upper="metal4"):
             y = track.cy
             script.contact("via2", x, y, vertical=False)
             script.paint("metal3", Rect(snap(x - 0.4), snap(y - 0.17), snap(x + 0.4), snap(y + 0.17)))
-            script.contact("via3", x, y, vertical=False)
+            if upper == "metal4":
+                script.contact("via3", x, y, vertical=False)
             return y
 
-        # levels in the gap between the mirrors, above the PMOS and below the NMOS
         gap = snap(nmos["bbox"].y2)
-        level = {"vcs_n": snap(gap + 0.6), "pb": snap(gap + 0.6 + WIRE_PITCH),
-                 "vcs_p": snap(pmos["bbox"].y2 + 0.8), "su": snap(pmos["bbox"].y2 + 0.8 + WIRE_PITCH),
-                 "sd": snap(nmos["bbox"].y1 - 0.8), "ibias": snap(nmos["bbox"].y1 - 0.8 - 2 * WIRE_PITCH)}
-        spine = cap["top_metal4"]
-        x_vcs = snap(max(nmos["bbox"].x2, pmos["bbox"].x2) + WIRE_PITCH)
+        low = snap(nmos["bbox"].y1 - 0.8)
+        level = {"xn": snap(gap + 0.6), "pb": snap(gap + 0.6 + WIRE_PITCH), "xp": snap(pmos["bbox"].y2 + 0.8)}
+        level.update({net: snap(low - index * WIRE_PITCH) for index, net in enumerate(LOW_LEVELS)})
 
-        # VCS from both B drains to the capacitor's top plate and the top edge
-        for mirror, key in ((nmos, "vcs_n"), (pmos, "vcs_p")):
+        # XP and XN from the output drains to the steering pairs
+        for net, mirror, channel in (("XP", pmos, "top"), ("XN", nmos, "bottom")):
+            key = net.lower()
             x = rise(mirror["d"]["B"], level[key], "metal3")
-            run(x, spine.cx, level[key])
-        drop(x_vcs, level["vcs_n"], top - WIRE / 2)
-        pins["VCS"] = Rect(snap(x_vcs - WIRE / 2), snap(top - 1.0), snap(x_vcs + WIRE / 2), top)
+            track = tracks[(channel, net)]
+            x_track = snap(track.x1 + 0.4)
+            y = landing(track, x_track)
+            run(x, x_track, level[key])
+            drop(x_track, y, level[key])
+
+        # VCS from both steering pairs along their tracks to the capacitor
+        spine = cap["top_metal4"]
+        ys = []
+        for net, channel in (("VCSP", "top"), ("VCSN", "bottom")):
+            track = tracks[(channel, net)]
+            x_track = snap(track.x2 - 0.4)
+            y = landing(track, x_track)
+            run(x_track, spine.cx, y)
+            ys.append(y)
+        if not all(spine.y1 + 0.5 <= y <= spine.y2 - 0.5 for y in ys):
+            raise LayoutError("a VCS track misses the capacitor's top plate spine")
+        pins["VCS"] = Rect(snap(spine.cx - WIRE / 2), snap(ys[0] - WIRE / 2), snap(spine.cx + WIRE / 2),
+                           snap(ys[0] + WIRE / 2))
 
         # PB from the NMOS C drain to the PMOS gate spine
         x1 = rise(nmos["d"]["C"], level["pb"], "metal3")
         x2 = rise(pmos["g"], level["pb"], "metal2")
         run(x1, x2, level["pb"])
 
-        # SU and SD from the B source spines to the switch rows
-        for net, mirror, channel in (("SU", pmos, "top"), ("SD", nmos, "bottom")):
-            key = net.lower()
-            x = rise(mirror["sources"]["B"], level[key], "metal3")
-            track = tracks[(channel, net)]
-            x_track = snap(track.x2 - 0.4)
-            y = landing(track, x_track)
-            run(x_track, x, level[key])
-            drop(x_track, y, level[key])
-
-        # IBIAS from the NMOS gate spine to the left edge
+        # IBIAS from the NMOS gate spine, UP and DN from their tracks, to the left edge
         x = rise(nmos["g"], level["ibias"], "metal2")
         run(0.0, x, level["ibias"])
-        pins["IBIAS"] = Rect(0.0, snap(level["ibias"] - WIRE / 2), 1.0, snap(level["ibias"] + WIRE / 2))
-
-        pins["UP"] = pin_left(tracks[("middle", "UP")])
-        pins["DN"] = pin_left(tracks[("middle", "DN")])
+        for net in ("UP", "DN"):
+            track = tracks[("middle", net)]
+            x = snap(track.x1 + 0.4)
+            y = landing(track, x, upper="metal3")
+            drop(x, y, level[net.lower()], "metal3")
+            script.contact("via3", x, level[net.lower()], vertical=True)
+            run(0.0, x, level[net.lower()])
+        for net in ("IBIAS", "UP", "DN"):
+            y = level[net.lower()]
+            pins[net] = Rect(0.0, snap(y - WIRE / 2), 1.0, snap(y + WIRE / 2))
         return pins
 
     def layout(self, footprints=None):
         footprints = footprints or probe(self.devices())
         script = Script(self.name)
         drawn = self.draw(script, footprints)
-        layers = {"VDD": "metal3", "VSS": "metal3", "VCS": "metal4", "IBIAS": "metal4", "UP": "metal2",
-                  "DN": "metal2"}
+        layers = {"VDD": "metal3", "VSS": "metal3", "VCS": "metal4", "IBIAS": "metal4", "UP": "metal4",
+                  "DN": "metal4"}
         for net in ("VDD", "VSS", "IBIAS", "UP", "DN", "VCS"):
             script.label(net, layers[net], drawn["pins"][net])
         return script
