@@ -35,7 +35,7 @@ The findings and their coverage are listed in the table below.
      - ss, 1.60 V, -20 C: a degeneration drop large enough for 4 MHz/V at ff 80 C puts V_CS for 2.2 MHz near 0.35 V.
      - high
      - Pump step of 2.5 mV, a gain ceiling of 8 MHz/V, and the split current source kept open.
-     - Schematic-level ring sweep of both source forms (doc/ilro.rst, section 4), the stage_ring bench on four extracted stages, and the ring bench on the extracted ilro cell, which searches V_CS for 2.2 MHz and 1.8 MHz past the pump range at every corner (rows ring_vcs_for_2p2mhz and ring_vcs_for_1p8mhz). The redrawn ring reaches 2.2 MHz at 0.436 V at ss -20 C, 36 mV inside the range (DR18).
+     - Schematic-level ring sweep of both source forms (doc/ilro.rst, section 4), the stage_ring bench on four extracted stages, and the ring bench on the extracted ilro cell, which searches V_CS for 2.2 MHz and 1.8 MHz past the pump range at every corner (rows ring_vcs_for_2p2mhz and ring_vcs_for_1p8mhz). The redrawn ring reaches 2.2 MHz at 0.436 V at ss -20 C, 36 mV inside the range (DR18). The pump's own bench measures the step of a 0.5 us pulse on the extracted pump, 1.99 to 2.81 mV up and 1.35 to 2.12 mV down at the nine PVT points (doc/pump.rst, section 4.2).
      - covered
    * - DR4
      - ss, -20 C, first trim step at 0.9 V: the ring runs near 0.45 MHz and a measure over the last 10 cycles fails, which voids every row at that corner.
@@ -99,8 +99,8 @@ The cases and their state are listed in the table below.
    * - SR1
      - Every deck sets V_CS as an initial voltage of any resolution, so a ring with a tuning gain of 40 MHz/V, pump currents ten times too large, or UP and DN swapped in the demodulator can pass every row. On the chip a 2.5 mV pump step would then move f0 by 5 %.
      - A demodulator bench applies single 0.5 us UP and DN pulses near 2 MHz at every corner. Project rows hold that UP lowers f0, DN raises it, and each step is non-zero and at most 1 %. The delay stage holds the gain under 8 MHz/V in its own sweep.
-     - The stage_ring bench holds the tuning gain of four extracted stages to 8 MHz/V at every corner (row stage_tuning_gain). The pulse bench is not built.
-     - gain held for the delay stage; pulse bench not built yet, listed under unbuilt:cell:demod
+     - The stage_ring bench holds the tuning gain of four extracted stages to 8 MHz/V at every corner (row stage_tuning_gain). The pump bench holds the V_CS step of a 0.5 us UP and of a DN pulse on the extracted pump to 1 to 4 mV at every PVT point, so a pump current ten times too large or a swapped sense fails there (rows pump_step_up and pump_step_down, doc/pump.rst). The pulse bench on the demodulator is not built.
+     - gain held for the delay stage and the pump's step for the pump; the demodulator's pulse bench is not built yet, listed under unbuilt:cell:demod
    * - SR2
      - A V_CS search clamped to 0.4 V to 1.4 V reports the clamp when the target is never reached, and the range rows then pass.
      - The searches for 1.8 MHz and 2.2 MHz run past 0.4 V and 1.4 V and print the frequency error at the V_CS they report, held to 0.5 % by a project row.
@@ -286,3 +286,40 @@ The findings and their coverage are listed in the table below.
      - Not fixed. margin_high's row asks for 25 degrees, so no verdict turns on the error. The upper-tone run needs a smaller step or a measured edge resolved more finely, at a CPU cost to be set against the budget.
      - ``bash benches/ring_step.sh`` (doc/ilro.rst, section 13.1).
      - open, recorded
+
+6 Findings on the charge pump
+=============================
+
+DR27 of the plan's review is taken up with the pump. DR33 and DR34 came from the sizing and the first layout of the pump. Each is listed with the run or part that covers it.
+
+The findings and their coverage are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR27
+     - ff: the MIM is about 13 % low, so a 20 nA, 0.5 us step on the loop capacitor is 2.87 mV, 1.15 % of f0 against the 8 MHz/V ceiling.
+     - medium
+     - The step of each pulse and the drift over 1 ms with UP and DN low are each held to 4 mV, 1 % of 2 MHz at the largest measured gain of 5 MHz/V.
+     - Rows pump_step_up, pump_step_down (each also at least 1 mV) and pump_drift on the extracted pump at the nine PVT points: steps 1.35 to 2.81 mV and drift at most 0.046 mV (doc/pump.rst, section 4.2).
+     - covered for the pump; the end-to-end step on the demodulator is not built
+   * - DR33
+     - tt, 27 C, 30 samples: mirror devices of W = 2 um and L = 8 um give a sigma of the up-down difference of 5.6 to 6.5 % in two schematic-level runs with the kit's tt_mm library, and single samples of 12 to 15 %, against the 10 % row.
+     - high
+     - Mirror fingers of six segments of W = 0.8 um and L = 10 um in series, which match as one device of L = 60 um, stacked so that each finger is 11 um long. The pump takes 9610.7 um2, 2430 um2 of it the capacitor, far over the plan's line.
+     - Rows mismatch and mismatch_mc on the extracted pump: at most 2.31 % at the 27 PVT points and 3.40 % in the 90 sample values (doc/pump.rst, section 4.1). The schematic-level sizing runs are given in doc/pump.rst, section 1.
+     - covered; the area is over the plan's line and counts against the demodulator's area row once the pump is placed there
+   * - DR34
+     - Every corner: with switches on the source side, a 0.5 us pulse fills the inversion charge of the 60 um output channel, and the channel empties into VCS over about 100 us after the switch opens. The step reached 6.1 to 9.3 mV up and 3.8 to 5.6 mV down, and moved V_CS by less than 0.5 mV within 5 us of the pulse.
+     - high
+     - The output fingers conduct all the time and are steered by short switches on their drains, into VCS or into a dump (XP to VSS, XN from VDD). The plan's source switches with complementary dummies are not used.
+     - The pulse runs of the mismatch bench: the steps read 5 us and 100 us after each pulse agree within 0.01 mV, and every step lies within 1 to 4 mV (doc/pump.rst, section 4.2).
+     - covered; the down step is 52 % of the up step at ff 80 C, because XN rests near 1.3 V while DN is low
+
