@@ -44,6 +44,7 @@ The design is described in the documents below.
 | doc/ilro.rst              | the ILRO delay stage and the four-stage ring, their layouts, testbenches, figures and faults |
 | doc/slicer.rst            | the pulse slicer, its sizing, width bounds from the margin budget, testbench and figures |
 | doc/limiter.rst           | the limiter, its balance of edges, testbench, figures, mismatch, input amplitude range and layout |
+| doc/pump.rst              | the V_CS charge pump, its segmented mirrors, current steering, testbench, figures and fault |
 | doc/phase_study.rst       | the reference's phase equations against the locked extracted ring |
 | doc/design_review.rst     | the findings of the plan's reviews and the test or run that covers each |
 | doc/simulation_budget.rst | the CPU time of every sign-off bench against the budget |
