@@ -215,7 +215,7 @@ The limits are listed below. A parameter outside them raises ``LayoutError`` nam
 
 Besides prim_mirror, five variants passed DRC, LVS and extraction (``signoff run --only drc,lvs,pex`` with a configuration kept in build/ and netlists written from the same patterns) at commit ec68b32. They were a two-row 6:1:1 nfet_01v8 mirror with the B and C sources on their own tracks, a pfet_01v8 1:2 mirror without the diode, a two-row pfet_01v8 1:1:1:1 mirror with separate A sources and two dummies, a two-row nfet_01v8 1:1 mirror without the diode and a one-row four-branch mirror with four dummies.
 
-The segmented mirrors below passed DRC, LVS and extraction in the same way at commit d47da7e, each alone in a cell with its ring tied to the source spine, its pins labelled and a netlist of every segment, with w = 0.8 um holding the tracks in each. The first two are the charge pump's mirrors, which take six 10 um segments a finger in place of one 60 um device to keep their rows short. The outer size includes the ring.
+The segmented mirrors below passed DRC, LVS and extraction in the same way at commit d47da7e, each alone in a cell with its ring tied to the source spine, its pins labelled and a netlist of every segment, with w = 0.8 um holding the tracks in each. The first two were the charge pump's first mirrors, which take six 10 um segments a finger in place of one 60 um device to keep their rows short. The pump now draws the NMOS mirror as ``"AACAABA"`` and both mirrors with every source on the shared bar (doc/pump.rst), and is signed off in signoff/pump.toml. The outer size includes the ring.
 
 .. list-table::
    :header-rows: 1
