@@ -38,8 +38,8 @@ C {devices/gnd.sym} 440 180 0 0 {name=l2 lab=GND}
 C {devices/code.sym} 0 300 0 0 {name=control only_toplevel=false value="* Rhold ties VCS to vout for the currents, and is opened for the
 * transient, which starts from vout. With UP and DN low for the first
 * millisecond it gives the drift. A 0.5 us UP pulse at 1001 us and a DN
-* pulse at 1101 us follow, each read 100 us on, where the tail of the
-* output fingers' channel charge has settled, and 5 us on.
+* pulse at 1101 us follow, each read 100 us on and 5 us on. idd_na is the
+* supply current with UP high, IBIAS included.
 .param vout = 0.9 pulse = 0 ibias = 100e-9 max_step = 200n
 .ic v(vcs) = \{vout\}
 
@@ -61,9 +61,11 @@ let i_down = -op2.vhold#branch
 let i_up_na = 1e9 * i_up
 let i_down_na = 1e9 * i_down
 let mismatch_pct = 100 * abs(i_up - i_down) / ((i_up + i_down) / 2)
+let idd_na = -1e9 * op1.vdd#branch
 echo \\"i_up_na = $&i_up_na\\"
 echo \\"i_down_na = $&i_down_na\\"
 echo \\"mismatch_pct = $&mismatch_pct\\"
+echo \\"idd_na = $&idd_na\\"
 
 if pulse gt 0.5
   alter vdn dc = 0
