@@ -82,6 +82,8 @@ The mismatch testbench (benches/mismatch_tb.sch) holds VCS at vout through 1 ohm
 
 The worst point is ss 80 C at 1.4 V, where the PMOS output finger has 0.2 V of headroom and the up current falls by about 2 %. In the 30 mismatch samples at tt 27 C (row mismatch_mc) the largest figure is 3.40 % at 0.4 V, 2.74 % at 0.9 V and 2.68 % at 1.4 V. At 0.9 V the up current has a mean of 19.98 nA (sigma 0.22 nA), the down current 20.02 nA (sigma 0.21 nA), and the signed difference a sigma of 1.21 %. That is less than the schematic-level estimate of section 1, which used the kit's own tt_mm library rather than the samples of sign-off.
 
+The pump draws idd_na = 160.15 nA from VDD at tt 27 C with IBIAS included (``signoff sim signoff/pump.toml mismatch --corner tt --samples 0`` at commit dc9d832), as IBIAS and its three 20 nA branches add up to by hand, against the architecture's 0.3 uA for the pump and IBIAS.
+
 By hand, five diode fingers and one output finger give 100 nA / 5 = 20 nA in each branch. The bench printed 20.00 nA up and 20.06 nA down at tt 27 C and 0.9 V, so a factor of 2 in either mirror, or an up and down swapped, would show.
 
 4.2 Pulse steps and drift
