@@ -27,7 +27,7 @@ FAULT     = ROOT / "tests" / "faults" / "pump_up_mirror_double.patch"
 TIMEOUT   = 300
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
-HELD   = {"i_up_na", "i_down_na", "mismatch_pct", "cpu_s"}
+HELD   = {"i_up_na", "i_down_na", "mismatch_pct", "idd_na", "cpu_s"}
 PULSED = HELD | {"drift_mv", "drift_signed_mv", "step_up_mv", "step_down_mv", "step_up_5us_mv",
                  "step_down_5us_mv"}
 
@@ -160,6 +160,13 @@ def test_swapped_currents_swap_the_figures(tmp_path, netlist):
     assert first["i_up_na"] == pytest.approx(second["i_down_na"], rel=1e-3)
     assert first["i_down_na"] == pytest.approx(second["i_up_na"], rel=1e-3)
     assert first["i_up_na"] < first["i_down_na"]
+
+
+# The stand-in's current sources take nothing from VDD, so the supply
+# carries only the bench's 100 nA IBIAS into the stand-in's load
+def test_supply_current_is_ibias(tmp_path, netlist):
+    figures = bench(tmp_path, netlist)
+    assert figures["idd_na"] == pytest.approx(100.0, rel=1e-3)
 
 
 # 100 * 2.1 / 21.05 = 9.976 % and 100 * 2.2 / 21.1 = 10.427 %, one on
