@@ -115,7 +115,7 @@ With pulse = 1 the bench opens the 1 ohm, starts a transient from V_CS = 0.9 V, 
      - 1.609 / 1.486 / 1.353
      - 0.042 / 0.042 / 0.039
 
-The steps read 5 us after each pulse agree with these within 0.01 mV, so the charge is delivered with the pulse. By hand, 20 nA for 0.5 us on 4.001 pF plus the extracted 43 fF on VCS gives 2.47 mV, against 2.447 mV up at tt 27 C. The down step is smaller, because XN rests one gate voltage below VDD while DN is low and falls to V_CS when DN rises. Worked out from the steps, it rests near 1.1 V at tt 27 C and 1.3 V at ff 80 C. XN has 10.9 fF of extracted wiring capacitance (4.5 fF of it to PB, 2.8 fF to VSS and 2.6 fF to IBIAS), and the charge of its swing goes to VCS. At ff, where XN rests highest, the down step is 1.35 mV against 2.59 mV up. XP rests near one gate voltage above VSS, closer to the middle of the range. The drift stays below 0.05 mV in 1 ms at every point, about 0.2 pA at ff 80 C.
+The steps read 5 us after each pulse agree with these within 0.01 mV, so the charge is delivered with the pulse. By hand, 20 nA for 0.5 us on 4.001 pF plus the extracted 43 fF on VCS gives 2.47 mV, against 2.447 mV up at tt 27 C. The down step is smaller, because XN rests one gate voltage below VDD while DN is low and falls to V_CS when DN rises. Worked out from the steps, it rests near 1.1 V at tt 27 C and 1.3 V at ff 80 C. XN has 10.9 fF of extracted wiring capacitance (4.5 fF of it to PB, 2.8 fF to VSS and 2.6 fF to IBIAS), and the charge of its swing goes to VCS. At ff, where XN rests highest, the down step is 1.35 mV against 2.59 mV up. XP rests near one gate voltage above VSS, closer to the middle of the range. The drift stays below 0.05 mV in 1 ms at every point, which is about 0.15 pA at ff 80 C.
 
 4.3 Fault
 ---------
