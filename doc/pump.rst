@@ -89,7 +89,7 @@ By hand, five diode fingers and one output finger give 100 nA / 5 = 20 nA in eac
 4.2 Pulse steps and drift
 -------------------------
 
-With pulse = 1 the bench opens the 1 ohm, starts a transient from V_CS = 0.9 V, and leaves UP and DN low for 1 ms (drift_mv is the change over that time, in either sense). A 0.5 us UP pulse at 1001 us and a 0.5 us DN pulse at 1101 us follow. step_up_mv is the rise of V_CS 100 us after the UP pulse and step_down_mv the fall 100 us after the DN pulse. The project rows hold each step to at least 1 mV and at most 4 mV, which is 1 % of 2 MHz at the largest tuning gain measured on the extracted stages (5 MHz/V). A step of the wrong sense is negative and fails. They also hold the drift to 4 mV. The maximum time step is 200 ns.
+With pulse = 1 the bench opens the 1 ohm, starts a transient from V_CS = 0.9 V, and leaves UP and DN low for 1 ms (drift_mv is the change over that time, in either sense). A 0.5 us UP pulse at 1001 us and a 0.5 us DN pulse at 1101 us follow. step_up_mv is the rise of V_CS 100 us after the UP pulse and step_down_mv the fall 100 us after the DN pulse. The project rows hold each step to at least 1 mV and at most 4 mV, which is 1 % of 2 MHz at the largest tuning gain measured on the extracted stages (5 MHz/V). A step of the wrong sense is negative and fails. They also hold the drift to 4 mV. The maximum time step is 200 ns. At ff 80 C half of it, 100 ns, moved the steps by at most 0.005 mV and the drift not at all (``signoff sim signoff/pump.toml mismatch --corner ff --samples 0 --at max_step=1e-7`` at commit b0f4a4c).
 
 .. list-table::
    :header-rows: 1
