@@ -10,29 +10,31 @@ One clean run of the three sign-off configurations, faults included, must spend 
 2 Measured run
 ==============
 
-The figures below come from ``taskset -c 6,7 bash .ci/run`` on a clean clone of main at commit 34cefa4, with PATH=/usr/local/bin:/usr/bin:/bin, an empty HOME and CI=true. taskset holds the run to two cores, so signoff runs two simulations at a time, as it does on the smallest machine that the project can be given. The whole of .ci/run took 1481 s. The table gives the CPU minutes of each bench against the line of the plan's budget that it falls under.
+The figures below come from ``taskset -c 6,7 bash .ci/run`` on a clean clone of main at commit 53a26ec, with PATH=/usr/local/bin:/usr/bin:/bin, an empty HOME and CI=true. taskset holds the run to two cores, so signoff runs two simulations at a time, as it does on the smallest machine that the project can be given. The whole of .ci/run took 1493 s. The table gives the CPU minutes of each bench against the line of the plan's budget that it falls under.
 
 ============= ========================= ==== ======= ====================================== ==========
 configuration bench                     runs CPU min budget line                            line, min
 ============= ========================= ==== ======= ====================================== ==========
-primitives    resistor, capacitor       2    0.01    pump and primitives                    4
-pump          no simulation             0    0.00    pump and primitives                    4
-demod         stage_ring                39   2.93    sub-cell benches (stage ring, slicer,  16
+primitives    resistor, capacitor,      11   0.03    pump and primitives                    4
+              mirror
+pump          mismatch                  126  1.09    pump and primitives                    4
+pump          fault on mismatch, 1 run  1    0.01    simulated faults                       6
+demod         stage_ring                39   2.69    sub-cell benches (stage ring, slicer,  16
                                                      limiter, ring current)
-demod         slicer                    39   3.59    sub-cell benches                       16
-demod         limiter                   39   8.98    sub-cell benches                       16
-demod         ring                      40   28.83   V_CS searches and lock with trim, 9    50
+demod         slicer                    39   3.15    sub-cell benches                       16
+demod         limiter                   39   9.35    sub-cell benches                       16
+demod         ring                      40   28.12   V_CS searches and lock with trim, 9    50
                                                      PVT points and 30 samples, until the
                                                      demodulator's rows replace them
-demod         faults on ring, 2 runs    2    2.10    simulated faults                       6
-all           total                     161  46.43   total                                  90
+demod         faults on ring, 2 runs    2    1.96    simulated faults                       6
+all           total                     297  46.38   total                                  90
 ============= ========================= ==== ======= ====================================== ==========
 
-The stage ring, the slicer and the limiter together take 15.5 CPU minutes against the 16 of the plan's line for the sub-cell benches, and the whole run stays at 46.4 of the 90. The limiter spent 2.1 CPU minutes on its nine PVT points and 6.9 on its 30 mismatch samples, each a pair of transients of 6.5 periods (doc/limiter.rst, section 9). The plan's first cut moves the mismatch samples of the slicer and the limiter onto the demodulator's 30 lock samples, about 8 CPU minutes, once those exist. The slicer spent 1.25 CPU minutes on its nine PVT points and 2.11 on its 30 mismatch samples in the run at commit 113d209, each sample making only the four runs at the outer tones and duties (doc/slicer.rst, section 4). The resistor and capacitor benches take 0.3 CPU s each. The ring bench runs at about 1.7 CPU seconds a simulated microsecond at reltol = 1e-3, against 3.0 at reltol = 1e-4 (doc/ilro.rst, section 13), and its 40 runs come from the plan's lines for the V_CS searches (10) and the lock runs (9 and 31), which the ring's rows stand in for until the demodulator exists. An eight-core run of .ci/run at commit dff5d5b, which differs from 34cefa4 only in a document, took 530 s with 45.2 CPU minutes of simulation.
+The pump and the primitives take 1.12 CPU minutes against their line of 4. The pump's mismatch bench makes 126 runs, of which the 117 for the mismatch rows are DC operating points of about 0.4 CPU s each, and the 9 pulse runs about 3 CPU s each (doc/pump.rst, section 5). The stage ring, the slicer and the limiter together take 15.2 CPU minutes against the 16 of the plan's line for the sub-cell benches, and the whole run stays at 46.4 of the 90. The limiter spent 2.1 CPU minutes on its nine PVT points and 6.9 on its 30 mismatch samples in the run at commit 34cefa4, each a pair of transients of 6.5 periods (doc/limiter.rst, section 9). The plan's first cut moves the mismatch samples of the slicer and the limiter onto the demodulator's 30 lock samples, about 8 CPU minutes, once those exist. The slicer spent 1.25 CPU minutes on its nine PVT points and 2.11 on its 30 mismatch samples in the run at commit 113d209, each sample making only the four runs at the outer tones and duties (doc/slicer.rst, section 4). The resistor and capacitor benches take 0.3 CPU s each and the mirror bench 1.7 CPU s for its nine points. The ring bench runs at about 1.7 CPU seconds a simulated microsecond at reltol = 1e-3, against 3.0 at reltol = 1e-4 (doc/ilro.rst, section 13), and its 40 runs come from the plan's lines for the V_CS searches (10) and the lock runs (9 and 31), which the ring's rows stand in for until the demodulator exists. An eight-core run of .ci/run at commit b7ab35e, before the pump bench printed its supply current and before the pump's unit tests, took 492 s with 46.62 CPU minutes of simulation.
 
-Earlier, at commit 113d209 before the limiter, the same two-core run took 1241 s and 38.7 CPU minutes, and the eight-core run 381 s and 34.2 CPU minutes.
+Earlier, at commit 34cefa4 before the pump, the same two-core run took 1481 s and 46.4 CPU minutes, and at commit 113d209 before the limiter 1241 s and 38.7 CPU minutes.
 
-The lines of the plan that have no bench yet are the pattern runs on the demodulator (29 CPU minutes before the plan's cuts), the single UP and DN pulses (6) and the pump benches (4, shared with the primitives). guard_ring_removed and v1p_v1n_short are caught by LVS and run no simulation.
+The lines of the plan that have no bench yet are the pattern runs on the demodulator (29 CPU minutes before the plan's cuts) and the single UP and DN pulses on the demodulator (6). guard_ring_removed and v1p_v1n_short are caught by LVS and run no simulation.
 
 3 Stage ring
 ============
