@@ -311,7 +311,7 @@ The findings and their coverage are listed in the table below.
      - Rows pump_step_up, pump_step_down (each also at least 1 mV) and pump_drift on the extracted pump at the nine PVT points: steps 1.35 to 2.81 mV and drift at most 0.046 mV (doc/pump.rst, section 4.2).
      - covered for the pump; the end-to-end step on the demodulator is not built
    * - DR33
-     - tt, 27 C, 30 samples: mirror devices of W = 2 um and L = 8 um give a sigma of the up-down difference of 5.6 to 6.5 % in two schematic-level runs with the kit's tt_mm library, and single samples of 12 to 15 %, against the 10 % row.
+     - tt, 27 C, 30 samples: mirror devices of W = 2 um and L = 8 um give a sigma of the up-down difference of 5.6 to 6.5 % in two schematic-level runs with the kit's tt_mm library (ngspice decks kept outside the repository), and single samples of 12 to 15 %, against the 10 % row.
      - high
      - Mirror fingers of six segments of W = 0.8 um and L = 10 um in series, which match as one device of L = 60 um, stacked so that each finger is 11 um long. The pump takes 9610.7 um2, 2430 um2 of it the capacitor, far over the plan's line.
      - Rows mismatch and mismatch_mc on the extracted pump: at most 2.31 % at the 27 PVT points and 3.40 % in the 90 sample values (doc/pump.rst, section 4.1). The schematic-level sizing runs are given in doc/pump.rst, section 1.

@@ -5,7 +5,7 @@ V_CS charge pump, SKY130
 1 Design
 ========
 
-The pump sets V_CS, the control voltage of the ring's current sources, on its own 4 pF loop filter. IBIAS (100 nA) enters an NMOS diode of five fingers. A sixth finger of the same mirror (B) sinks the 20 nA down current, and a seventh (C) feeds 20 nA into a PMOS diode, whose 1:1 mirror sources the 20 nA up current. Every mirror finger is six nfet_01v8 or pfet_01v8 devices of W = 0.8 um and L = 10 um in series, drawn as stacked segments (doc/primitives.rst, section 2.3), so that each matches as one device of L = 60 um while its row stays 11 um a finger. The kit's mismatch model gives a far smaller spread at long channel than its area alone would suggest. In a schematic-level Monte Carlo with the kit's tt_mm library, with 60 samples, W = 0.42 um fingers gave a sigma of the up-down difference of 6.1 % at L = 20 um and 3.0 % at L = 40 um. W = 0.8 um and L = 60 um, with PMOS units of two such fingers, gave 6.5 % as the largest of 90 values (30 samples at three voltages) on a schematic-level pump.
+The pump sets V_CS, the control voltage of the ring's current sources, on its own 4 pF loop filter. IBIAS (100 nA) enters an NMOS diode of five fingers. A sixth finger of the same mirror (B) sinks the 20 nA down current, and a seventh (C) feeds 20 nA into a PMOS diode, whose 1:1 mirror sources the 20 nA up current. Every mirror finger is six nfet_01v8 or pfet_01v8 devices of W = 0.8 um and L = 10 um in series, drawn as stacked segments (doc/primitives.rst, section 2.3), so that each matches as one device of L = 60 um while its row stays 11 um a finger. The kit's mismatch model gives a far smaller spread at long channel than its area alone would suggest. In a schematic-level Monte Carlo with the kit's tt_mm library, run with ngspice on decks kept outside the repository, with 60 samples, W = 0.42 um fingers gave a sigma of the up-down difference of 6.1 % at L = 20 um and 3.0 % at L = 40 um. W = 0.8 um and L = 60 um, with PMOS units of two such fingers, gave 6.5 % as the largest of 90 values (30 samples at three voltages) on a schematic-level pump.
 
 The output fingers never switch. Each conducts all the time and is steered by a pair of short switches on its drain: into VCS while its pulse is high, and into a dump otherwise. The up current from XP goes to VSS through MKP2 when UP is low, and the down current into XN comes from VDD through MKN2 when DN is low. The inverters for UPB and DNB are part of the cell. The loop filter is a MIM array of four 22.2 um units (4.001 pF nominal) with its top plate on VCS and its bottom plate on VSS.
 
@@ -44,7 +44,7 @@ The ports are listed below in the order of the cell's subcircuit.
 3 Layout
 ========
 
-The PMOS mirror (pattern ABBA, two fingers a unit, one dummy finger at each end of the row) stands over the NMOS mirror (AACAABA, one dummy at each end), each in its own tap ring. B stands next to the mirror's spine column, which keeps the XN track short, and A keeps the centroid of the five diode fingers near C and B. The steering pairs and inverters are placed in two facing rows right of the mirrors' spines, and the capacitor closes the cell on the right. XN, XP and PB run on metal4 at levels of their own between and above the mirrors, and IBIAS, UP and DN at levels below the NMOS mirror. The bounding box is 173.95 um by 55.25 um, 9610.7 um2, of which the capacitor with its spine and strip takes about 2430 um2.
+The PMOS mirror (pattern ABBA, two fingers a unit, one dummy finger at each end of the row) stands over the NMOS mirror (AACAABA, one dummy at each end), each in its own tap ring. B stands next to the mirror's spine column, which keeps the XN track short, and A keeps the centroid of the five diode fingers near C and B. The steering pairs and inverters are placed in two facing rows right of the mirrors' spines, and the capacitor closes the cell on the right. XN, XP and PB run on metal4 at levels of their own between and above the mirrors, and IBIAS, UP and DN at levels below the NMOS mirror. The bounding box is 173.95 um by 55.25 um, 9610.7 um2 (pump.area_um2 of ``signoff run signoff/pump.toml`` at commit 824c9c4), of which the capacitor with its spine and strip takes about 2430 um2 (its 50.32 um by 48.25 um as MimArray draws it).
 
 4 Figures
 =========
@@ -115,7 +115,7 @@ With pulse = 1 the bench opens the 1 ohm, starts a transient from V_CS = 0.9 V, 
      - 1.609 / 1.486 / 1.353
      - 0.042 / 0.042 / 0.039
 
-The steps read 5 us after each pulse agree with these within 0.01 mV, so the charge is delivered with the pulse. By hand, 20 nA for 0.5 us on 4.001 pF plus the extracted 43 fF on VCS gives 2.47 mV, against 2.447 mV up at tt 27 C. The down step is smaller, because XN rests one gate voltage below VDD while DN is low and falls to V_CS when DN rises. Worked out from the steps, it rests near 1.1 V at tt 27 C and 1.3 V at ff 80 C. XN has 10.9 fF of extracted wiring capacitance (4.5 fF of it to PB, 2.8 fF to VSS and 2.6 fF to IBIAS), and the charge of its swing goes to VCS. At ff, where XN rests highest, the down step is 1.35 mV against 2.59 mV up. XP rests near one gate voltage above VSS, closer to the middle of the range. The drift stays below 0.05 mV in 1 ms at every point, which is about 0.15 pA at ff 80 C.
+The steps read 5 us after each pulse agree with these within 0.01 mV, so the charge is delivered with the pulse. By hand, 20 nA for 0.5 us on 4.001 pF plus the extracted 43 fF on VCS gives 2.47 mV, against 2.447 mV up at tt 27 C. The down step is smaller, because XN rests one gate voltage below VDD while DN is low and falls to V_CS when DN rises. Worked out from the steps, it rests near 1.1 V at tt 27 C and 1.3 V at ff 80 C. XN has 10.9 fF of extracted wiring capacitance (4.5 fF of it to PB, 2.8 fF to VSS and 2.6 fF to IBIAS, from ``signoff extract signoff/pump.toml pump`` at commit 824c9c4). The charge of XN's swing goes to VCS. At ff, where XN rests highest, the down step is 1.35 mV against 2.59 mV up. XP rests near one gate voltage above VSS, closer to the middle of the range. The drift stays below 0.05 mV in 1 ms at every point, which is about 0.15 pA at ff 80 C.
 
 4.3 Fault
 ---------

@@ -3,18 +3,16 @@
 # ============================================================================
 
 import importlib.util
-import os
 import re
 import shutil
 import subprocess
-import time
 import tomllib
 from collections import Counter
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
+from deck_run import simulate
 from thinring import cells
 from thinring.blocks import pump
 from thinring.primitives.mirror import CurrentMirror
@@ -26,26 +24,9 @@ STANDIN   = ROOT / "tests" / "cases" / "pump_standin.spice"
 FAULT     = ROOT / "tests" / "faults" / "pump_up_mirror_double.patch"
 TIMEOUT   = 300
 
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 HELD   = {"i_up_na", "i_down_na", "mismatch_pct", "idd_na", "cpu_s"}
 PULSED = HELD | {"drift_mv", "drift_signed_mv", "step_up_mv", "step_down_mv", "step_up_5us_mv",
                  "step_down_5us_mv"}
-
-
-@dataclass
-class Run:
-    returncode: int
-    stdout: str
-    stderr: str
-    wall: float
-
-    @property
-    def figures(self):
-        return {name: float(value) for name, value in FIGURE.findall(self.stdout)}
-
-    @property
-    def printed(self):
-        return Counter(name for name, _ in FIGURE.findall(self.stdout))
 
 
 # ----------------------------------------------------------------------------
@@ -101,21 +82,6 @@ def compose(netlist, values=None, standin=True):
     if standin:
         lines.append(STANDIN.read_text())
     return "\n".join(lines) + "\n" + body[:end.start()] + "\n".join(values + [".end"]) + "\n"
-
-
-def simulate(folder, text):
-    for tool in ("ngspice", "stdbuf"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH")
-    (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-
-    # Line-buffered as signoff runs it, so that the cpu_s line of
-    # cpu_time.sh cannot land inside a figure line
-    start = time.monotonic()
-    result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=TIMEOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    return Run(result.returncode, result.stdout, result.stderr, time.monotonic() - start)
 
 
 def bench(folder, netlist, **values):

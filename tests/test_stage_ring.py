@@ -7,12 +7,13 @@ import os
 import re
 import shutil
 import subprocess
-import time
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+
+import deck_run
+from deck_run import FIGURE
 
 ROOT      = Path(__file__).resolve().parent.parent
 TESTBENCH = "build/benches/stage_ring_tb.spice"
@@ -26,22 +27,11 @@ TIMEOUT   = 300
 # up to 1 ns, which is 0.2 % of f0 over three periods.
 RING = {"offset": 0.75, "soft": 1}
 
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 STEP   = re.compile(r"^step vcs_v = (\S+) edges = (\S+) f0_hz = (\S+)\s*$", re.M)
 ERRORS = ("err_2mhz_pct", "err_2p2mhz_pct", "err_1p8mhz_pct")
 
 
-@dataclass
-class Run:
-    returncode: int
-    stdout: str
-    stderr: str
-    wall: float
-
-    @property
-    def figures(self):
-        return {name: float(value) for name, value in FIGURE.findall(self.stdout)}
-
+class Run(deck_run.Run):
     @property
     def steps(self):
         return [tuple(float(value) for value in step) for step in STEP.findall(self.stdout)]
@@ -110,18 +100,8 @@ def compose(netlist, law=None, mismatch=0, omit=()):
 
 
 def simulate(folder, text):
-    for tool in ("ngspice", "stdbuf"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH")
-    (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-
-    # Line-buffered as signoff runs it, because cpu_time.sh writes to the
-    # same output and would otherwise land inside a line ngspice holds back
-    start = time.monotonic()
-    result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=TIMEOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    return Run(result.returncode, result.stdout, result.stderr, time.monotonic() - start)
+    run = deck_run.simulate(folder, text)
+    return Run(run.returncode, run.stdout, run.stderr, run.wall)
 
 
 def cut_figure(stdout):

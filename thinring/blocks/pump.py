@@ -1,13 +1,11 @@
 # ============================================================================
-# pump.py  V_CS charge pump with source switches and loop filter
+# pump.py  V_CS charge pump with steered outputs and loop filter
 # ============================================================================
 
 from thinring.magic import Device, LayoutError, Rect, Script, Shifted, probe, snap
-from thinring.primitives import capacitor
 from thinring.primitives.capacitor import MimArray
 from thinring.primitives.mirror import CurrentMirror
-from thinring.route import (RING_CLEARANCE, RING_WIDTH, RISER_WIDTH, FacingRows, Slot, pin_left, riser,
-                            ring_stub)
+from thinring.route import RING_CLEARANCE, RING_WIDTH, FacingRows, Slot, riser, ring_stub
 
 PMOS = "pfet_01v8"
 NMOS = "nfet_01v8"
@@ -50,11 +48,12 @@ C_LOOP = 4.0e-12
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# The switch rows stand at the left edge with UP and DN pinned there, the
-# PMOS mirror over the NMOS mirror follows, and the capacitor closes the
-# row on the right. Wiring between the parts runs on metal4, which crosses
-# the mirrors' metal2 and metal3 spines freely, and VSS and VDD run as
-# metal3 rails along the lower and upper edges.
+# The PMOS mirror stands over the NMOS mirror at the left, the switch rows
+# follow beside the mirrors' spines, and the capacitor closes the row on
+# the right. Wiring between the parts runs on metal4, which crosses the
+# mirrors' metal2 and metal3 spines freely, and VSS and VDD run as metal3
+# rails along the lower and upper edges. IBIAS, UP and DN are pinned at the
+# left edge.
 BLOCK_GAP   = 3.0
 MIRROR_GAP  = 2.4
 RAIL        = 1.0
@@ -90,15 +89,8 @@ def mirrors():
     return nmos, pmos
 
 
-def stack(script, x, y, top):
-    """Vias from metal2 at x, y up to the given metal, with landings."""
-    cuts = {"metal3": ["via2"], "metal4": ["via2", "via3"]}[top]
-    for kind in cuts:
-        script.contact(kind, x, y, vertical=False)
-
-
 class Pump:
-    """Mirrors, source switches with complementary dummies, and the loop filter."""
+    """Segmented mirrors, steering pairs on the output drains, and the loop filter."""
 
     def __init__(self, name="pump"):
         self.name = name

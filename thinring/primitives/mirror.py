@@ -265,10 +265,7 @@ class CurrentMirror:
                 script.paint("metal2", tracks[(side, letter)])
 
         bbox = bbox.union(gate).union(source)
-        drains = {letter: tracks[("d", letter)] for side, letter in tracks if side == "d"}
-        if self.diode:
-            drains["A"] = gate
-        own = {letter: tracks[("s", letter)] for side, letter in tracks if side == "s"}
+        drains, own = self.branch_pins(tracks, gate)
         return {"g": gate, "s": source, "d": drains, "sources": own, "bbox": bbox}
 
     def draw_stack(self, script, footprint, row, x, y, pitch, height, levels):
@@ -353,11 +350,16 @@ class CurrentMirror:
                     script.paint("metal2", tracks[(kind, letter)])
 
         bbox = bbox.union(gate).union(source)
-        drains = {letter: tracks[("d", letter)] for kind, letter in tracks if kind == "d"}
+        drains, own = self.branch_pins(tracks, gate)
+        return {"g": gate, "gates": gates, "s": source, "d": drains, "sources": own, "bbox": bbox}
+
+    def branch_pins(self, wires, gate):
+        """Drain and own-source pins by letter, from wires keyed (side, letter)."""
+        drains = {letter: wire for (side, letter), wire in wires.items() if side == "d"}
         if self.diode:
             drains["A"] = gate
-        own = {letter: tracks[("s", letter)] for kind, letter in tracks if kind == "s"}
-        return {"g": gate, "gates": gates, "s": source, "d": drains, "sources": own, "bbox": bbox}
+        own = {letter: wire for (side, letter), wire in wires.items() if side == "s"}
+        return drains, own
 
     def join_rows(self, script, rows):
         """Spines joining the nets of stacked rows, one pin each."""
@@ -408,10 +410,7 @@ class CurrentMirror:
         gate = Rect(snap(gx - GATE_SPINE / 2), stubs[0].y1, snap(gx + GATE_SPINE / 2), stubs[-1].y2)
         script.paint("metal2", gate)
 
-        drains = {letter: spines[("d", letter)] for side, letter in spines if side == "d"}
-        if self.diode:
-            drains["A"] = gate
-        own = {letter: spines[("s", letter)] for side, letter in spines if side == "s"}
+        drains, own = self.branch_pins(spines, gate)
         bbox = bbox.union(source).union(gate)
         for spine in spines.values():
             bbox = bbox.union(spine)
