@@ -286,6 +286,12 @@ The findings and their coverage are listed in the table below.
      - Not fixed. margin_high's row asks for 25 degrees, so no verdict turns on the error. The upper-tone run needs a smaller step or a measured edge resolved more finely, at a CPU cost to be set against the budget.
      - ``bash benches/ring_step.sh`` (doc/ilro.rst, section 13.1).
      - open, recorded
+   * - DR35
+     - 2.125 MHz after trim, extracted limiter and slicer driving the ring: the lock slips cycles at tt -20 C, tt 27 C and ff -20 C.
+     - high
+     - Not fixed.
+     - None in the project yet.
+     - open, listed in signoff/pending
 
 6 Findings on the charge pump
 =============================

@@ -289,7 +289,7 @@ ff 27 C     1.071  1.029  1.119  0.042    1.74   52.6   120.6  52.6   15
 ff 80 C     1.224  1.178  1.281  0.022    1.81   51.6   128.3  51.6   16
 =========== ====== ====== ====== ======== ====== ====== ====== ====== ====
 
-Every ring row is met at the nine points. V_CS for 2.2 MHz is 36 mV inside the range at ss -20 C and V_CS for 1.8 MHz 119 mV inside at ff 80 C, and the current is at most 1.81 uA, at ff 80 C. The edge of V2N nearest to INJP is the rising one at every point. The release of V1N after INJP took 52 ns at ss -20 C, 63 ns at tt 27 C and 77 ns at ff 80 C. In the 30 mismatch samples at tt 27 C of ``signoff sim signoff/demod.toml ring`` at commit b005aed (the same layout, before the range ends were added to the bench), margin_low ranged from 44.2 to 64.7 degrees (mean 54.2, sigma 5.3), margin_high from 101.7 to 128.5 degrees, the trim error was at most 0.12 %, and each sample made four to seven transients.
+Every ring row is met at the nine points. The margins hold on the bench's ideal pulses, read over 6 cycles of each tone. With the extracted limiter and slicer driving the ring, the upper-tone lock slips cycles after trim (seen at tt -20 C, tt 27 C and ff -20 C in transients outside the project's benches), so the blocks as built miss the demodulator's margin_high row. V_CS for 2.2 MHz is 36 mV inside the range at ss -20 C and V_CS for 1.8 MHz 119 mV inside at ff 80 C, and the current is at most 1.81 uA, at ff 80 C. The edge of V2N nearest to INJP is the rising one at every point. The release of V1N after INJP took 52 ns at ss -20 C, 63 ns at tt 27 C and 77 ns at ff 80 C. In the 30 mismatch samples at tt 27 C of ``signoff sim signoff/demod.toml ring`` at commit b005aed (the same layout, before the range ends were added to the bench), margin_low ranged from 44.2 to 64.7 degrees (mean 54.2, sigma 5.3), margin_high from 101.7 to 128.5 degrees, the trim error was at most 0.12 %, and each sample made four to seven transients.
 
 The pump range ends and the output edges of the same run are listed below, with frequencies in MHz, times in ns and the CPU time of the whole point and of its edge run in seconds.
 

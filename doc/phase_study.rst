@@ -49,7 +49,7 @@ ff 27 C   2.001   11.9 44.7 47.8  -0.3      1.7 464.2  406.7
 ff 80 C   2.000   11.3 45.1 46.9   0.1      1.7 467.3  406.7
 ======== ====== ====== ==== ==== ===== ======== ===== ======
 
-Above f0 the ring does not follow equation (3). The stage phases stay near 45 degrees, so theta reads -0.4 to 0.9 degrees against 1.7 degrees, and psi' does not fall to the 39.9 degrees of the equation. PD2 lies 46.0 to 60.6 degrees above equation (6). Equation (6) takes V1N to rise at the start of the INJN pulse, but in the extracted ring V1N stays low until INJN ends and the node is released, which is the behaviour that architecture section 3.2 reports from its probe. The width of INJN (62.2 ns, 47.6 degrees at tt 27 C) accounts for most of the difference. The upper tone is sampled low with a wide margin (margin_high of 92.7 to 107.3 degrees), so the difference works for the design.
+Above f0 the ring does not follow equation (3). The stage phases stay near 45 degrees, so theta reads -0.4 to 0.9 degrees against 1.7 degrees, and psi' does not fall to the 39.9 degrees of the equation. PD2 lies 46.0 to 60.6 degrees above equation (6). Equation (6) takes V1N to rise at the start of the INJN pulse, but in the extracted ring V1N stays low until INJN ends and the node is released, which is the behaviour that architecture section 3.2 reports from its probe. The width of INJN (62.2 ns, 47.6 degrees at tt 27 C) accounts for most of the difference. On the ring bench's ideal pulses the upper tone is sampled low with a wide margin (margin_high of 92.7 to 107.3 degrees). That margin is not kept with the extracted limiter and slicer driving the ring (doc/ilro.rst, section 12).
 
 4 Check of the phase conversion
 ===============================

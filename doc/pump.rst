@@ -131,6 +131,7 @@ The mismatch bench made 126 runs in the run of section 4 (27 PVT points, 90 mism
 ============
 
 - The down step is 52 % of the up step at ff 80 C. The charge that XN gives to VCS could be cut with a dump level that follows V_CS, which needs a buffer, or with a shorter XN. No row is missed.
+- The step figures of section 4.2 are taken at V_CS = 0.9 V. At ff near the low end of the output range a 0.5 us DN pulse moves V_CS up instead of down (seen in transients outside the project's benches), because the charge of XN's swing exceeds that of the pulse. A loop that uses the pump must keep its trim point above that end of the range.
 - B is not at the centroid of the NMOS row, so a linear gradient along the row would move the down current against the up current. Sign-off simulates random mismatch only.
 - The pump is not yet placed in the demodulator, and the UP and DN pulse bench on the demodulator is not built (signoff/pending, unbuilt:cell:demod).
 - The cell's area is well above the plan's 800 um2 for the pump's mirrors and switches, because of the long fingers (DR33).
